@@ -1,0 +1,303 @@
+"""Cell x corner -> measured tables: CLK->Q delay and transition, constraints, pin capacitance.
+
+Units inside: seconds, farads, volts.  Grids and Liberty tables are in the header's
+units (ns, pF): converted at the edges of this module.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from terse import kit
+from terse.cells import Cell
+from terse.measure import outcome
+from terse.measure.crossings import MissingCrossing, first_crossing
+from terse.measure.delay import Thresholds, propagation_delay, ramp_full_time, transition
+from terse.spice.deck import Circuit, num
+from terse.spice.ngspice import Job, Runner
+
+# Time steps: the max step of every transient.  A test halves it on one deck and
+# checks that crossings move by less than 0.1 ps (R10).
+TMAX = 1e-12
+TFAST = 20e-12             # 0-100 % ramp of edges that only set up state
+T1 = 100e-12               # first (state-setting) CLK edge starts here
+
+
+def thresholds(h: kit.Header) -> Thresholds:
+    n = h.number
+    return Thresholds(
+        input_rise=n("input_threshold_pct_rise"), input_fall=n("input_threshold_pct_fall"),
+        output_rise=n("output_threshold_pct_rise"), output_fall=n("output_threshold_pct_fall"),
+        slew_lower_rise=n("slew_lower_threshold_pct_rise"),
+        slew_upper_rise=n("slew_upper_threshold_pct_rise"),
+        slew_lower_fall=n("slew_lower_threshold_pct_fall"),
+        slew_upper_fall=n("slew_upper_threshold_pct_fall"),
+        slew_derate=n("slew_derate_from_library"))
+
+
+def settle_time(cl: float) -> float:
+    """Time allowed after a CLK 50 % point for Q to settle into load cl (farads)."""
+    return 1.0e-9 + 30e3 * cl
+
+
+@dataclass
+class Context:
+    cell: Cell
+    corner: kit.Corner
+    header: kit.Header
+    runner: Runner
+    th: Thresholds = field(init=False)
+
+    def __post_init__(self):
+        self.th = thresholds(self.header)
+
+    @property
+    def vdd(self) -> float:
+        return self.corner.vdd
+
+    @property
+    def t_unit(self) -> float:
+        return self.header.time_scale
+
+    @property
+    def c_unit(self) -> float:
+        return self.header.cap_scale
+
+    def ramp(self, transition_lib: float, edge: str = "rise") -> float:
+        """0-100 % time in seconds of the linear ramp whose Liberty transition is given."""
+        return ramp_full_time(transition_lib, self.th, edge) * self.t_unit
+
+    def side_sources(self) -> str:
+        lines = []
+        for pin, level in sorted(self.cell.side.items()):
+            lines.append(f"V{pin} {pin} 0 {num(level * self.vdd)}")
+        return "\n".join(lines)
+
+    def fields(self, **extra: str) -> dict[str, str]:
+        c = self.cell
+        f = {
+            "cell": c.name, "corner": self.corner.name, "models": str(kit.model_path()),
+            "section": self.corner.process, "subckt": kit.subckt(c.name),
+            "temp": num(self.corner.temp), "vdd": num(self.vdd), "tfast": num(TFAST),
+            "clock": c.clock, "data": c.data, "output": c.output,
+            "ports": " ".join(kit.subckt_ports(c.name)),
+            "side_sources": self.side_sources(),
+        }
+        f.update(extra)
+        return f
+
+
+class MeasurementError(Exception):
+    """A measurement could not be made from a simulation that ran: names the point."""
+
+
+# ---------------------------------------------------------------- CLK->Q tables
+
+def delay_tables(ctx: Context, arc: dict) -> dict[str, np.ndarray]:
+    """cell_rise, cell_fall, rise_transition, fall_transition on the arc's grid (Liberty units)."""
+    idx1, idx2 = ctx.cell.grid_index(arc["template"])
+    circuit = Circuit.render("delay_flop.sp", ctx.fields(
+        sclk0=num(ctx.ramp(idx1[0])), cl0=num(idx2[0] * ctx.c_unit),
+        tq0=num(settle_time(idx2[0] * ctx.c_unit))))
+    from terse.spice.deck import Analysis
+    analyses, points = [], []
+    for i, s in enumerate(idx1):
+        for j, c in enumerate(idx2):
+            sclk = ctx.ramp(s)
+            cl = c * ctx.c_unit
+            tq = settle_time(cl)
+            t2 = T1 + 1.5e-9
+            t3 = t2 + sclk + tq + 1e-9
+            tstop = t3 + sclk + tq
+            analyses.append(Analysis.make({"sclk": sclk, "cl": cl, "tq": tq}, tstop, TMAX,
+                                          ("v(" + ctx.cell.clock.lower() + ")",
+                                           "v(" + ctx.cell.output.lower() + ")")))
+            points.append((i, j, t2, t3, tstop, sclk, tq))
+    [vecs] = ctx.runner.run([Job(circuit, analyses, ctx.corner.process)])
+    shape = (len(idx1), len(idx2))
+    out = {k: np.full(shape, np.nan) for k in
+           ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    clk_name = "v(" + ctx.cell.clock.lower() + ")"
+    q_name = "v(" + ctx.cell.output.lower() + ")"
+    for (i, j, t2, t3, tstop, sclk, tq), v in zip(points, vecs, strict=True):
+        t, clk, q = v["time"], v[clk_name], v[q_name]
+        where = (f"{ctx.cell.name} {arc['related_pin']}->{arc['pin']} at {ctx.corner.name}, "
+                 f"transition {idx1[i]}, load {idx2[j]}")
+        try:
+            # State before each measured edge, and after it (R1: a delay-table analysis
+            # whose Q does not reach the expected value is a simulator fault).
+            for at, want in ((t2, 0), (t3 - 0.5e-9, 1), (tstop, 0)):
+                if outcome.settled_level(t, q, ctx.vdd, at, where) != want:
+                    raise MeasurementError(f"{where}: Q is not {want} at {at:.4g} s")
+            out["cell_rise"][i, j] = propagation_delay(t, clk, q, ctx.vdd, "rise", "rise",
+                                                       ctx.th, after=t2, before=t3)
+            out["rise_transition"][i, j] = transition(t, q, ctx.vdd, "rise", ctx.th,
+                                                      after=t2, before=t3)
+            out["cell_fall"][i, j] = propagation_delay(t, clk, q, ctx.vdd, "rise", "fall",
+                                                       ctx.th, after=t3)
+            out["fall_transition"][i, j] = transition(t, q, ctx.vdd, "fall", ctx.th, after=t3)
+        except (MissingCrossing, outcome.SettleError) as e:
+            raise MeasurementError(f"{where}: {e}") from e
+    return {k: v / ctx.t_unit for k, v in out.items()}
+
+
+# ---------------------------------------------------------------- constraints
+
+# (timing_type, table) -> (sign of the offset, data levels (dinit, dbefore, dafter), Q expected)
+# setup: the data edge lies `offset` before the CLK 50 % point and brings the new value;
+# hold: the data edge lies `offset` after it and takes the captured value away.
+FLOP_CASES = {
+    ("setup_rising", "rise_constraint"): (+1, (0, 0, 1), 1),
+    ("setup_rising", "fall_constraint"): (+1, (1, 1, 0), 0),
+    ("hold_rising", "rise_constraint"): (-1, (1, 0, 1), 0),
+    ("hold_rising", "fall_constraint"): (-1, (0, 1, 0), 1),
+}
+SETTLE_CONSTRAINT = 1.5e-9      # time after the later of CLK and data for Q to settle
+NOMINAL_MARGIN = 1.5e-9         # the nominal data edge lies this far beyond both ramps
+
+
+@dataclass
+class ConstraintCase:
+    """One search's stimulus: a (timing_type, table) at a grid point (CLK, data transitions)."""
+
+    timing_type: str
+    table: str
+    sclk: float                 # 0-100 % ramp of the measured CLK edge (s)
+    sdat: float                 # 0-100 % ramp of the data edge (s)
+
+    @property
+    def sign(self) -> int:
+        return FLOP_CASES[(self.timing_type, self.table)][0]
+
+    @property
+    def levels(self) -> tuple[int, int, int]:
+        return FLOP_CASES[(self.timing_type, self.table)][1]
+
+    @property
+    def expected(self) -> int:
+        return FLOP_CASES[(self.timing_type, self.table)][2]
+
+    def timing(self, offset: float) -> tuple[float, float, float]:
+        """(t2, td, tstop) for a signed offset: t2 the start of the measured CLK ramp, td
+        the data edge's 50 % point."""
+        t2 = T1 + 0.9e-9 + max(0.1e-9, self.sdat / 2 + self.sign * offset - self.sclk / 2)
+        tc = t2 + self.sclk / 2
+        td = tc - self.sign * offset
+        tstop = max(tc + self.sclk / 2, td + self.sdat / 2) + SETTLE_CONSTRAINT
+        return t2, td, tstop
+
+    def nominal_offset(self) -> float:
+        return self.sclk / 2 + self.sdat / 2 + NOMINAL_MARGIN
+
+
+class ConstraintRunner:
+    """Simulates constraint analyses of one cell at one corner, in batches."""
+
+    def __init__(self, ctx: Context, load: float):
+        self.ctx = ctx
+        self.load = load           # farads on Q
+        idx1, idx2 = (None, None)
+        self.circuit = Circuit.render("constraint_flop.sp", ctx.fields(
+            sclk0=num(TFAST), sdat0=num(TFAST), cl=num(load), t2=num(T1 + 1e-9)))
+
+    def analysis(self, case: ConstraintCase, offset: float):
+        from terse.spice.deck import Analysis
+        t2, td, tstop = case.timing(offset)
+        dinit, dbefore, dafter = case.levels
+        c = self.ctx.cell
+        return Analysis.make({"sclk": case.sclk, "sdat": case.sdat, "t2": t2, "td": td,
+                              "dinit": dinit, "dbefore": dbefore, "dafter": dafter},
+                             tstop, TMAX, (f"v({c.clock.lower()})", f"v({c.output.lower()})"))
+
+    def measure(self, case: ConstraintCase, offset: float, v: dict, where: str):
+        """(outcome, delay in s or None) of one analysis."""
+        ctx = self.ctx
+        t2, td, tstop = case.timing(offset)
+        t, clk, q = v["time"], v[f"v({ctx.cell.clock.lower()})"], v[f"v({ctx.cell.output.lower()})"]
+        try:
+            before = outcome.settled_level(t, q, ctx.vdd, t2, where)
+            if before != 1 - case.expected:
+                raise MeasurementError(f"{where}: Q is {before} before the measured edge; "
+                                       f"the state-setting edge did not store "
+                                       f"{1 - case.expected}")
+            res = outcome.capture_outcome(t, q, ctx.vdd, tstop, case.expected, where)
+            if res != outcome.CAPTURED:
+                return res, None
+            edge = "rise" if case.expected == 1 else "fall"
+            d = propagation_delay(t, clk, q, ctx.vdd, "rise", edge, ctx.th, after=t2,
+                                  before=tstop)
+            return res, d
+        except (MissingCrossing, outcome.SettleError) as e:
+            raise MeasurementError(f"{where}: {e}") from e
+
+    def evaluate(self, asks: list[tuple[object, list[float]]],
+                 cases: dict[int, ConstraintCase]) -> list[list[tuple[str, float | None]]]:
+        """Simulate every (search, offsets) ask of a round as one job."""
+        analyses, where = [], []
+        for s, offs in asks:
+            case = cases[id(s)]
+            for o in offs:
+                analyses.append(self.analysis(case, o))
+                where.append((s, case, o))
+        [vecs] = self.ctx.runner.run([Job(self.circuit, analyses, self.ctx.corner.process)])
+        flat = [self.measure(case, o, v, f"{s.name} offset {o * 1e12:.3f} ps")
+                for (s, case, o), v in zip(where, vecs, strict=True)]
+        out, k = [], 0
+        for _, offs in asks:
+            out.append(flat[k:k + len(offs)])
+            k += len(offs)
+        return out
+
+    def nominal(self, cases: list[ConstraintCase], names: list[str]) -> list[float]:
+        from terse.spice.deck import Analysis  # noqa: F401
+        analyses = [self.analysis(c, c.nominal_offset()) for c in cases]
+        [vecs] = self.ctx.runner.run([Job(self.circuit, analyses, self.ctx.corner.process)])
+        out = []
+        for c, v, n in zip(cases, vecs, names, strict=True):
+            res, d = self.measure(c, c.nominal_offset(), v, f"{n} nominal")
+            if res != outcome.CAPTURED:
+                raise MeasurementError(f"{n}: Q does not capture with the data edge "
+                                       f"{c.nominal_offset() * 1e12:.0f} ps from the clock")
+            out.append(d)
+        return out
+
+
+def constraint_tables(ctx: Context, constraint, progress=None):
+    """rise_constraint and fall_constraint tables of one constraint (Liberty units), and
+    the searches behind them (for reports: bare boundaries, points, nominal delays)."""
+    from terse.measure import search as S
+    idx1, idx2 = ctx.cell.grid_index(constraint.template)
+    load = ctx.cell.grid_index(ctx.cell.arcs[0]["template"])[1][0] * ctx.c_unit
+    runner = ConstraintRunner(ctx, load)
+    searches, cases, order = [], {}, []
+    names = []
+    case_list = []
+    for table in ("rise_constraint", "fall_constraint"):
+        if table not in constraint.criteria:
+            continue
+        if constraint.criteria[table] != "pushout":
+            raise MeasurementError(f"{ctx.cell.name} {constraint.pin} {constraint.timing_type} "
+                                   f"{table}: criterion {constraint.criteria[table]} is not "
+                                   "built yet")
+        for i, sc in enumerate(idx1):
+            for j, sd in enumerate(idx2):
+                case = ConstraintCase(constraint.timing_type, table, ctx.ramp(sc), ctx.ramp(sd))
+                name = (f"{ctx.cell.name} {constraint.pin} {constraint.timing_type} {table} "
+                        f"at {ctx.corner.name}, {constraint.related_pin} transition {sc}, "
+                        f"{constraint.pin} transition {sd}")
+                case_list.append(case)
+                names.append(name)
+                order.append((table, i, j))
+    nominals = runner.nominal(case_list, names)
+    for case, name, nom in zip(case_list, names, nominals, strict=True):
+        limit = case.sclk + case.sdat + 3 * nom
+        s = S.Search(name, nom, limit)
+        searches.append(s)
+        cases[id(s)] = case
+    S.run(searches, lambda asks: runner.evaluate(asks, cases), progress)
+    tables = {t: np.full((len(idx1), len(idx2)), np.nan) for t in constraint.criteria}
+    for (table, i, j), s in zip(order, searches, strict=True):
+        tables[table][i, j] = s.value() / ctx.t_unit
+    return tables, list(zip(order, searches, strict=True))

@@ -1,0 +1,217 @@
+"""Constraint searches (§6 of the plan): bracketing rounds, PCHIP and brentq.
+
+A search looks for the signed data offset at which the observed CLK->Q delay reaches
+PUSHOUT_FACTOR x its nominal value (Lecture 8, section 1.3 of the reference notes).
+Offsets are signed so that a larger offset is always the safer side: for setup the
+data edge lies `offset` before the reference edge, for hold `offset` after it.
+
+Each round asks for up to K offsets a search; the caller simulates every search's
+offsets of a round together (one batch a round) and hands back the outcomes.  The
+pushout bracket keeps a failing point below and a passing point above; it ends when
+it is at most BRACKET_END wide, and the value is the root of a PCHIP interpolant
+of the captured points, found by scipy's brentq inside the final bracket.  The bare
+pass/fail boundary (where capture itself fails) is bracketed from the same rounds.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
+
+from terse.measure.outcome import CAPTURED, FAILED
+
+PUSHOUT_FACTOR = 1.05      # the specification's pushout factor
+K = 6                      # offsets a round for each bracket
+BRACKET_END = 0.25e-12     # a search ends on a bracket this wide (seconds)
+ROUND0 = (-60e-12, -20e-12, -5e-12, 5e-12, 20e-12, 60e-12)   # round 0 around the warm start
+MAX_ROUNDS = 24
+
+
+class SearchError(Exception):
+    """A search that could not end: unbracketed, inconsistent or out of rounds."""
+
+
+@dataclass
+class Point:
+    offset: float
+    outcome: str               # captured or failed
+    delay: float | None        # CLK->Q delay when captured
+
+
+@dataclass
+class Search:
+    """One constraint entry: a (cell, arc, edge, grid point) and its points so far."""
+
+    name: str                  # names the cell, arc, edge and grid point in messages
+    nominal: float             # delay with the data edge far from the reference edge
+    limit: float               # the bracket may grow to +-limit
+    guess: float = 0.0         # warm start
+    factor: float = PUSHOUT_FACTOR
+    points: list[Point] = field(default_factory=list)
+    rounds: int = 0
+
+    # ---- classification
+    def passes(self, p: Point) -> bool:
+        """The criterion: captured, and delay at most factor x nominal."""
+        return p.outcome == CAPTURED and p.delay is not None and \
+            p.delay <= self.factor * self.nominal
+
+    def _sorted(self) -> list[Point]:
+        return sorted(self.points, key=lambda p: p.offset)
+
+    def check(self) -> None:
+        """Fail by name on a pass below a fail (the criterion crossed twice) or on a
+        capture below a failed capture."""
+        pts = self._sorted()
+        seen_pass = None
+        seen_capture = None
+        for p in pts:
+            ok = self.passes(p)
+            if seen_pass is not None and not ok:
+                raise SearchError(
+                    f"{self.name}: offset {p.offset * 1e12:.3f} ps fails the criterion above "
+                    f"a pass at {seen_pass * 1e12:.3f} ps (two crossings of "
+                    f"{self.factor} x nominal)")
+            if ok and seen_pass is None:
+                seen_pass = p.offset
+            if seen_capture is not None and p.outcome == FAILED:
+                raise SearchError(
+                    f"{self.name}: capture fails at {p.offset * 1e12:.3f} ps above a capture "
+                    f"at {seen_capture * 1e12:.3f} ps")
+            if p.outcome == CAPTURED and seen_capture is None:
+                seen_capture = p.offset
+
+    # ---- brackets
+    def bracket(self) -> tuple[float, float] | None:
+        """(highest failing offset, lowest passing offset) of the criterion, if both exist."""
+        pts = self._sorted()
+        fails = [p.offset for p in pts if not self.passes(p)]
+        passes = [p.offset for p in pts if self.passes(p)]
+        if not fails or not passes:
+            return None
+        return max(fails), min(passes)
+
+    def bare_bracket(self) -> tuple[float, float] | None:
+        """(highest failed capture, lowest capture) offsets, if both exist."""
+        pts = self._sorted()
+        failed = [p.offset for p in pts if p.outcome == FAILED]
+        captured = [p.offset for p in pts if p.outcome == CAPTURED]
+        if not failed or not captured:
+            return None
+        return max(failed), min(captured)
+
+    @property
+    def done(self) -> bool:
+        b = self.bracket()
+        bb = self.bare_bracket()
+        return (b is not None and b[1] - b[0] <= BRACKET_END and
+                bb is not None and bb[1] - bb[0] <= BRACKET_END)
+
+    def next_offsets(self) -> list[float]:
+        """The offsets to simulate in the next round (empty when done)."""
+        self.check()
+        if self.rounds >= MAX_ROUNDS:
+            raise SearchError(f"{self.name}: no {BRACKET_END * 1e12} ps bracket after "
+                              f"{MAX_ROUNDS} rounds")
+        if not self.points:
+            return [self.guess + d for d in ROUND0]
+        out: list[float] = []
+        pts = self._sorted()
+        lo, hi = pts[0].offset, pts[-1].offset
+        span = max(hi - lo, 40e-12)
+        b = self.bracket()
+        if b is None:
+            if all(self.passes(p) for p in pts):
+                if lo <= -self.limit:
+                    raise SearchError(f"{self.name}: unbracketed: every offset down to "
+                                      f"{lo * 1e12:.1f} ps passes (limit "
+                                      f"{self.limit * 1e12:.1f} ps)")
+                out += [max(lo - span * 2.0 ** k, -self.limit) for k in range(K)]
+            else:
+                if hi >= self.limit:
+                    raise SearchError(f"{self.name}: unbracketed: every offset up to "
+                                      f"{hi * 1e12:.1f} ps fails (limit "
+                                      f"{self.limit * 1e12:.1f} ps)")
+                out += [min(hi + span * 2.0 ** k, self.limit) for k in range(K)]
+        elif b[1] - b[0] > BRACKET_END:
+            out += _inside(*b)
+        bb = self.bare_bracket()
+        if bb is None and b is not None:
+            # Capture has not failed yet: look below the lowest point for it.
+            if lo > -self.limit:
+                out += [max(lo - span * 2.0 ** k, -self.limit) for k in range(K)]
+            else:
+                raise SearchError(f"{self.name}: capture never fails down to "
+                                  f"{lo * 1e12:.1f} ps (limit {self.limit * 1e12:.1f} ps)")
+        elif bb is not None and bb[1] - bb[0] > BRACKET_END:
+            out += _inside(*bb)
+        seen = {p.offset for p in self.points}
+        return sorted({o for o in out if o not in seen})
+
+    def add(self, offsets: list[float], results: list[tuple[str, float | None]]) -> None:
+        for o, (outcome, delay) in zip(offsets, results, strict=True):
+            if outcome not in (CAPTURED, FAILED):
+                raise SearchError(f"{self.name}: unknown outcome {outcome!r}")
+            self.points.append(Point(o, outcome, delay))
+        self.rounds += 1
+
+    # ---- result
+    def value(self) -> float:
+        """The offset where the delay reaches factor x nominal."""
+        self.check()
+        b = self.bracket()
+        if b is None or b[1] - b[0] > BRACKET_END:
+            raise SearchError(f"{self.name}: not ended (bracket {b})")
+        lo, hi = b
+        target = self.factor * self.nominal
+        cap = [p for p in self._sorted() if p.outcome == CAPTURED]
+        x = np.array([p.offset for p in cap])
+        y = np.array([p.delay for p in cap])
+        lo_pt = next(p for p in self.points if p.offset == lo)
+        if lo_pt.outcome != CAPTURED:
+            # The criterion and the capture boundary share the final bracket: the
+            # passing end is kept (it is at most BRACKET_END from the crossing).
+            return hi
+        f = PchipInterpolator(x, y - target)
+        flo, fhi = float(f(lo)), float(f(hi))
+        if not (flo > 0 >= fhi):
+            raise SearchError(f"{self.name}: final bracket [{lo * 1e12:.3f}, {hi * 1e12:.3f}] ps "
+                              f"does not straddle the criterion ({flo:.3g}, {fhi:.3g})")
+        if fhi == 0:
+            return hi
+        return float(brentq(f, lo, hi, xtol=1e-16))
+
+    def bare(self) -> tuple[float, float]:
+        bb = self.bare_bracket()
+        if bb is None:
+            raise SearchError(f"{self.name}: no bare boundary bracketed")
+        return bb
+
+
+def _inside(lo: float, hi: float) -> list[float]:
+    return [lo + (hi - lo) * k / (K + 1) for k in range(1, K + 1)]
+
+
+def run(searches: list[Search], evaluate, progress=None) -> None:
+    """Run searches to their end.  evaluate(list of (search, offsets)) -> list of result
+    lists, one (outcome, delay) a offset; it simulates a whole round together."""
+    active = list(searches)
+    while active:
+        asks = []
+        for s in active:
+            offs = s.next_offsets()
+            if offs:
+                asks.append((s, offs))
+            elif not s.done:
+                raise SearchError(f"{s.name}: no offsets left to try and not ended")
+        if not asks:
+            break
+        results = evaluate(asks)
+        for (s, offs), res in zip(asks, results, strict=True):
+            s.add(offs, res)
+        active = [s for s in active if not s.done]
+        if progress:
+            progress(len(searches) - len(active), len(searches))
