@@ -301,3 +301,121 @@ def constraint_tables(ctx: Context, constraint, progress=None):
     for (table, i, j), s in zip(order, searches, strict=True):
         tables[table][i, j] = s.value() / ctx.t_unit
     return tables, list(zip(order, searches, strict=True))
+
+
+# ---------------------------------------------------------------- pin capacitance
+
+CAP_T0 = 1e-9            # the ramp starts here
+CAP_AFTER = 200e-12      # charge is counted until this long after the ramp ends
+
+
+def capacitances(ctx: Context) -> dict[str, tuple[float, float]]:
+    """pin -> (rise_capacitance, fall_capacitance) in Liberty units, for each input.
+
+    The ramp is the grid's first transition; the other inputs are held at 0 (and the
+    cell's side pins at their side level)."""
+    from terse.measure.capacitance import CapacitanceError, capacitance
+    from terse.spice.deck import Analysis
+    first = ctx.cell.grid_index(ctx.cell.arcs[0]["template"])[0][0]
+    sin = ctx.ramp(first)
+    inputs = [p for p, d in ctx.cell.pins.items() if d["direction"] == "input"]
+    jobs, keys = [], []
+    for pin in inputs:
+        held = []
+        for other in inputs:
+            if other != pin and other not in ctx.cell.side:
+                held.append(f"V{other} {other} 0 0")
+        for other, level in sorted(ctx.cell.side.items()):
+            if other != pin:
+                held.append(f"V{other} {other} 0 {num(level * ctx.vdd)}")
+        circuit = Circuit.render("capacitance.sp", ctx.fields(
+            pin=pin, tramp0=num(sin), side_sources="\n".join(held),
+            loads=f"CL {ctx.cell.output} 0 {num(ctx.cell.grid_index(ctx.cell.arcs[0]['template'])[1][0] * ctx.c_unit)}"))
+        analyses = []
+        for v0, v1 in ((0, 1), (1, 0)):
+            analyses.append(Analysis.make({"tramp": sin, "v0": v0, "v1": v1},
+                                          CAP_T0 + sin + CAP_AFTER + 100e-12, TMAX,
+                                          (f"i(v{pin.lower()})",)))
+        jobs.append(Job(circuit, analyses, ctx.corner.process))
+        keys.append(pin)
+    results = ctx.runner.run(jobs)
+    out = {}
+    for pin, vecs in zip(keys, results, strict=True):
+        cs = []
+        for (v0, v1), v in zip(((0, 1), (1, 0)), vecs, strict=True):
+            try:
+                cs.append(capacitance(v["time"], v[f"i(v{pin.lower()})"], CAP_T0,
+                                      CAP_T0 + sin + CAP_AFTER, v0 * ctx.vdd, v1 * ctx.vdd))
+            except CapacitanceError as e:
+                raise MeasurementError(f"{ctx.cell.name} pin {pin} at {ctx.corner.name}: {e}") from e
+        out[pin] = (cs[0] / ctx.c_unit, cs[1] / ctx.c_unit)
+    return out
+
+
+# ---------------------------------------------------------------- one cell, one corner
+
+@dataclass
+class Phase:
+    name: str
+    analyses: int
+    simulated: int
+    decks: int
+    cpu_s: float          # CPU seconds of the ngspice processes of this phase
+
+
+def _child_cpu() -> float:
+    import resource
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def characterize_cell(ctx: Context, progress: bool = True):
+    """Every table of one cell at one corner: (CellResult, searches, phases)."""
+    import sys
+
+    from terse.library import CellResult, arc_key
+    res = CellResult(ctx.cell)
+    phases: list[Phase] = []
+    searches = []
+
+    def phase(name, fn):
+        before = dict(ctx.runner.stats)
+        cpu0 = _child_cpu()
+        out = fn()
+        st = ctx.runner.stats
+        phases.append(Phase(name, st["analyses"] - before["analyses"],
+                            st["simulated"] - before["simulated"],
+                            st["decks"] - before["decks"], _child_cpu() - cpu0))
+        return out
+
+    for arc in ctx.cell.arcs:
+        res.delays[arc_key(arc)] = phase(f"{arc['related_pin']}->{arc['pin']} tables",
+                                         lambda arc=arc: delay_tables(ctx, arc))
+    for con in ctx.cell.constraints:
+        def prog(done, total, con=con):
+            if progress:
+                print(f"[terse] {con.pin} {con.timing_type}: {done}/{total} searches ended",
+                      file=sys.stderr, flush=True)
+        tabs, ss = phase(f"{con.pin} {con.timing_type} searches",
+                         lambda con=con, prog=prog: constraint_tables(ctx, con, prog))
+        res.constraints[con.timing_type] = tabs
+        searches.append((con, ss))
+    res.capacitance = phase("pin capacitance", lambda: capacitances(ctx))
+    return res, searches, phases
+
+
+def model_load_cpu(ctx: Context) -> float:
+    """CPU seconds ngspice takes to load the models and the cell, with no analysis."""
+    import subprocess
+    import tempfile
+    from pathlib import Path
+
+    from terse.spice.ngspice import SPICEINIT
+    text = Circuit.render("delay_flop.sp", ctx.fields(
+        sclk0=num(TFAST), cl0=num(1e-15), tq0=num(1e-9))).deck([], [])
+    with tempfile.TemporaryDirectory() as d:
+        Path(d, ".spiceinit").write_text(SPICEINIT)
+        Path(d, "load.sp").write_text(text.replace(".control", ".control\nop"))
+        cpu0 = _child_cpu()
+        subprocess.run(["ngspice", "-b", "load.sp"], cwd=d, capture_output=True, check=True)
+        return _child_cpu() - cpu0

@@ -40,7 +40,7 @@ class KitError(Exception):
     """The kit, a file of it, a cell or a corner is missing or not understood."""
 
 
-_CORNER_RE = re.compile(r"^(tt|ss|ff)_(n?)(\d{3})C_(\d)v(\d{2})$")
+_CORNER_RE = re.compile(r"^(tt|ss|ff)_(?:(n)(\d{2,3})|(\d{3}))C_(\d)v(\d{2})$")
 
 
 @dataclass(frozen=True)
@@ -65,8 +65,8 @@ class Corner:
             raise KitError(
                 f"unknown corner name {name!r}: expected PROCESS_TEMPC_VvVV such as "
                 f"tt_025C_1v80 (process tt, ss or ff)")
-        process, neg, temp, v_int, v_frac = m.groups()
-        t = -int(temp) if neg else int(temp)
+        process, neg, ntemp, temp, v_int, v_frac = m.groups()
+        t = -int(ntemp) if neg else int(temp)
         return cls(process, float(f"{v_int}.{v_frac}"), float(t))
 
 

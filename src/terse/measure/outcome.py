@@ -25,6 +25,8 @@ def settled_level(t: np.ndarray, v: np.ndarray, vdd: float, at: float, where: st
     if at > t[-1] + slack or at < t[0] - slack:
         raise SettleError(f"{where}: time {at:.4g} s is outside the analysis (0..{t[-1]:.4g} s)")
     x = float(np.interp(at, t, v))
+    if not np.isfinite(x):
+        raise SettleError(f"{where}: output is {x} V at {at:.4g} s")
     if abs(x - vdd / 2) < MID_RAIL_BAND * vdd:
         raise SettleError(f"{where}: output at {x:.3f} V at {at:.4g} s, within 10 % of mid-rail")
     return 1 if x > vdd / 2 else 0

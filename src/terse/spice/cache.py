@@ -12,6 +12,7 @@ from __future__ import annotations
 import hashlib
 import os
 import tempfile
+import zipfile
 from pathlib import Path
 
 import numpy as np
@@ -45,7 +46,7 @@ def get(k: str) -> dict[str, np.ndarray] | None:
     try:
         with np.load(p) as z:
             return {name: z[name].astype(np.float64) for name in z.files}
-    except (OSError, ValueError, EOFError):
+    except (OSError, ValueError, EOFError, zipfile.BadZipFile):
         # A damaged entry is dropped and the analysis re-run; it is never used.
         p.unlink(missing_ok=True)
         return None

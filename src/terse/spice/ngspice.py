@@ -64,8 +64,14 @@ def workers() -> int:
     return max(1, len(os.sched_getaffinity(0)))
 
 
+_PROCESS_DIR: list[Path] = []
+
+
 def run_folder(worker: int) -> Path:
-    d = build_dir() / "runs" / f"w{worker}"
+    """build/runs/p<pid>/w<N>: one folder a worker, apart from other processes' workers."""
+    if not _PROCESS_DIR:
+        _PROCESS_DIR.append(build_dir() / "runs" / f"p{os.getpid()}")
+    d = _PROCESS_DIR[0] / f"w{worker}"
     d.mkdir(parents=True, exist_ok=True)
     (d / ".spiceinit").write_text(SPICEINIT)
     return d

@@ -1,0 +1,186 @@
+"""Liberty groups from measured tables: the cell group and the library around it (§7).
+
+The header (units, thresholds, slew derate, templates, driver waveform) is the kit's,
+copied unchanged from kit.header(); operating conditions, nom_* and voltage_map come
+from the corner; area from the kit LEF; every table value from TERSE's own runs.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from terse import __version__, kit
+from terse.cells import Cell
+from terse.liberty.ast import Attribute, Comment, ComplexAttribute, Group, quote
+from terse.liberty.tables import Table, format_number
+from terse.measure.search import PUSHOUT_FACTOR
+
+LIBRARY_PREFIX = "terse_sky130_fd_sc_hd_seq__"
+NETLIST_FLAVOUR = "plain (the kit's SPICE subcircuits, no parasitics)"
+
+
+def library_name(corner: kit.Corner) -> str:
+    return LIBRARY_PREFIX + corner.name
+
+
+@dataclass
+class CellResult:
+    """What characterize measured for one cell at one corner (Liberty units)."""
+
+    cell: Cell
+    delays: dict[str, dict[str, np.ndarray]] = field(default_factory=dict)   # arc key -> tables
+    constraints: dict[str, dict[str, np.ndarray]] = field(default_factory=dict)  # timing_type -> tables
+    capacitance: dict[str, tuple[float, float]] = field(default_factory=dict)  # pin -> (rise, fall)
+
+
+def _q(text: str) -> str:
+    return quote(text)
+
+
+def _pg_pins(g: Group) -> None:
+    for name, pg_type, bias in (("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None),
+                                ("VPB", "nwell", None), ("VPWR", "primary_power", "VPB")):
+        p = Group("pg_pin", [_q(name)])
+        p.set_attr("pg_type", _q(pg_type))
+        if bias:
+            p.set_attr("related_bias_pin", _q(bias))
+        else:
+            p.set_attr("physical_connection", _q("device_layer"))
+        p.set_attr("voltage_name", _q(name))
+        g.append(p)
+
+
+def arc_key(arc: dict) -> str:
+    return f"{arc['related_pin']}->{arc['pin']}:{arc['timing_type']}"
+
+
+def cell_group(res: CellResult, driver_waveform: str | None) -> Group:
+    """The cell group; driver_waveform names the header's normalized_driver_waveform
+    (driver_waveform_rise/fall), so that tools drive inputs as the decks did."""
+    c = res.cell
+    g = Group("cell", [_q(c.name)])
+    g.set_attr("area", format_number(kit.area(c.name)))
+    if driver_waveform:
+        g.set_attr("driver_waveform_rise", _q(driver_waveform))
+        g.set_attr("driver_waveform_fall", _q(driver_waveform))
+    _pg_pins(g)
+    st = Group("ff" if c.family == "flop" else "latch", [_q(n) for n in c.storage["names"]])
+    for k, v in c.storage.items():
+        if k != "names":
+            st.set_attr(k, _q(v))
+    g.append(st)
+    del_t = c.arcs[0]["template"]
+    slews, loads = c.grid_index(del_t)
+    for pin, d in c.pins.items():
+        p = Group("pin", [_q(pin)])
+        p.set_attr("direction", _q(d["direction"]))
+        if d["direction"] == "input":
+            if d.get("clock"):
+                p.set_attr("clock", _q("true"))
+            rise, fall = res.capacitance[pin]
+            p.set_attr("capacitance", format_number((rise + fall) / 2))
+            p.set_attr("rise_capacitance", format_number(rise))
+            p.set_attr("fall_capacitance", format_number(fall))
+            p.set_attr("max_transition", format_number(slews[-1]))
+        else:
+            p.set_attr("function", _q(d["function"]))
+            p.set_attr("max_capacitance", format_number(loads[-1]))
+            p.set_attr("max_transition", format_number(slews[-1]))
+        p.set_attr("related_power_pin", _q("VPWR"))
+        p.set_attr("related_ground_pin", _q("VGND"))
+        for con in c.constraints:
+            if con.pin != pin or con.timing_type not in res.constraints:
+                continue
+            t = Group("timing", [])
+            t.set_attr("related_pin", _q(con.related_pin))
+            t.set_attr("timing_type", _q(con.timing_type))
+            if con.when:
+                t.set_attr("when", _q(con.when))
+            i1, i2 = c.grid_index(con.template)
+            for table in ("rise_constraint", "fall_constraint"):
+                if table in res.constraints[con.timing_type]:
+                    vals = res.constraints[con.timing_type][table]
+                    t.append(Table(np.array(i1), np.array(i2), vals).to_group(table, con.template))
+            p.append(t)
+        for arc in c.arcs:
+            if arc["pin"] != pin or arc_key(arc) not in res.delays:
+                continue
+            tabs = res.delays[arc_key(arc)]
+            t = Group("timing", [])
+            t.set_attr("related_pin", _q(arc["related_pin"]))
+            t.set_attr("timing_type", _q(arc["timing_type"]))
+            t.set_attr("timing_sense", _q(arc["timing_sense"]))
+            i1, i2 = c.grid_index(arc["template"])
+            for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                t.append(Table(np.array(i1), np.array(i2), tabs[table]).to_group(table,
+                                                                                  arc["template"]))
+            p.append(t)
+        g.append(p)
+    return g
+
+
+def header_comment(corner: kit.Corner, run_id: str, constraint_load: float,
+                   cells: list[str]) -> list[str]:
+    return [
+        f"Generated by terse characterize (TERSE {__version__}), run {run_id}; do not edit.",
+        f"Cells: {', '.join(cells)}. Corner {corner.name}: process {corner.process}, "
+        f"{corner.vdd} V, {corner.temp:g} C; models {kit.KIT} libs.tech/combined, section "
+        f"{corner.process}; netlists {NETLIST_FLAVOUR}.",
+        "Header attributes, templates and driver waveform are read from the kit's "
+        f"{kit.LIBRARY} Liberty of this process; every table value is from TERSE's ngspice runs.",
+        "Delays: 50 % of input to 50 % of output; transitions: 20-80 % divided by "
+        "slew_derate_from_library; inputs are linear ramps as normalized_driver_waveform.",
+        f"Constraints: the signed data offset at which CLK->Q reaches {PUSHOUT_FACTOR} x its "
+        "nominal value (pushout factor "
+        f"{PUSHOUT_FACTOR}); setup is the data edge before, hold after, the CLK 50 % point; "
+        "rising and falling data are searched apart; searches end on a 0.25 ps bracket.",
+        f"Constraint searches load Q with the grid's first load index, "
+        f"{format_number(constraint_load)} pF.",
+        "Capacitance: charge over swing with a ramp of the grid's first transition, "
+        "other inputs held at 0; capacitance is the mean of rise and fall.",
+    ]
+
+
+def library_group(corner: kit.Corner, header: kit.Header, cell_groups: list[Group],
+                  comment: list[str]) -> Group:
+    lib = Group("library", [_q(library_name(corner))])
+    for line in comment:
+        lib.append(Comment(f"/* {line} */"))
+    lib.append(ComplexAttribute("technology", [_q("cmos")]))
+    lib.set_attr("delay_model", _q("table_lookup"))
+    for k, v in header.simple.items():
+        if k.endswith("_unit"):
+            lib.set_attr(k, v)
+    for k, v in header.complex.items():
+        lib.append(ComplexAttribute(k, list(v)))
+    for k, v in header.simple.items():
+        if not k.endswith("_unit"):
+            lib.set_attr(k, v)
+    lib.set_attr("nom_process", format_number(1.0))
+    lib.set_attr("nom_temperature", format_number(corner.temp))
+    lib.set_attr("nom_voltage", format_number(corner.vdd))
+    oc = Group("operating_conditions", [_q(corner.name)])
+    oc.set_attr("process", format_number(1.0))
+    oc.set_attr("temperature", format_number(corner.temp))
+    oc.set_attr("voltage", format_number(corner.vdd))
+    lib.append(oc)
+    lib.set_attr("default_operating_conditions", _q(corner.name))
+    for name, v in (("VPWR", corner.vdd), ("VGND", 0.0), ("VPB", corner.vdd), ("VNB", 0.0)):
+        lib.append(ComplexAttribute("voltage_map", [_q(name), format_number(v)]))
+    for t in header.templates:
+        lib.append(t)
+    lib.append(header.driver_waveform)
+    for g in cell_groups:
+        lib.append(g)
+    return lib
+
+
+def first_line(run_id: str) -> str:
+    return (f"/* Generated by terse characterize (TERSE {__version__}), run {run_id}; "
+            "do not edit. */")
+
+
+__all__ = ["CellResult", "cell_group", "library_group", "library_name", "header_comment",
+           "first_line", "Attribute"]
