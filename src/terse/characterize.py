@@ -415,7 +415,7 @@ def model_load_cpu(ctx: Context) -> float:
         sclk0=num(TFAST), cl0=num(1e-15), tq0=num(1e-9))).deck([], [])
     with tempfile.TemporaryDirectory() as d:
         Path(d, ".spiceinit").write_text(SPICEINIT)
-        Path(d, "load.sp").write_text(text.replace(".control", ".control\nop"))
+        Path(d, "load.sp").write_text(text.replace("\n.control\n", "\n.control\nop\n"))
         cpu0 = _child_cpu()
         subprocess.run(["ngspice", "-b", "load.sp"], cwd=d, capture_output=True, check=True)
         return _child_cpu() - cpu0

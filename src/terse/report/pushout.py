@@ -462,7 +462,10 @@ def report(cases: list[Case], run: str, about: str, png: str, csv_name: str,
         "",
         "## What was run and what was not",
         "",
-        ran,
+        ran + "  A cache hit is an analysis of the same deck text, ngspice version and "
+        "model files run before (the key is built in terse.spice.ngspice.Runner); its "
+        "ngspice CPU is not in this figure.  Worker run folders were outside the tree "
+        "($TERSE_BUILD).",
         "",
         "Not run here: hold_rising; the grid's other CLK and D transitions; other loads, "
         "corners and cells; the time-step halving check on these decks.",
@@ -560,9 +563,11 @@ def _shape_sentences(cases: list[Case], run: str) -> str:
     k = max(spread, key=spread.get)
     out = (f"The setup moves most with the factor in {k}: {shapes[k]['at'][lo_f]:.1f} ps at "
            f"{lo_f:g} x, {shapes[k]['at'][hi_f]:.1f} ps at {hi_f:g} x and "
-           f"{shapes[k]['at'][1.08]:.1f} ps at 1.08 x nominal (run `{run}`): there CLK->Q "
-           f"lies on a shoulder just above {PUSHOUT_FACTOR:g} x nominal, so the "
-           f"{PUSHOUT_FACTOR:g} point sits far above the knee (plot).")
+           f"{shapes[k]['at'][1.08]:.1f} ps at 1.08 x nominal (run `{run}`): the curve "
+           f"crosses {lo_f:g} x and {hi_f:g} x nominal {spread[k]:.1f} ps apart, against at "
+           f"most {max(v for j, v in spread.items() if j != k):.1f} ps in the other cases, "
+           "so there the margin is set by how flat the curve is near the factor, not by "
+           "the knee (plot).")
     dips = [(k, r) for k, r in shapes.items() if r["min_ratio"] < 0.99]
     if dips:
         out += ("  CLK->Q falls below its nominal between the knee and the nominal offset in "

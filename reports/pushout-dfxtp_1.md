@@ -31,12 +31,12 @@ Lecture 8 (Sequential logic basics, bistable latches and master-slave edge-trigg
 - fall_constraint (falling D), CLK 0.01 ns, D 0.01 ns: bare boundary 0.08 ns passes, 0.07 ns fails; the 1.05 point 88.11 ps would read 0.09 ns on the same steps; margin 17.01 ps (run `20261219T202558Z-9972440c`).
 - fall_constraint (falling D), CLK 1.5 ns, D 0.01 ns: bare boundary 0.00 ns passes, -0.01 ns fails; the 1.05 point 188.17 ps would read 0.19 ns on the same steps; margin 193.39 ps (run `20261219T202558Z-9972440c`).
 
-The margin between the bare boundary and the 1.05 point runs from 2.31 ps (rise_constraint (rising D), CLK 1.5 ns, D 0.01 ns) to 193.39 ps (fall_constraint (falling D), CLK 1.5 ns, D 0.01 ns) (run `20261219T202558Z-9972440c`).  In 1 of the 4 cases it is smaller than the notes' 10 ps step, and in 1 of them the two definitions give the same 10 ps reading; a pass/fail sweep at the notes' resolution separates them only where the margin spans a step.  The setup moves most with the factor in fall_constraint (falling D), CLK 1.5 ns, D 0.01 ns: 222.8 ps at 1.04 x, 142.5 ps at 1.06 x and 9.1 ps at 1.08 x nominal (run `20261219T202558Z-9972440c`): there CLK->Q lies on a shoulder just above 1.05 x nominal, so the 1.05 point sits far above the knee (plot).  CLK->Q falls below its nominal between the knee and the nominal offset in rise_constraint (rising D), CLK 1.5 ns, D 0.01 ns (0.943 x at 88.7 ps) (run `20261219T202558Z-9972440c`): the nominal delay is the far-offset delay, not the lowest.
+The margin between the bare boundary and the 1.05 point runs from 2.31 ps (rise_constraint (rising D), CLK 1.5 ns, D 0.01 ns) to 193.39 ps (fall_constraint (falling D), CLK 1.5 ns, D 0.01 ns) (run `20261219T202558Z-9972440c`).  In 1 of the 4 cases it is smaller than the notes' 10 ps step, and in 1 of them the two definitions give the same 10 ps reading; a pass/fail sweep at the notes' resolution separates them only where the margin spans a step.  The setup moves most with the factor in fall_constraint (falling D), CLK 1.5 ns, D 0.01 ns: 222.8 ps at 1.04 x, 142.5 ps at 1.06 x and 9.1 ps at 1.08 x nominal (run `20261219T202558Z-9972440c`): the curve crosses 1.04 x and 1.06 x nominal 80.4 ps apart, against at most 7.4 ps in the other cases, so there the margin is set by how flat the curve is near the factor, not by the knee (plot).  CLK->Q falls below its nominal between the knee and the nominal offset in rise_constraint (rising D), CLK 1.5 ns, D 0.01 ns (0.943 x at 88.7 ps) (run `20261219T202558Z-9972440c`): the nominal delay is the far-offset delay, not the lowest.
 
 The Setup/Hold Characterization and Transparency Windows notes ("Characterization method and limits") say the same from the other side: a cell may still capture while its clock-to-Q has already grown, so a characterisation must state the output delay it accepts rather than take the last offset without a logic error, and should weigh setup and clock-to-Q together (the D->Q column above); the book sets no single threshold for the whole industry, and the library and signoff must use the same delay and failure criteria.  The 1.05 x nominal factor is this project's declared criterion (PUSHOUT_FACTOR in src/terse/measure/search.py).
 
 ## What was run and what was not
 
-Run `20261219T202558Z-9972440c`: 4 cases; 177 search points in 6 rounds, 192 sweep points and 4 nominal analyses: 373 analyses, 179 from the result cache, 194 simulated by ngspice in 9 decks (0 re-run with a smaller step) on 4 workers; ngspice CPU 142.3 s, wall 50 s.
+Run `20261219T202558Z-9972440c`: 4 cases; 177 search points in 6 rounds, 192 sweep points and 4 nominal analyses: 373 analyses, 179 from the result cache, 194 simulated by ngspice in 9 decks (0 re-run with a smaller step) on 4 workers; ngspice CPU 142.3 s, wall 50 s.  A cache hit is an analysis of the same deck text, ngspice version and model files run before (the key is built in terse.spice.ngspice.Runner); its ngspice CPU is not in this figure.  Worker run folders were outside the tree ($TERSE_BUILD).
 
 Not run here: hold_rising; the grid's other CLK and D transitions; other loads, corners and cells; the time-step halving check on these decks.
