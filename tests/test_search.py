@@ -17,6 +17,7 @@ import pytest
 
 from terse.measure.outcome import CAPTURED, FAILED
 from terse.measure.search import (
+    BARE_END,
     BRACKET_END,
     MAX_ROUNDS,
     PUSHOUT_FACTOR,
@@ -66,7 +67,7 @@ def solve(flop: Flop, name: str = "dfxtp_1 D setup_rising rise [0.01, 0.01]",
 
 def assert_final_bracket(s: Search, flop: Flop) -> None:
     """The criterion bracket is at most BRACKET_END wide and straddles the root; the
-    bare bracket holds the bare boundary and is at most BRACKET_END wide."""
+    bare bracket holds the bare boundary and is at most BARE_END wide."""
     lo, hi = s.bracket()
     assert 0 < hi - lo <= BRACKET_END
     assert lo < flop.root <= hi
@@ -77,7 +78,7 @@ def assert_final_bracket(s: Search, flop: Flop) -> None:
         assert lo_pt.delay > PUSHOUT_FACTOR * NOMINAL
     assert hi_pt.delay <= PUSHOUT_FACTOR * NOMINAL
     b_lo, b_hi = s.bare()
-    assert 0 < b_hi - b_lo <= BRACKET_END
+    assert 0 < b_hi - b_lo <= BARE_END
     assert b_lo <= flop.bare < b_hi
 
 
@@ -107,9 +108,14 @@ def test_failed_capture_inside_first_bracket_still_ends(bare, gap):
 
 
 def test_root_and_bare_boundary_in_one_bracket_gives_passing_end():
+    """A final criterion bracket whose low end is a failed capture: the passing end is
+    the value (the curve is not known below it)."""
     flop = Flop(-6 * PS, 0.01 * PS)
-    s = solve(flop)
+    s = Search("dfxtp_1 D setup_rising rise [0.01, 0.01]", NOMINAL, 1000 * PS)
+    offs = [-6.1 * PS, -5.9 * PS, 20 * PS]
+    s.add(offs, [flop(o) for o in offs])
     lo, hi = s.bracket()
+    assert (lo, hi) == (-6.1 * PS, -5.9 * PS)
     assert next(p for p in s.points if p.offset == lo).outcome == FAILED
     assert s.value() == hi
 

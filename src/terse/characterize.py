@@ -266,14 +266,16 @@ class ConstraintRunner:
 
 def constraint_tables(ctx: Context, constraint, progress=None):
     """rise_constraint and fall_constraint tables of one constraint (Liberty units), and
-    the searches behind them (for reports: bare boundaries, points, nominal delays)."""
+    the searches behind them (for reports: bare boundaries, points, nominal delays).
+
+    The searches run in waves, one a constrained-pin transition: every entry of the
+    first column starts at 0; the next column starts from its neighbour's value, and
+    later ones from the straight line through the two before (warm starts, §6)."""
     from terse.measure import search as S
     idx1, idx2 = ctx.cell.grid_index(constraint.template)
     load = ctx.cell.grid_index(ctx.cell.arcs[0]["template"])[1][0] * ctx.c_unit
     runner = ConstraintRunner(ctx, load)
-    searches, cases, order = [], {}, []
-    names = []
-    case_list = []
+    tables_ = []
     for table in ("rise_constraint", "fall_constraint"):
         if table not in constraint.criteria:
             continue
@@ -281,26 +283,43 @@ def constraint_tables(ctx: Context, constraint, progress=None):
             raise MeasurementError(f"{ctx.cell.name} {constraint.pin} {constraint.timing_type} "
                                    f"{table}: criterion {constraint.criteria[table]} is not "
                                    "built yet")
+        tables_.append(table)
+    entries = {}
+    for table in tables_:
         for i, sc in enumerate(idx1):
             for j, sd in enumerate(idx2):
                 case = ConstraintCase(constraint.timing_type, table, ctx.ramp(sc), ctx.ramp(sd))
                 name = (f"{ctx.cell.name} {constraint.pin} {constraint.timing_type} {table} "
                         f"at {ctx.corner.name}, {constraint.related_pin} transition {sc}, "
                         f"{constraint.pin} transition {sd}")
-                case_list.append(case)
-                names.append(name)
-                order.append((table, i, j))
-    nominals = runner.nominal(case_list, names)
-    for case, name, nom in zip(case_list, names, nominals, strict=True):
-        limit = case.sclk + case.sdat + 3 * nom
-        s = S.Search(name, nom, limit)
-        searches.append(s)
-        cases[id(s)] = case
-    S.run(searches, lambda asks: runner.evaluate(asks, cases), progress)
-    tables = {t: np.full((len(idx1), len(idx2)), np.nan) for t in constraint.criteria}
-    for (table, i, j), s in zip(order, searches, strict=True):
+                entries[(table, i, j)] = (case, name)
+    keys = list(entries)
+    nominals = runner.nominal([entries[k][0] for k in keys], [entries[k][1] for k in keys])
+    nominal = dict(zip(keys, nominals, strict=True))
+    done: dict[tuple, S.Search] = {}
+    for j in range(len(idx2)):
+        wave, cases = [], {}
+        for table in tables_:
+            for i in range(len(idx1)):
+                case, name = entries[(table, i, j)]
+                if j == 0:
+                    guess = 0.0
+                elif j == 1:
+                    guess = done[(table, i, 0)].value()
+                else:
+                    a, b = done[(table, i, j - 2)].value(), done[(table, i, j - 1)].value()
+                    guess = b + (b - a) * (idx2[j] - idx2[j - 1]) / (idx2[j - 1] - idx2[j - 2])
+                nom = nominal[(table, i, j)]
+                s = S.Search(name, nom, case.sclk + case.sdat + 3 * nom, guess)
+                wave.append(((table, i, j), s))
+                cases[id(s)] = case
+        S.run([s for _, s in wave], lambda asks, cases=cases: runner.evaluate(asks, cases),
+              progress)
+        done.update(wave)
+    tables = {t: np.full((len(idx1), len(idx2)), np.nan) for t in tables_}
+    for (table, i, j), s in done.items():
         tables[table][i, j] = s.value() / ctx.t_unit
-    return tables, list(zip(order, searches, strict=True))
+    return tables, [(k, done[k]) for k in keys]
 
 
 # ---------------------------------------------------------------- pin capacitance

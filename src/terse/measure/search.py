@@ -6,11 +6,17 @@ Offsets are signed so that a larger offset is always the safer side: for setup t
 data edge lies `offset` before the reference edge, for hold `offset` after it.
 
 Each round asks for up to K offsets a search; the caller simulates every search's
-offsets of a round together (one batch a round) and hands back the outcomes.  The
-pushout bracket keeps a failing point below and a passing point above; it ends when
-it is at most BRACKET_END wide, and the value is the root of a PCHIP interpolant
-of the captured points, found by scipy's brentq inside the final bracket.  The bare
-pass/fail boundary (where capture itself fails) is bracketed from the same rounds.
+offsets of a round together (one batch a round) and hands back the outcomes.  Round 0
+lies around a warm start (the neighbouring grid entry's value, where there is one);
+a bracket that is not found there is widened geometrically, on the side the points
+say, up to +-limit.  The pushout bracket keeps a failing point below and a passing
+point above.  Each refining round puts two offsets at its thirds (so it shrinks at
+least threefold) and four around the root of a PCHIP interpolant of the captured
+points (so it shrinks far more where the curve is smooth).  It ends when it is at
+most BRACKET_END wide, and the value is that interpolant's root, found by scipy's
+brentq inside the final bracket, whose two ends must straddle the criterion.  The
+bare pass/fail boundary (where capture itself fails) is bracketed from the same
+rounds, with K_BARE evenly spaced offsets a round, to BARE_END.
 """
 
 from __future__ import annotations
@@ -24,9 +30,12 @@ from scipy.optimize import brentq
 from terse.measure.outcome import CAPTURED, FAILED
 
 PUSHOUT_FACTOR = 1.05      # the specification's pushout factor
-K = 6                      # offsets a round for each bracket
-BRACKET_END = 0.25e-12     # a search ends on a bracket this wide (seconds)
-ROUND0 = (-60e-12, -20e-12, -5e-12, 5e-12, 20e-12, 60e-12)   # round 0 around the warm start
+K = 6                      # offsets a round for the criterion's bracket
+K_BARE = 4                 # offsets a round for the bare boundary's bracket
+BRACKET_END = 0.25e-12     # a search ends on a criterion bracket this wide (seconds)
+BARE_END = 1e-12           # and on a bare-boundary bracket this wide
+ROUND0 = (-160e-12, -40e-12, -10e-12, 10e-12, 40e-12, 160e-12)  # round 0 around the warm start
+GUIDED = (-0.03, -0.006, 0.006, 0.03)   # refining offsets around the estimated root, x width
 MAX_ROUNDS = 24
 
 
@@ -108,7 +117,7 @@ class Search:
         b = self.bracket()
         bb = self.bare_bracket()
         return (b is not None and b[1] - b[0] <= BRACKET_END and
-                bb is not None and bb[1] - bb[0] <= BRACKET_END)
+                bb is not None and bb[1] - bb[0] <= BARE_END)
 
     def next_offsets(self) -> list[float]:
         """The offsets to simulate in the next round (empty when done)."""
@@ -137,7 +146,7 @@ class Search:
                                       f"{self.limit * 1e12:.1f} ps)")
                 out += [min(hi + span * 2.0 ** k, self.limit) for k in range(K)]
         elif b[1] - b[0] > BRACKET_END:
-            out += _inside(*b)
+            out += self._refine(*b)
         bb = self.bare_bracket()
         if bb is None and b is not None:
             # Capture has not failed yet: look below the lowest point for it.
@@ -146,8 +155,8 @@ class Search:
             else:
                 raise SearchError(f"{self.name}: capture never fails down to "
                                   f"{lo * 1e12:.1f} ps (limit {self.limit * 1e12:.1f} ps)")
-        elif bb is not None and bb[1] - bb[0] > BRACKET_END:
-            out += _inside(*bb)
+        elif bb is not None and bb[1] - bb[0] > BARE_END:
+            out += _inside(*bb, K_BARE)
         seen = {p.offset for p in self.points}
         return sorted({o for o in out if o not in seen})
 
@@ -157,6 +166,34 @@ class Search:
                 raise SearchError(f"{self.name}: unknown outcome {outcome!r}")
             self.points.append(Point(o, outcome, delay))
         self.rounds += 1
+
+    def estimate(self, lo: float, hi: float) -> float | None:
+        """Root of the PCHIP interpolant of the captured points inside (lo, hi), if the
+        low end is captured (else the curve is not known there)."""
+        cap = [p for p in self._sorted() if p.outcome == CAPTURED]
+        lo_pt = next(p for p in self.points if p.offset == lo)
+        if lo_pt.outcome != CAPTURED or len(cap) < 2:
+            return None
+        f = PchipInterpolator([p.offset for p in cap],
+                              [p.delay - self.factor * self.nominal for p in cap])
+        flo, fhi = float(f(lo)), float(f(hi))
+        if not flo > 0 >= fhi:
+            return None
+        return float(brentq(f, lo, hi, xtol=1e-16)) if fhi < 0 else hi
+
+    def _refine(self, lo: float, hi: float) -> list[float]:
+        w = hi - lo
+        if w <= (K + 1) * BRACKET_END:
+            return _inside(lo, hi)
+        out = [lo + w / 3, lo + 2 * w / 3]
+        est = self.estimate(lo, hi)
+        if est is None:
+            return _inside(lo, hi)
+        for g in GUIDED:
+            o = est + g * w
+            if lo < o < hi:
+                out.append(o)
+        return out
 
     # ---- result
     def value(self) -> float:
@@ -191,8 +228,8 @@ class Search:
         return bb
 
 
-def _inside(lo: float, hi: float) -> list[float]:
-    return [lo + (hi - lo) * k / (K + 1) for k in range(1, K + 1)]
+def _inside(lo: float, hi: float, k: int = K) -> list[float]:
+    return [lo + (hi - lo) * n / (k + 1) for n in range(1, k + 1)]
 
 
 def run(searches: list[Search], evaluate, progress=None) -> None:
