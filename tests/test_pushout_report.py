@@ -74,7 +74,7 @@ def test_search_and_sweep_agree_on_synthetic_knee():
     c = searched_case()
     assert c.value == pytest.approx(EXACT, abs=0.3e-12)
     lo, hi = c.bare
-    assert lo <= BARE < hi and hi - lo <= S.BRACKET_END
+    assert lo <= BARE < hi and hi - lo <= S.BARE_END
     assert P.bare_bracket(c.points()) == c.bare
     assert P.crossing(c.points(), NOM) == pytest.approx(EXACT, abs=0.5e-12)
     row = P.case_row(c)

@@ -26,15 +26,7 @@ T1 = 100e-12               # first (state-setting) CLK edge starts here
 
 
 def thresholds(h: kit.Header) -> Thresholds:
-    n = h.number
-    return Thresholds(
-        input_rise=n("input_threshold_pct_rise"), input_fall=n("input_threshold_pct_fall"),
-        output_rise=n("output_threshold_pct_rise"), output_fall=n("output_threshold_pct_fall"),
-        slew_lower_rise=n("slew_lower_threshold_pct_rise"),
-        slew_upper_rise=n("slew_upper_threshold_pct_rise"),
-        slew_lower_fall=n("slew_lower_threshold_pct_fall"),
-        slew_upper_fall=n("slew_upper_threshold_pct_fall"),
-        slew_derate=n("slew_derate_from_library"))
+    return Thresholds.from_liberty(h.number)
 
 
 def settle_time(cl: float) -> float:

@@ -31,6 +31,21 @@ class Thresholds:
     slew_upper_fall: float = 80.0  # slew_upper_threshold_pct_fall
     slew_derate: float = 1.0  # slew_derate_from_library
 
+    LIBERTY = {
+        "input_rise": "input_threshold_pct_rise", "input_fall": "input_threshold_pct_fall",
+        "output_rise": "output_threshold_pct_rise", "output_fall": "output_threshold_pct_fall",
+        "slew_lower_rise": "slew_lower_threshold_pct_rise",
+        "slew_upper_rise": "slew_upper_threshold_pct_rise",
+        "slew_lower_fall": "slew_lower_threshold_pct_fall",
+        "slew_upper_fall": "slew_upper_threshold_pct_fall",
+        "slew_derate": "slew_derate_from_library",
+    }
+
+    @classmethod
+    def from_liberty(cls, number) -> "Thresholds":
+        """Thresholds from a library's attributes; number(liberty_name) -> float."""
+        return cls(**{field: number(name) for field, name in cls.LIBERTY.items()})
+
     def __post_init__(self) -> None:
         for name in (
             "input_rise",

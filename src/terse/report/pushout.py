@@ -464,8 +464,7 @@ def report(cases: list[Case], run: str, about: str, png: str, csv_name: str,
         "",
         ran + "  A cache hit is an analysis of the same deck text, ngspice version and "
         "model files run before (the key is built in terse.spice.ngspice.Runner); its "
-        "ngspice CPU is not in this figure.  Worker run folders were outside the tree "
-        "($TERSE_BUILD).",
+        "ngspice CPU is not in this figure.",
         "",
         "Not run here: hold_rising; the grid's other CLK and D transitions; other loads, "
         "corners and cells; the time-step halving check on these decks.",
