@@ -258,60 +258,80 @@ class ConstraintRunner:
 
 def constraint_tables(ctx: Context, constraint, progress=None):
     """rise_constraint and fall_constraint tables of one constraint (Liberty units), and
-    the searches behind them (for reports: bare boundaries, points, nominal delays).
+    the searches behind them: see cell_constraint_tables."""
+    [(tables, searches)] = cell_constraint_tables(ctx, [constraint], progress)
+    return tables, searches
 
-    The searches run in waves, one a constrained-pin transition: every entry of the
-    first column starts at 0; the next column starts from its neighbour's value, and
-    later ones from the straight line through the two before (warm starts, §6)."""
+
+def cell_constraint_tables(ctx: Context, constraints: list, progress=None):
+    """For each constraint of the list: (tables, [((table, i, j), Search)]), the tables in
+    Liberty units and the searches behind them (for reports: bare boundaries, points,
+    nominal delays).
+
+    All searches of the cell run together, one batch a round, in waves, one a
+    constrained-pin transition: every entry of the first column starts at 0; the next
+    column starts from its neighbour's value, and later ones from the straight line
+    through the two before (warm starts, §6)."""
     from terse.measure import search as S
-    idx1, idx2 = ctx.cell.grid_index(constraint.template)
     load = ctx.cell.grid_index(ctx.cell.arcs[0]["template"])[1][0] * ctx.c_unit
     runner = ConstraintRunner(ctx, load)
-    tables_ = []
-    for table in ("rise_constraint", "fall_constraint"):
-        if table not in constraint.criteria:
-            continue
-        if constraint.criteria[table] != "pushout":
-            raise MeasurementError(f"{ctx.cell.name} {constraint.pin} {constraint.timing_type} "
-                                   f"{table}: criterion {constraint.criteria[table]} is not "
-                                   "built yet")
-        tables_.append(table)
-    entries = {}
-    for table in tables_:
-        for i, sc in enumerate(idx1):
-            for j, sd in enumerate(idx2):
-                case = ConstraintCase(constraint.timing_type, table, ctx.ramp(sc), ctx.ramp(sd))
-                name = (f"{ctx.cell.name} {constraint.pin} {constraint.timing_type} {table} "
-                        f"at {ctx.corner.name}, {constraint.related_pin} transition {sc}, "
-                        f"{constraint.pin} transition {sd}")
-                entries[(table, i, j)] = (case, name)
+    entries = {}       # (n, table, i, j) -> (case, name)
+    grids = []
+    for n, con in enumerate(constraints):
+        idx1, idx2 = ctx.cell.grid_index(con.template)
+        grids.append((idx1, idx2))
+        for table in ("rise_constraint", "fall_constraint"):
+            if table not in con.criteria:
+                continue
+            if con.criteria[table] != "pushout":
+                raise MeasurementError(f"{ctx.cell.name} {con.pin} {con.timing_type} {table}: "
+                                       f"criterion {con.criteria[table]} is not built yet")
+            for i, sc in enumerate(idx1):
+                for j, sd in enumerate(idx2):
+                    case = ConstraintCase(con.timing_type, table, ctx.ramp(sc), ctx.ramp(sd))
+                    name = (f"{ctx.cell.name} {con.pin} {con.timing_type} {table} at "
+                            f"{ctx.corner.name}, {con.related_pin} transition {sc}, "
+                            f"{con.pin} transition {sd}")
+                    entries[(n, table, i, j)] = (case, name)
     keys = list(entries)
     nominals = runner.nominal([entries[k][0] for k in keys], [entries[k][1] for k in keys])
     nominal = dict(zip(keys, nominals, strict=True))
     done: dict[tuple, S.Search] = {}
-    for j in range(len(idx2)):
+    for j in range(max(len(g[1]) for g in grids)):
         wave, cases = [], {}
-        for table in tables_:
-            for i in range(len(idx1)):
-                case, name = entries[(table, i, j)]
-                if j == 0:
-                    guess = 0.0
-                elif j == 1:
-                    guess = done[(table, i, 0)].value()
-                else:
-                    a, b = done[(table, i, j - 2)].value(), done[(table, i, j - 1)].value()
-                    guess = b + (b - a) * (idx2[j] - idx2[j - 1]) / (idx2[j - 1] - idx2[j - 2])
-                nom = nominal[(table, i, j)]
-                s = S.Search(name, nom, case.sclk + case.sdat + 3 * nom, guess)
-                wave.append(((table, i, j), s))
-                cases[id(s)] = case
+        for (n, table, i, jj) in keys:
+            if jj != j:
+                continue
+            idx2 = grids[n][1]
+            case, name = entries[(n, table, i, j)]
+            if j == 0:
+                guess = 0.0
+            elif j == 1:
+                guess = done[(n, table, i, 0)].value()
+            else:
+                a, b = done[(n, table, i, j - 2)].value(), done[(n, table, i, j - 1)].value()
+                guess = b + (b - a) * (idx2[j] - idx2[j - 1]) / (idx2[j - 1] - idx2[j - 2])
+            nom = nominal[(n, table, i, j)]
+            s = S.Search(name, nom, case.sclk + case.sdat + 3 * nom, guess)
+            wave.append(((n, table, i, j), s))
+            cases[id(s)] = case
         S.run([s for _, s in wave], lambda asks, cases=cases: runner.evaluate(asks, cases),
               progress)
         done.update(wave)
-    tables = {t: np.full((len(idx1), len(idx2)), np.nan) for t in tables_}
-    for (table, i, j), s in done.items():
-        tables[table][i, j] = s.value() / ctx.t_unit
-    return tables, [(k, done[k]) for k in keys]
+    out = []
+    for n, con in enumerate(constraints):
+        idx1, idx2 = grids[n]
+        tables = {t: np.full((len(idx1), len(idx2)), np.nan)
+                  for t in ("rise_constraint", "fall_constraint") if t in con.criteria}
+        searches = []
+        for k in keys:
+            if k[0] != n:
+                continue
+            _, table, i, j = k
+            tables[table][i, j] = done[k].value() / ctx.t_unit
+            searches.append(((table, i, j), done[k]))
+        out.append((tables, searches))
+    return out
 
 
 # ---------------------------------------------------------------- pin capacitance
@@ -402,13 +422,13 @@ def characterize_cell(ctx: Context, progress: bool = True):
     for arc in ctx.cell.arcs:
         res.delays[arc_key(arc)] = phase(f"{arc['related_pin']}->{arc['pin']} tables",
                                          lambda arc=arc: delay_tables(ctx, arc))
-    for con in ctx.cell.constraints:
-        def prog(done, total, con=con):
-            if progress:
-                print(f"[terse] {con.pin} {con.timing_type}: {done}/{total} searches ended",
-                      file=sys.stderr, flush=True)
-        tabs, ss = phase(f"{con.pin} {con.timing_type} searches",
-                         lambda con=con, prog=prog: constraint_tables(ctx, con, prog))
+    def prog(done, total):
+        if progress:
+            print(f"[terse] constraint searches: {done}/{total} of a wave ended",
+                  file=sys.stderr, flush=True)
+    cons = ctx.cell.constraints
+    found = phase("constraint searches", lambda: cell_constraint_tables(ctx, cons, prog))
+    for con, (tabs, ss) in zip(cons, found, strict=True):
         res.constraints[con.timing_type] = tabs
         searches.append((con, ss))
     res.capacitance = phase("pin capacitance", lambda: capacitances(ctx))

@@ -29,7 +29,7 @@ from terse.spice.deck import Analysis, Circuit
 from terse.spice.raw import RawError, read_raw
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-DECK_SIZE = 24          # analyses a deck where the work allows (model loading costs ~5 s)
+DECK_SIZE = 20          # least analyses a deck where the work allows (model loading costs ~4 s)
 _ERROR_RE = re.compile(
     r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
     r"singular matrix|could not find|unknown subckt|no such vector",
@@ -165,8 +165,8 @@ class Runner:
             results.append(res)
             self.stats["analyses"] += len(job.analyses)
             self.stats["hits"] += len(job.analyses) - len(miss)
-            # Split the misses into decks of about DECK_SIZE analyses, but use
-            # every worker when there is less work than that.
+            # Split the misses into decks of at least DECK_SIZE analyses (one deck
+            # when there are fewer), as even as the count allows.
             for chunk in _chunks(miss, DECK_SIZE):
                 todo.append((j, job.circuit, job.section, chunk))
         if not todo:
@@ -220,8 +220,14 @@ class Runner:
 
 
 def _chunks(items: list, size: int) -> list[list]:
+    """items in n even chunks of at least `size` (one chunk when there are fewer)."""
     if not items:
         return []
-    n = max(1, -(-len(items) // size))
-    step = -(-len(items) // n)
-    return [items[i:i + step] for i in range(0, len(items), step)]
+    n = max(1, len(items) // size)
+    q, r = divmod(len(items), n)
+    out, k = [], 0
+    for c in range(n):
+        m = q + (1 if c < r else 0)
+        out.append(items[k:k + m])
+        k += m
+    return out

@@ -13,9 +13,9 @@ open; "open" names the part that will cover it.  Every open part stands in
 | R3 | setup, recovery and latch setup go negative | signed offsets, brackets on both sides of the edge (`measure/search.py`); `tests/test_search.py` (a root at -37 ps, roots at +-700 ps by widening); `tests/test_second_simulation.py::test_negative_hold_found_and_confirmed` with the second simulation at the written negative hold | covered for flop setup and hold; recovery and latch setup come with dfrtp_4 and dlxtp_1 |
 | R4 | the kit's grids differ per corner | one grid per cell in `cells/<cell>.toml`, written by `terse grid`; `tests/test_kit.py` checks that the kit's tt points are in it | partly: extension to the kit corners' span and added points are open (`terse:grid:extension`) |
 | R5 | a merged library has no corner signoff can judge | - | open: `terse:merge:signoff` (release 3) |
-| R6 | signoff's constraint test may disagree with the criteria | the first signoff run of the CI sample (`signoff run signoff/hd_seq.toml`, library run `20261219T204126Z-afeb648b`): all four setup and hold items of dfxtp_1 pass signoff's test (the cell works 5 % beyond each value and is disturbed 30 % short of it), so no `[models] differs` is needed for the pushout criterion | covered for `pushout`; `glitch` is decided when it is built |
+| R6 | signoff's constraint test may disagree with the criteria | the first signoff run of the CI sample (`signoff run signoff/hd_seq.toml`, on the library of run `20261219T204126Z-afeb648b`, whose tables equal those of the committed run `20261219T210840Z-afeb648b`): all four setup and hold items of dfxtp_1 pass signoff's test (the cell works 5 % beyond each value and is disturbed 30 % short of it), so no `[models] differs` is needed for the pushout criterion | covered for `pushout`; `glitch` is decided when it is built |
 | R7 | the inversion report's single brentq root | - | open: `terse:inversion` (release 2) |
-| R8 | constraint searches cost more than a session | warm starts by constrained-pin transition, K = 6, all searches of a wave in one batch a round (`characterize.constraint_tables`); the measured cost of dfxtp_1 at tt stands in its `.summary.txt` beside the library | partly: the five-cell budget can be measured only with five cells (`terse:review:R8`) |
+| R8 | constraint searches cost more than a session | warm starts by constrained-pin transition, K = 6, all searches of the cell in one batch a round, decks of at least 20 analyses (`characterize.cell_constraint_tables`, `spice/ngspice.py`); the measured cost of dfxtp_1 at tt stands in its `.summary.txt` beside the library | partly: the five-cell budget can be measured only with five cells (`terse:review:R8`) |
 | R9 | CI over 60 minutes on 2 cores | `.ci/run` prints its time; only `hd_seq` at one corner runs today | partly (`terse:review:R9`) |
 | R10 | search tolerance and an exact fit eat the 5 ps bound | searches end on a 0.25 ps bracket whose ends straddle the criterion, value by brentq on a PCHIP interpolant (`tests/test_search.py`); `tests/test_time_step.py` halves the max step on the fastest edge and sees every crossing move by less than 0.1 ps | covered for searches and steps; the surface fit part comes with release 2 |
 | R11 | raw-file cache fills the disk through fault copies | cache in `$TERSE_CACHE` outside the project, float32 probed vectors only, written to a temporary name and renamed, `terse cache --max-gb` (`tests/test_cache.py`) | covered |
