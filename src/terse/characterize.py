@@ -13,9 +13,9 @@ import numpy as np
 from terse import kit
 from terse.cells import Cell
 from terse.measure import outcome
-from terse.measure.crossings import MissingCrossing, first_crossing
+from terse.measure.crossings import MissingCrossing
 from terse.measure.delay import Thresholds, propagation_delay, ramp_full_time, transition
-from terse.spice.deck import Circuit, num
+from terse.spice.deck import Analysis, Circuit, num
 from terse.spice.ngspice import Job, Runner
 
 # Time steps: the max step of every transient.  A test halves it on one deck and
@@ -93,7 +93,6 @@ def delay_tables(ctx: Context, arc: dict) -> dict[str, np.ndarray]:
     circuit = Circuit.render("delay_flop.sp", ctx.fields(
         sclk0=num(ctx.ramp(idx1[0])), cl0=num(idx2[0] * ctx.c_unit),
         tq0=num(settle_time(idx2[0] * ctx.c_unit))))
-    from terse.spice.deck import Analysis
     analyses, points = [], []
     for i, s in enumerate(idx1):
         for j, c in enumerate(idx2):
@@ -190,12 +189,10 @@ class ConstraintRunner:
     def __init__(self, ctx: Context, load: float):
         self.ctx = ctx
         self.load = load           # farads on Q
-        idx1, idx2 = (None, None)
         self.circuit = Circuit.render("constraint_flop.sp", ctx.fields(
             sclk0=num(TFAST), sdat0=num(TFAST), cl=num(load), t2=num(T1 + 1e-9)))
 
     def analysis(self, case: ConstraintCase, offset: float):
-        from terse.spice.deck import Analysis
         t2, td, tstop = case.timing(offset)
         dinit, dbefore, dafter = case.levels
         c = self.ctx.cell
@@ -243,7 +240,6 @@ class ConstraintRunner:
         return out
 
     def nominal(self, cases: list[ConstraintCase], names: list[str]) -> list[float]:
-        from terse.spice.deck import Analysis  # noqa: F401
         analyses = [self.analysis(c, c.nominal_offset()) for c in cases]
         [vecs] = self.ctx.runner.run([Job(self.circuit, analyses, self.ctx.corner.process)])
         out = []
@@ -346,7 +342,6 @@ def capacitances(ctx: Context) -> dict[str, tuple[float, float]]:
     The ramp is the grid's first transition; the other inputs are held at 0 (and the
     cell's side pins at their side level)."""
     from terse.measure.capacitance import CapacitanceError, capacitance
-    from terse.spice.deck import Analysis
     first = ctx.cell.grid_index(ctx.cell.arcs[0]["template"])[0][0]
     sin = ctx.ramp(first)
     inputs = [p for p, d in ctx.cell.pins.items() if d["direction"] == "input"]
