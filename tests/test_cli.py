@@ -12,6 +12,7 @@ def run(capsys, *argv):
 
 
 @pytest.mark.parametrize("command", ["characterize", "grid", "roundtrip", "cache", "pushout",
+                                     "plain-study",
                                      "scale", "inversion", "merge", "subset"])
 def test_help(capsys, command):
     with pytest.raises(SystemExit) as e:

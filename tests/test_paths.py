@@ -2,9 +2,9 @@
 
 sta/paths.tcl reads the committed library and sta/paths.v (dfxtp_1 flops only, no
 parasitics) and prints the arrival at each D pin that a flop's Q drives.  The same
-netlist, built from the kit's plain subcircuits, runs once in ngspice with the clock
-a linear ramp of the STA input transition; the arrival is CLK 50 % to net 50 % at
-two clock edges, one rising and one falling D on each net.  Each STA arrival must
+netlist, built from the extracted subcircuits the library was characterised on, runs
+once in ngspice with the clock a linear ramp of the STA input transition; the arrival
+is CLK 50 % to net 50 % at two clock edges, one rising and one falling D on each net.  Each STA arrival must
 lie within 10 % of the ngspice arrival of the same edge.
 """
 
@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from terse import kit
+from terse import kit, netlist
 from terse.liberty import view
 from terse.liberty.ast import unquote
 from terse.liberty.parse import parse_file
@@ -124,11 +124,11 @@ def _netlist() -> tuple[str, list[str], list[str], list[tuple[str, str, dict[str
 
 
 def _instances(insts) -> str:
-    """SPICE instance lines in the kit subcircuit's port order; supplies by name."""
+    """SPICE instance lines in the subcircuit's port order; supplies by name."""
     lines = []
     for cell, inst, pins in insts:
         assert cell == CELL, f"{NETLIST}: instance {inst} is a {cell}, not {CELL}"
-        ports = kit.subckt_ports(cell)
+        ports = netlist.ports(cell)
         nodes = []
         for port in ports:
             if port in POWER:
@@ -158,7 +158,7 @@ def spice(sta, th, tmp_path_factory):
     assert nets, f"{NETLIST}: no Q drives a D"
     circuit = Circuit.render("path.sp", {
         "design": top, "cell": CELL, "corner": CORNER,
-        "models": str(kit.model_path()), "section": SECTION, "subckt": kit.subckt(CELL),
+        "models": str(kit.model_path()), "section": SECTION, "subckt": netlist.subckt(CELL),
         "temp": num(corner.temp), "vdd": num(vdd), "period": num(PERIOD), "t0": num(T0),
         "tclk": num(tclk), "tdin": num(TDIN), "clock": "clk", "data": "din",
         "instances": _instances(insts),

@@ -49,3 +49,20 @@ def test_garbled_rows_fail(tmp_path, text):
 
 def test_missing_file_fails(tmp_path):
     assert pending.main([str(tmp_path / "none")]) == 1
+
+
+def test_find_row(tmp_path):
+    p = write(tmp_path, "terse:miss:a_case  2 ps short\nterse:cell:x  not built yet\n")
+    assert pending.find(p, "terse:miss:a_case").reason == "2 ps short"
+    assert pending.find(p, "terse:miss:other") is None
+
+
+def test_find_key_listed_twice_fails(tmp_path):
+    p = write(tmp_path, "terse:miss:a_case  one\nterse:miss:a_case  two\n")
+    with pytest.raises(pending.PendingError, match="listed 2 times"):
+        pending.find(p, "terse:miss:a_case")
+
+
+def test_find_in_missing_file_fails(tmp_path):
+    with pytest.raises(pending.PendingError):
+        pending.find(tmp_path / "none", "terse:miss:a_case")

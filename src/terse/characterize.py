@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from terse import kit
+from terse import kit, netlist
 from terse.cells import Cell
 from terse.measure import outcome
 from terse.measure.crossings import MissingCrossing
@@ -40,9 +40,11 @@ class Context:
     corner: kit.Corner
     header: kit.Header
     runner: Runner
+    flavour: str = netlist.DEFAULT
     th: Thresholds = field(init=False)
 
     def __post_init__(self):
+        netlist.check_flavour(self.flavour)
         self.th = thresholds(self.header)
 
     @property
@@ -71,10 +73,10 @@ class Context:
         c = self.cell
         f = {
             "cell": c.name, "corner": self.corner.name, "models": str(kit.model_path()),
-            "section": self.corner.process, "subckt": kit.subckt(c.name),
+            "section": self.corner.process, "subckt": netlist.subckt(c.name, self.flavour),
             "temp": num(self.corner.temp), "vdd": num(self.vdd), "tfast": num(TFAST),
             "clock": c.clock, "data": c.data, "output": c.output,
-            "ports": " ".join(kit.subckt_ports(c.name)),
+            "ports": " ".join(netlist.ports(c.name, self.flavour)),
             "side_sources": self.side_sources(),
         }
         f.update(extra)

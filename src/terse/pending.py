@@ -48,6 +48,14 @@ def read(path) -> list[Row]:
     return rows
 
 
+def find(path, key: str) -> Row | None:
+    """The row of `key`, or None; a key listed twice is garbled."""
+    found = [r for r in read(path) if r.key == key]
+    if len(found) > 1:
+        raise PendingError(f"{path}: {key} is listed {len(found)} times")
+    return found[0] if found else None
+
+
 def accuracy_rows(rows: list[Row]) -> list[Row]:
     return [r for r in rows if ACCURACY.search(r.key)]
 

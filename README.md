@@ -2,18 +2,22 @@
 
 TERSE characterises sky130_fd_sc_hd sequential cells with its own ngspice runs, writes
 Liberty (NLDM) that OpenSTA and Yosys read, and parses and writes Liberty.  Release 1
-builds sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80: CLK->Q delay and transition tables,
-setup and hold by the 1.05 pushout criterion, and pin capacitance.  What is not built
-yet is listed, a row each, in `signoff/pending`.
+builds sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 on the extracted netlist of the kit's
+layout: CLK->Q delay and transition tables, setup and hold by the 1.05 pushout
+criterion, and pin capacitance.  What is not built yet is listed, a row each, in
+`signoff/pending`.
 
 ## On a fresh machine
 
     make lib     # the main job: dfxtp_1 at tt_025C_1v80 into libraries/tt_025C_1v80/
     make test    # the tests
 
+`make netlists` remakes the committed extracted netlists (it needs `signoff`).
+
 Both make a virtual environment in `.venv` first.  `.ci/run` is what CI runs: it
 installs what it uses, runs `make test`, builds the CI sample from an empty cache,
-runs `signoff run signoff/hd_seq.toml`, and prints `signoff/pending`.
+makes the extracted netlists again, runs `signoff run signoff/hd_seq.toml`, and prints
+`signoff/pending`.
 
 ## Tools it needs
 
@@ -23,11 +27,30 @@ runs `signoff run signoff/hd_seq.toml`, and prints `signoff/pending`.
 - `signoff`, the project's sign-off command.  Only a last line `SIGNOFF PASS` is signed
   off; `SIGNOFF OPEN` means that all that failed stands in `signoff/pending`.
 
+## Netlists
+
+Every shipped library is characterised on the extracted subcircuit of the cell's layout
+in the kit, the same netlist that signoff simulates (`parasitics = "c"` in
+`signoff/hd_seq.toml`).  The kit's plain SPICE subcircuits carry no diffusion areas and
+no wiring capacitance, and come out about 20 % fast against the kit's own tables.  They
+stay available as a study flavour (`--netlist plain`), written under its own library
+name (`terse_sky130_fd_sc_hd_seq_plain__CORNER`) into `OUT/plain/CORNER/`.
+
+The extracted netlists are committed in `src/terse/netlists/`, one file a cell, as
+generated files.  `make netlists` makes them with `signoff extract signoff/hd_seq.toml
+CELL` (Magic, C only, the schematic's port order) and puts a first line naming that
+command in front.  We commit them rather than extract at build time, so that
+`terse characterize` needs neither Magic nor signoff, and so that a change of the
+extraction shows up as a diff of the netlist and of the deck text that keys the cache.
+CI makes them again into `build/netlists/` and signoff's `[[rebuilt]]` check compares
+the two.
+
 ## Commands
 
-    terse characterize [--cell CELL] [--corner CORNER] [--out DIR]   # Liberty from ngspice
+    terse characterize [--cell CELL] [--corner CORNER] [--netlist extracted|plain] [--out DIR]
     terse grid CELL                    # the cell's one grid, from the kit's tt index points
     terse pushout                      # the 5 % pushout study of dfxtp_1 (reports/)
+    terse plain-study                  # plain against extracted netlist at the kit corners (reports/)
     terse roundtrip FILE...            # parse, write, parse and compare Liberty
     terse cache [--max-gb N]           # the result cache in $TERSE_CACHE (default ~/.cache/terse)
 
@@ -39,6 +62,7 @@ cores), `TERSE_CACHE`, `TERSE_BUILD` (run folders; default `build`).
 `src/terse/spice/templates/` SPICE deck templates; `src/terse/spice/` rendering, the
 ngspice runner, raw reader and cache; `src/terse/measure/` crossings, delay, search and
 capacitance; `src/terse/liberty/` the Liberty AST, parser, writer and tables;
-`src/terse/cells/` one description a cell with its grid; `libraries/` committed Liberty
+`src/terse/cells/` one description a cell with its grid; `src/terse/netlists/` the
+extracted subcircuits (generated); `libraries/` committed Liberty
 (generated); `reports/` short reports; `signoff/` sign-off configuration and the
 pending list; `docs/review.md` the design review's findings and what covers each.
