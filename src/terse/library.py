@@ -22,8 +22,8 @@ PLAIN_PREFIX = "terse_sky130_fd_sc_hd_seq_plain__"
 
 
 def library_name(corner: kit.Corner, flavour: str = netlist.DEFAULT) -> str:
-    """The shipped (extracted) libraries keep the plain name; a plain-netlist study
-    library says so in its name, so the two never share a file."""
+    """Shipped (extracted) libraries keep the short name; a plain-netlist study library
+    says so in its name, so the two never share a file."""
     prefix = PLAIN_PREFIX if netlist.check_flavour(flavour) == netlist.PLAIN else LIBRARY_PREFIX
     return prefix + corner.name
 

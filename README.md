@@ -32,8 +32,9 @@ makes the extracted netlists again, runs `signoff run signoff/hd_seq.toml`, and 
 Every shipped library is characterised on the extracted subcircuit of the cell's layout
 in the kit, the same netlist that signoff simulates (`parasitics = "c"` in
 `signoff/hd_seq.toml`).  The kit's plain SPICE subcircuits carry no diffusion areas and
-no wiring capacitance, and come out about 20 % fast against the kit's own tables.  They
-stay available as a study flavour (`--netlist plain`), written under its own library
+no wiring capacitance, and their CLK->Q tables come out 15 to 35 % fast against the
+kit's own (median bias at the four kit corners, run `20261220T043633Z-dfb32dfd` in
+`reports/plain-netlist.md`).  They stay available as a study flavour (`--netlist plain`), written under its own library
 name (`terse_sky130_fd_sc_hd_seq_plain__CORNER`) into `OUT/plain/CORNER/`.
 
 The extracted netlists are committed in `src/terse/netlists/`, one file a cell, as

@@ -1,7 +1,8 @@
 # Design review: findings and what covers them
 
-The plan's design review lists thirteen findings, R1 to R13.  This table names, for
-each, the test or run of this project that covers it and its state.  "Covered" means
+The plan's design review lists findings R1 to R23.  This table names, for R1 to R13,
+R18 and R23, the test or run of this project that covers each and its state.  R14 to
+R17 are the second review's four cases below; R19 to R22 are not in this table yet.  "Covered" means
 the named test or run exists and passes in CI; "partly" says which part is still
 open; "open" names the part that will cover it.  Every open part stands in
 `signoff/pending`.
@@ -21,6 +22,19 @@ open; "open" names the part that will cover it.  Every open part stands in
 | R11 | raw-file cache fills the disk through fault copies | cache in `$TERSE_CACHE` outside the project, float32 probed vectors only, written to a temporary name and renamed, `terse cache --max-gb` (`tests/test_cache.py`) | covered |
 | R12 | parser speed target and round-trip corpus | CI round-trips the kit's tt hd library and one hdll library (`tests/test_liberty_parse.py`) | partly: the benchmark and `make test-full` are open (`terse:parser:benchmark`, `terse:parser:test_full`) |
 | R13 | stale cache after a model change; partial entries | the key holds the ngspice version line, the model file's path, the section and the sha256 of every model file the section includes; atomic writes (`tests/test_cache.py`) | covered |
+| R18 | plain and extracted libraries of one corner share a path | a plain-netlist library is named `terse_sky130_fd_sc_hd_seq_plain__CORNER` and written to `OUT/plain/CORNER/`, the header comment of each library names its flavour (`tests/test_netlist.py`) | covered for direct libraries; the unseen test's check of the header comes with the unseen set |
+| R23 | the plain netlist misses its own bound at ss and makes a setup cliff | see the row below | see below |
+
+### R23: the plain netlist
+
+The third round found that the kit's plain netlists, which carry no diffusion areas and
+no wiring capacitance, miss the specification's plain bound at ss and make a cliff in
+dfxtp_1's falling setup.  Both cases were run here on dfxtp_1.
+
+| failing case | severity | fix | covered by |
+|---|---|---|---|
+| ss_n40C_1v76 on the plain netlist: the delay and slew tables are 35.22 % from the kit's at the median (bound 25 %), 25.42 % at ff_n40C_1v95, and fast at every kit corner (bias -15 to -35 %) | high: a plain library fails the kit median at ss and is optimistic for setup paths everywhere | every shipped library is characterised on the extracted netlist (`--netlist extracted`, the default; `parasitics = "c"` in `signoff/hd_seq.toml`) and held to 10 %; the plain netlist stays a study under its own name | `reports/plain-netlist.md`, run `20261220T043633Z-dfb32dfd`: extracted 5.06, 4.29 and 4.93 % at tt_025C_1v80, tt_100C_1v80 and ss_n40C_1v76; signoff's reference on the rebuilt library of run `20261220T041545Z-eba56a1b` gives `kit_median_error_tt_025C_1v80_extracted_pct` = 5.06.  ff_n40C_1v95 stays open at 16.71 % (extracted) with that corner in `signoff/pending` |
+| dfxtp_1 setup_rising fall_constraint on the plain netlist, CLK 1.5 ns, D 0.01 ns: CLK->Q levels off at 1.062 x nominal from 23 to 123 ps of offset, so the 1.05 point (188.17 ps) lies past the plateau and the table jumps about 100 ps between CLK 1.1 and 1.2 ns | high: bilinear interpolation up to about 97 ps off between grid points | the same: on the extracted netlist the plateau lies at 1.028 x nominal and the 1.05 point (-51.65 ps) falls on the steep knee, 21.4 ps above the bare boundary | `reports/pushout-dfxtp_1.md`, run `20261220T041809Z-2cf46e42` (both netlists at that point); the setup sweep of `reports/plain-netlist.md`, run `20261220T043633Z-dfb32dfd`, CLK 0.5 to 1.5 ns in 0.1 ns steps: plain jumps +99.87 ps between 1.1 and 1.2 ns, extracted falls smoothly from 17.87 to -51.65 ps with no step larger than 11.71 ps |
 
 ## Second review of the plan
 
