@@ -322,20 +322,25 @@ def write_csv(path: Path, entries: list[Entry], run: str, ran: str) -> None:
                         "error_pct": f"{e.error:.4f}"})
 
 
-def read_csv(path: Path) -> tuple[str, str, list[Entry]]:
-    """(run id, what-was-run line, entries) from a CSV written by write_csv."""
-    path = Path(path)
+def _open_csv(path: Path, fields: tuple[str, ...], hint: str):
+    """(run id, what-was-run line, row reader) of a CSV written by this module."""
     if not path.is_file():
-        raise PlainStudyError(f"{path}: no such file (run `terse plain-study` to make it)")
+        raise PlainStudyError(f"{path}: no such file ({hint})")
     lines = path.read_text().splitlines()
     if len(lines) < 3 or not lines[0].startswith(f"# {GENERATED}, run "):
         raise PlainStudyError(f"{path}: the first line names no run of terse plain-study")
     run = lines[0].rsplit(", run ", 1)[1].strip()
     ran = lines[1].removeprefix("# ").strip()
     reader = csv.DictReader(lines[2:])
-    if tuple(reader.fieldnames or ()) != CSV_FIELDS:
-        raise PlainStudyError(f"{path}:3: columns {reader.fieldnames}, expected "
-                              f"{list(CSV_FIELDS)}")
+    if tuple(reader.fieldnames or ()) != fields:
+        raise PlainStudyError(f"{path}:3: columns {reader.fieldnames}, expected {list(fields)}")
+    return run, ran, reader
+
+
+def read_csv(path: Path) -> tuple[str, str, list[Entry]]:
+    """(run id, what-was-run line, entries) from a CSV written by write_csv."""
+    path = Path(path)
+    run, ran, reader = _open_csv(path, CSV_FIELDS, "run `terse plain-study` to make it")
 
     entries = []
     for n, row in enumerate(reader, start=4):
@@ -387,18 +392,9 @@ def write_setup_csv(path: Path, sweep: Sweep, run: str) -> None:
 def read_setup_csv(path: Path) -> tuple[str, Sweep]:
     """(run id, sweep) from a CSV written by write_setup_csv."""
     path = Path(path)
-    if not path.is_file():
-        raise PlainStudyError(f"{path}: no such file (the setup sweep's CSV must lie beside "
-                              "the delay tables' one; run `terse plain-study` to make both)")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3 or not lines[0].startswith(f"# {GENERATED}, run "):
-        raise PlainStudyError(f"{path}: the first line names no run of terse plain-study")
-    run = lines[0].rsplit(", run ", 1)[1].strip()
-    ran = lines[1].removeprefix("# ").strip()
-    reader = csv.DictReader(lines[2:])
-    if tuple(reader.fieldnames or ()) != SETUP_FIELDS:
-        raise PlainStudyError(f"{path}:3: columns {reader.fieldnames}, expected "
-                              f"{list(SETUP_FIELDS)}")
+    run, ran, reader = _open_csv(path, SETUP_FIELDS,
+                                 "the setup sweep's CSV must lie beside the delay tables' one; "
+                                 "run `terse plain-study` to make both")
 
     rows = []
     for n, row in enumerate(reader, start=4):
