@@ -309,17 +309,22 @@ def _number(x: float) -> str:
     return f"{x:.9g}"
 
 
-def write_csv(path: Path, entries: list[Entry], run: str, ran: str) -> None:
+def _write_rows(path: Path, fields: tuple[str, ...], run: str, ran: str,
+                rows: list[dict]) -> None:
     with open(path, "w", newline="") as f:
         f.write(f"# {GENERATED}, run {run}\n")
         f.write(f"# {ran}\n")
-        w = csv.DictWriter(f, fieldnames=CSV_FIELDS)
+        w = csv.DictWriter(f, fieldnames=fields)
         w.writeheader()
-        for e in entries:
-            w.writerow({"corner": e.corner, "flavour": e.flavour, "table": e.table,
-                        "clk_transition_ns": _number(e.transition), "load_pf": _number(e.load),
-                        "ours_ns": _number(e.ours), "kit_ns": _number(e.kit),
-                        "error_pct": f"{e.error:.4f}"})
+        w.writerows(rows)
+
+
+def write_csv(path: Path, entries: list[Entry], run: str, ran: str) -> None:
+    rows = [{"corner": e.corner, "flavour": e.flavour, "table": e.table,
+             "clk_transition_ns": _number(e.transition), "load_pf": _number(e.load),
+             "ours_ns": _number(e.ours), "kit_ns": _number(e.kit),
+             "error_pct": f"{e.error:.4f}"} for e in entries]
+    _write_rows(path, CSV_FIELDS, run, ran, rows)
 
 
 def _open_csv(path: Path, fields: tuple[str, ...], hint: str):
@@ -374,19 +379,16 @@ def setup_csv_path(path: Path) -> Path:
 
 
 def write_setup_csv(path: Path, sweep: Sweep, run: str) -> None:
-    with open(path, "w", newline="") as f:
-        f.write(f"# {GENERATED}, run {run}\n")
-        f.write(f"# {sweep.ran}\n")
-        w = csv.DictWriter(f, fieldnames=SETUP_FIELDS)
-        w.writeheader()
-        for flavour in FLAVOURS:
-            points = sweep_of(sweep.points, flavour)
-            sizes = [""] + [f"{s.size:.4f}" for s in steps(points)]
-            for p, size in zip(points, sizes, strict=True):
-                w.writerow({"flavour": p.flavour, "clk_transition_ns": _number(p.transition),
-                            "nominal_ps": _number(p.nominal), "setup_ps": _number(p.setup),
-                            "bare_failed_ps": _number(p.failed),
-                            "bare_captured_ps": _number(p.captured), "step_ps": size})
+    rows = []
+    for flavour in FLAVOURS:
+        points = sweep_of(sweep.points, flavour)
+        sizes = [""] + [f"{s.size:.4f}" for s in steps(points)]
+        for p, size in zip(points, sizes, strict=True):
+            rows.append({"flavour": p.flavour, "clk_transition_ns": _number(p.transition),
+                         "nominal_ps": _number(p.nominal), "setup_ps": _number(p.setup),
+                         "bare_failed_ps": _number(p.failed),
+                         "bare_captured_ps": _number(p.captured), "step_ps": size})
+    _write_rows(path, SETUP_FIELDS, run, sweep.ran, rows)
 
 
 def read_setup_csv(path: Path) -> tuple[str, Sweep]:
