@@ -7,7 +7,7 @@ LIB     = terse_sky130_fd_sc_hd_seq__$(CORNER)
 SPEC_CELLS = $(addprefix sky130_fd_sc_hd__,dfxtp_1 dfrtp_4 sdfxtp_1 edfxtp_1 dlxtp_1)
 NETLISTS ?= src/terse/netlists
 
-.PHONY: venv lib ci-sample test test-full bench signoff pending grid pushout netlists plain-study
+.PHONY: venv lib ci-sample test test-full bench signoff pending grid grid-refine cliffs print-cells pushout netlists plain-study
 
 venv: .venv/bin/terse
 .venv/bin/terse: pyproject.toml
@@ -15,9 +15,14 @@ venv: .venv/bin/terse
 	.venv/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-# The main job: characterise the cells at the corner into libraries/ (committed).
+# The main job: characterise the cells at the corner into libraries/ (committed), then
+# check every constraint table between its grid points (reports/grid-CELL-CORNER.md).
 lib: venv
 	$(TERSE) characterize $(addprefix --cell ,$(CELLS)) --corner $(CORNER) --out libraries
+	for c in $(CELLS); do \
+	  $(TERSE) between libraries/$(CORNER)/$(LIB).lib --cell $$c \
+	    --report reports/grid-$${c#sky130_fd_sc_hd__}-$(CORNER).md || exit 1; \
+	done
 
 # The CI sample: the same job into build/lib/, compared with libraries/ by signoff's [[rebuilt]].
 ci-sample: venv
@@ -47,6 +52,14 @@ bench: venv
 grid: venv
 	$(TERSE) grid $(CELLS)
 
+# Each constraint table's own axes, refined by the between-point check at the corner.
+grid-refine: venv
+	$(TERSE) grid $(CELLS) --refine --corner $(CORNER)
+
+# One constraint table swept for cliffs at 1.60, 1.80 and 1.95 V, 25 C.
+cliffs: venv
+	for c in $(CELLS); do $(TERSE) cliffs --cell $$c --corner $(CORNER) || exit 1; done
+
 pushout: venv
 	$(TERSE) pushout
 
@@ -55,6 +68,9 @@ plain-study: venv
 
 signoff:
 	signoff run signoff/hd_seq.toml
+
+print-cells:
+	@echo $(CELLS)
 
 pending: venv
 	$(PYTHON) -m terse.pending signoff/pending

@@ -118,10 +118,14 @@ problem.
      - Warm starts (nearest corner or neighbouring entry, 20 ps either side), K = 6,
        all searches of a cell in one deck a round, decks of at least 20 analyses, and a
        budget of 25 CPU-min a corner (goal 15).
-     - Open: ``terse:review:R8``. The cost of dfxtp_1 at tt from an empty cache (21.6
-       ngspice CPU-min, 38 transients a constraint entry, run
-       ``20261220T041545Z-eba56a1b``) stands in the ``.summary.txt`` beside the
-       library. The five-cell budget can be measured only with five cells.
+     - Open: ``terse:review:R8``. The search looks for the 1.05 point only (the bare
+       boundary only where a study or test asks), starts refined points from their
+       interpolated neighbours, and puts no more decks in a batch than workers. A
+       constraint entry of dfxtp_1 at tt now costs 12.2 transients, against 38 before
+       (run ``20261220T104344Z-eba56a1b``, in the ``.summary.txt`` beside the library;
+       ``tests/test_search.py`` holds the cost cases). The refined grid has 157 entries
+       in place of 36, so the corner took 52.7 ngspice CPU-min on a day the machine ran
+       about half as fast, and one cell alone overruns the five-cell budget.
    * - R9
      - Every configuration whole plus four faults that each re-run arcs on a copy
        (about 16 min each) comes to about 93 min on 2 cores. A fault that changes the
@@ -235,7 +239,13 @@ problem.
        where it shows, and the bracket ends join that table's axes. Each corner's
        related-pin ``max_transition`` comes from its own bracket where the bound cannot
        otherwise hold.
-     - Open: ``terse:grid:extension`` and ``terse:grid:between_points``.
+     - Open: ``terse:grid:extension``. At tt on the extracted netlist the refinement
+       found no cliff in any of dfxtp_1's four constraint tables, and sweeps of setup
+       fall at D 0.01 ns along CLK's transition at 1.60, 1.80 and 1.95 V found none
+       either (``reports/grid-dfxtp_1-tt_025C_1v80.md``, section "Cliffs across
+       supply"). Cliff location by bisection is covered by
+       ``tests/test_between.py::test_cliff_located_by_bisection`` and
+       ``test_steep_slope_is_not_a_cliff``.
    * - R20
      - tt_125C_1v62 is only scaled. An entry on the wrong side of the cliff is about
        100 ps off and still passes signoff's rough test, because the cell captures at
@@ -254,8 +264,12 @@ problem.
        intervals. A search costs at most 20 transients an entry, the budgets are
        restated from the grid study's counts, and the CI sample stays one cell at one
        corner.
-     - Open: ``terse:grid:between_points``, ``terse:review:R8`` and
-       ``terse:review:R9``.
+     - Open: ``terse:review:R8`` and ``terse:review:R9``. Each constraint table has
+       its own axes in ``cells/<cell>.toml`` and in its Liberty group
+       (``tests/test_grid_axes.py``), and ``terse grid --refine`` adds points only in
+       the failing intervals of that table (``tests/test_between.py``). dfxtp_1's four
+       tables at tt hold 5 ps at all 375 probes between grid points (run
+       ``20261220T105413Z-feb4e993``) at 12.2 transients an entry.
    * - R22
      - tt lowers CLK's ``max_transition`` or leaves a table out, and a scaled corner
        does not. Merge then either fails on unequal arcs or keeps the wider limit,

@@ -37,7 +37,7 @@ EXACT = BARE + A / (0.05 * NOM)
 
 def searched_case(table="rise_constraint", related=0.01, flavour="extracted",
                   curve=model) -> P.Case:
-    s = S.Search("synthetic", NOM, limit=1e-9)
+    s = S.Search("synthetic", NOM, limit=1e-9, bare_boundary=True)
     S.run([s], lambda asks: [[curve(o) for o in offs] for _, offs in asks])
     c = P.Case(table, related, 0.01, NOM, 1.5e-9, flavour,
                search=[P.Point(p.offset, p.outcome, p.delay) for p in s.points],

@@ -5,7 +5,8 @@ import pytest
 from terse.spice.ngspice import DECK_SIZE, _chunks
 
 
-@pytest.mark.parametrize("n", [1, 19, 20, 21, 39, 40, 41, 121, 139, 1000])
+@pytest.mark.parametrize("n", [1, DECK_SIZE - 1, DECK_SIZE, DECK_SIZE + 1, 2 * DECK_SIZE - 1,
+                               2 * DECK_SIZE, 2 * DECK_SIZE + 1, 121, 139, 1000])
 def test_decks_hold_at_least_deck_size_and_even(n):
     chunks = _chunks(list(range(n)), DECK_SIZE)
     assert [x for c in chunks for x in c] == list(range(n))
@@ -15,6 +16,17 @@ def test_decks_hold_at_least_deck_size_and_even(n):
         assert min(sizes) >= DECK_SIZE
     else:
         assert sizes == [n]
+
+
+@pytest.mark.parametrize("n, most, decks", [(1000, 2, 2), (1000, 8, 8), (2 * DECK_SIZE - 1, 8, 1),
+                                            (2 * DECK_SIZE, 8, 2), (2 * DECK_SIZE, 1, 1),
+                                            (5 * DECK_SIZE, 3, 3)])
+def test_no_more_decks_than_workers(n, most, decks):
+    chunks = _chunks(list(range(n)), DECK_SIZE, most)
+    assert len(chunks) == decks
+    assert [x for c in chunks for x in c] == list(range(n))
+    sizes = [len(c) for c in chunks]
+    assert max(sizes) - min(sizes) <= 1
 
 
 def test_no_analyses_no_deck():
@@ -38,7 +50,7 @@ def _failing_runner(monkeypatch, tmp_path, fail):
     monkeypatch.setattr(ngspice.Runner, "_key", lambda self, c, a, s: c.analysis_key_text(a))
     monkeypatch.setattr(cache, "get", lambda key: None)
     monkeypatch.setattr(cache, "put", lambda key, value: None)
-    return ngspice.Runner(1, progress=False)
+    return ngspice.Runner(2, progress=False)
 
 
 def _job(n: int):
@@ -52,7 +64,7 @@ def test_failed_deck_names_every_analysis_of_that_deck(monkeypatch, tmp_path):
     from terse.spice.ngspice import SimulationError
 
     def fail(text, stem):
-        if "alterparam n=30\n" in text:
+        if f"alterparam n={DECK_SIZE + DECK_SIZE // 2}\n" in text:
             raise SimulationError("deck.sp: ngspice failed (singular matrix)")
     runner = _failing_runner(monkeypatch, tmp_path, fail)
     with pytest.raises(SimulationError) as e:

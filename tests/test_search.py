@@ -21,6 +21,7 @@ from terse.measure.search import (
     BRACKET_END,
     MAX_ROUNDS,
     PUSHOUT_FACTOR,
+    ROUND0_NEAR,
     Point,
     Search,
     SearchError,
@@ -59,8 +60,11 @@ def evaluator(flops: dict):
 
 
 def solve(flop: Flop, name: str = "dfxtp_1 D setup_rising rise [0.01, 0.01]",
-          guess: float = 0.0, limit: float = 1000 * PS) -> Search:
-    s = Search(name, NOMINAL, limit, guess)
+          guess: float = 0.0, limit: float = 1000 * PS, bare_boundary: bool = True,
+          start=None) -> Search:
+    s = Search(name, NOMINAL, limit, guess, bare_boundary=bare_boundary)
+    if start is not None:
+        s.start = start
     run([s], evaluator({name: flop}))
     return s
 
@@ -92,7 +96,7 @@ def assert_final_bracket(s: Search, flop: Flop) -> None:
 def test_failed_capture_inside_first_bracket_still_ends(bare, gap):
     flop = Flop(bare, gap)
     name = "dfxtp_1 D setup_rising rise [0.01, 0.01]"
-    s = Search(name, NOMINAL, 1000 * PS)
+    s = Search(name, NOMINAL, 1000 * PS, bare_boundary=True)
     offs = s.next_offsets()
     s.add(offs, [flop(o) for o in offs])
     lo, hi = s.bracket()
@@ -179,7 +183,7 @@ def test_warm_start_far_from_root():
 def test_several_searches_in_one_run():
     flops = {"setup rise": Flop(-8 * PS, 2 * PS), "hold fall": Flop(-45 * PS, 8 * PS),
              "setup fall": Flop(690 * PS, 10 * PS)}
-    searches = [Search(n, NOMINAL, 2000 * PS) for n in flops]
+    searches = [Search(n, NOMINAL, 2000 * PS, bare_boundary=True) for n in flops]
     rounds = []
     run(searches, evaluator(flops), progress=lambda d, n: rounds.append((d, n)))
     for s in searches:
@@ -252,7 +256,11 @@ def test_capture_never_failing_raises_naming_search():
         return (CAPTURED, NOMINAL if o > 0 else 2 * NOMINAL)
 
     with pytest.raises(SearchError, match="never fails: capture never fails"):
-        run([Search(name, NOMINAL, 500 * PS)], evaluator({name: flop}))
+        run([Search(name, NOMINAL, 500 * PS, bare_boundary=True)], evaluator({name: flop}))
+    # A library's search does not look for the bare boundary, so it ends.
+    s = Search(name, NOMINAL, 500 * PS)
+    run([s], evaluator({name: flop}))
+    assert s.done and abs(s.value()) <= BRACKET_END
 
 
 def test_value_before_end_raises():
@@ -261,6 +269,8 @@ def test_value_before_end_raises():
     with pytest.raises(SearchError, match="early: not ended"):
         s.value()
     with pytest.raises(SearchError, match="early: no bare"):
+        Search("early", NOMINAL, 1000 * PS, bare_boundary=True).bare()
+    with pytest.raises(SearchError, match="early: the bare boundary was not asked for"):
         Search("early", NOMINAL, 1000 * PS).bare()
 
 
@@ -277,3 +287,41 @@ def test_result_count_must_match_offsets():
     s = Search("count", NOMINAL, 1000 * PS)
     with pytest.raises(ValueError):
         s.add([0.0, 1 * PS], [(CAPTURED, NOMINAL)])
+
+
+# ---- cost: the bare boundary only where asked, round 0 near an interpolated start
+
+def transients(s: Search) -> int:
+    return len(s.points)
+
+
+@pytest.mark.parametrize("bare, gap", [(-8 * PS, 2.0 * PS), (-45 * PS, 8 * PS),
+                                       (690 * PS, 10 * PS)])
+def test_without_bare_boundary_ends_sooner(bare, gap):
+    flop = Flop(bare, gap)
+    with_bare = solve(flop, limit=2000 * PS, bare_boundary=True)
+    without = solve(flop, limit=2000 * PS, bare_boundary=False)
+    assert abs(without.value() - flop.root) <= BRACKET_END
+    assert abs(without.value() - with_bare.value()) <= BRACKET_END
+    b = without.bracket()
+    assert b[1] - b[0] <= BRACKET_END and b[0] <= flop.root <= b[1]
+    assert transients(without) < transients(with_bare)
+
+
+@pytest.mark.parametrize("miss", [-2.5 * PS, 2.5 * PS, -11 * PS, 11 * PS])
+def test_interpolated_start_ends_in_few_transients(miss):
+    """A start a few ps from the root (either side) brackets in round 0 and ends in
+    two rounds more at most."""
+    flop = Flop(-20 * PS, 6 * PS)
+    s = solve(flop, guess=flop.root + miss, bare_boundary=False, start=ROUND0_NEAR)
+    assert abs(s.value() - flop.root) <= BRACKET_END
+    assert s.rounds <= 3
+    assert transients(s) <= len(ROUND0_NEAR) + 12
+
+
+@pytest.mark.parametrize("miss", [-60 * PS, 60 * PS])
+def test_interpolated_start_far_off_still_ends(miss):
+    """A start outside round 0's reach widens, on the side the points say."""
+    flop = Flop(-20 * PS, 6 * PS)
+    s = solve(flop, guess=flop.root + miss, bare_boundary=False, start=ROUND0_NEAR)
+    assert abs(s.value() - flop.root) <= BRACKET_END

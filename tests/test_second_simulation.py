@@ -6,7 +6,9 @@ the Liberty writer and the parser.  Each setup and hold value read back from tha
 text is then simulated once more, on its own: CLK->Q there must be 1.05 x the
 nominal delay within 0.5 %, for rising and falling data.  That catches a pushout
 factor read wrongly, a sign dropped and rise/fall swapped.  The bare boundary is
-checked the same way: capture works 0.5 ps outside it and fails 0.5 ps inside.
+checked the same way: capture works 0.5 ps outside it and fails 0.5 ps inside.  The
+worst probe of the committed grid report (the between-point check) is simulated again
+at its written value in the same way.
 """
 
 import pytest
@@ -36,11 +38,12 @@ def built():
     s0 = cell.grid["vio_3_3_1"]["index_1"][0]
     d0 = cell.grid["vio_3_3_1"]["index_2"][0]
     cell.grid["vio_3_3_1"] = {"index_1": [s0], "index_2": [d0]}
+    cell.table_axes = {}
     ctx = ch.Context(cell, corner, kit.header(corner), Runner(progress=False))
     res = library.CellResult(cell)
     searches = {}
     for con in cell.constraints:
-        tabs, ss = ch.constraint_tables(ctx, con)
+        tabs, ss = ch.constraint_tables(ctx, con, bare=True)
         res.constraints[con.timing_type] = tabs
         for (table, _, _), s in ss:
             searches[(con.timing_type, table)] = s
@@ -103,3 +106,25 @@ def test_bare_boundary(built, timing_type, table):
     (o_out, _), (o_in, _) = simulate(ctx, runner, case, [hi + 0.5e-12, lo - 0.5e-12])
     assert o_out == CAPTURED, f"capture fails 0.5 ps outside the bare boundary [{lo}, {hi}]"
     assert o_in == FAILED, f"capture works 0.5 ps inside the bare boundary [{lo}, {hi}]"
+
+
+def test_between_point_probe_at_its_written_value(built):
+    """The between-point check's figure at one point: the worst probe of the committed
+    grid report, simulated again at the value written there, gives CLK->Q at 1.05 x
+    nominal within 0.5 %."""
+    from pathlib import Path
+
+    from terse.report import grid_report
+    ctx, runner, _, _, _ = built
+    path = Path(__file__).resolve().parents[1] / grid_report.report_path(CELL, CORNER)
+    _, rows = grid_report.read_check(path)
+    worst = max(rows, key=lambda r: abs(r.error_ps))
+    pin, timing_type, table = worst.table.split()
+    assert pin == "D"
+    case = ch.ConstraintCase(timing_type, table, ctx.ramp(worst.index_1), ctx.ramp(worst.index_2))
+    (o_nom, d_nom), (o_at, d_at) = simulate(ctx, runner, case, [FAR, worst.searched_ps * 1e-12])
+    assert o_nom == CAPTURED and o_at == CAPTURED
+    ratio = d_at / d_nom
+    assert abs(ratio / FACTOR - 1) <= TOLERANCE, (
+        f"{worst.table} at ({worst.index_1}, {worst.index_2}): CLK->Q at the written "
+        f"{worst.searched_ps:.2f} ps is {ratio:.4f} x nominal, not {FACTOR} x within 0.5 %")

@@ -321,92 +321,189 @@ class ConstraintRunner:
         return out
 
 
-def constraint_tables(ctx: Context, constraint, progress=None):
+def constraint_tables(ctx: Context, constraint, progress=None, bare: bool = False):
     """rise_constraint and fall_constraint tables of one constraint (Liberty units), and
     the searches behind them: see cell_constraint_tables."""
-    [(tables, searches)] = cell_constraint_tables(ctx, [constraint], progress)
+    [(tables, searches)] = cell_constraint_tables(ctx, [constraint], progress, bare)
     return tables, searches
 
 
-def cell_constraint_tables(ctx: Context, constraints: list, progress=None):
-    """For each constraint of the list: (tables, [((table, i, j), Search)]), the tables in
-    Liberty units and the searches behind them (for reports: bare boundaries, points,
-    nominal delays).
+@dataclass
+class Entry:
+    """One constraint search to run: its stimulus and its name in messages."""
 
-    All searches of the cell run together, one batch a round, in waves, one a
-    constrained-pin transition: every entry of the first column starts at 0; the next
-    column starts from its neighbour's value, and later ones from the straight line
-    through the two before (warm starts)."""
-    from terse.measure import search as S
+    case: ConstraintCase
+    name: str
+
+
+def constraint_entry(ctx: Context, con, table: str, sc: float, sd: float,
+                     arc_note: str = "") -> Entry:
+    """The search of one constraint table at (related-pin transition sc, constrained-pin
+    transition sd), both in Liberty units; arc_note is added to the arc's name in messages
+    (e.g. " (between grid points)")."""
+    arc = f"{con.pin} {con.timing_type} {table}{arc_note}"
+    names = ctx.header.variables(con.template)
+    point = ", ".join(f"{n} {v:g} {ctx.header.unit(n)}" for n, v in zip(names, (sc, sd)))
+    case = ConstraintCase(con.timing_type, table, ctx.ramp(sc), ctx.ramp(sd),
+                          ctx.where(arc, point))
+    name = (f"{ctx.cell.name} {con.pin} {con.timing_type} {table}{arc_note} at "
+            f"{ctx.corner.name}, {con.related_pin} transition {sc:g}, "
+            f"{con.pin} transition {sd:g}")
+    return Entry(case, name)
+
+
+def constraint_runner(ctx: Context) -> "ConstraintRunner":
+    """The runner of a cell's constraint searches: Q loaded with the grid's first load."""
     load = ctx.cell.grid_index(ctx.cell.arcs[0]["template"])[1][0] * ctx.c_unit
-    runner = ConstraintRunner(ctx, load)
-    entries = {}       # (n, table, i, j) -> (case, name)
-    grids = []
+    return ConstraintRunner(ctx, load)
+
+
+def run_searches(ctx: Context, runner: "ConstraintRunner", entries: dict, waves: list[list],
+                 start, bare: bool = False, progress=None) -> dict:
+    """Search every entry {key: Entry}, wave by wave; start(key, values) gives the
+    (guess, round-0 offsets) of a key from the values (seconds) of the keys of earlier
+    waves.  Every search of a wave runs together, one batch a round.  Returns {key: Search}.
+    bare: also bracket each bare pass/fail boundary (reports and tests only)."""
+    from terse.measure import search as S
+    keys = [k for wave in waves for k in wave]
+    if sorted(map(repr, keys)) != sorted(map(repr, entries)):
+        raise ValueError("the waves must hold every entry once")
+    nominals = runner.nominal([entries[k].case for k in keys], [entries[k].name for k in keys])
+    nominal = dict(zip(keys, nominals, strict=True))
+    done: dict = {}
+    values: dict = {}
+    for wave in waves:
+        batch, cases = [], {}
+        for key in wave:
+            e = entries[key]
+            guess, offsets = start(key, values)
+            nom = nominal[key]
+            s = S.Search(e.name, nom, e.case.sclk + e.case.sdat + 3 * nom, guess,
+                         bare_boundary=bare, start=offsets)
+            batch.append((key, s))
+            cases[id(s)] = e.case
+        try:
+            S.run([s for _, s in batch],
+                  lambda asks, cases=cases: runner.evaluate(asks, cases), progress)
+            for key, s in batch:
+                values[key] = s.value()
+        except S.SearchError as e:
+            raise CharacterizationError(cases[id(e.search)].where, e.reason) from e
+        done.update(batch)
+    return done
+
+
+def search_points(ctx: Context, points: list, note: str = "", progress=None) -> list:
+    """Searches at points off a cell's grid, one wave: points are (constraint, table,
+    related-pin transition, constrained-pin transition, guess in seconds or None for a
+    cold start), transitions in Liberty units.  Returns the Search of each point."""
+    from terse.measure import search as S
+    runner = constraint_runner(ctx)
+    entries = {k: constraint_entry(ctx, con, table, sc, sd, note)
+               for k, (con, table, sc, sd, _) in enumerate(points)}
+
+    def start(k, values):
+        guess = points[k][4]
+        return (0.0, S.ROUND0) if guess is None else (guess, S.ROUND0_NEAR)
+
+    done = run_searches(ctx, runner, entries, [list(entries)], start, progress=progress)
+    return [done[k] for k in range(len(points))]
+
+
+def _bilinear(xs, ys, at: dict, x: float, y: float) -> float:
+    from terse.liberty.tables import Table
+    vals = np.array([[at[(a, b)] for b in ys] for a in xs])
+    return Table(np.array(xs), np.array(ys), vals).lookup(x, y)
+
+
+def axis_levels(axis: list[float], kit: list[float]) -> list[int]:
+    """The refinement level of each point of a table's axis: 0 for the template's (kit)
+    points, k + 1 for the middle of two neighbours of level k or less; a point that is
+    no such middle comes after every level."""
+    level = {x: 0 for x in axis if x in kit}
+    k = 0
+    while len(level) < len(axis):
+        known = sorted(level)
+        mids = {round((a + b) / 2, 12) for a, b in zip(known, known[1:])}
+        new = [x for x in axis if x not in level and round(x, 12) in mids]
+        if not new:
+            break
+        k += 1
+        level.update({x: k for x in new})
+    return [level.get(x, k + 1) for x in axis]
+
+
+def cell_constraint_tables(ctx: Context, constraints: list, progress=None, bare: bool = False):
+    """For each constraint of the list: (tables, [((table, i, j), Search)]), the tables in
+    Liberty units on each table's own axes (Cell.table_index) and the searches behind them
+    (for reports: points, nominal delays; bare boundaries where bare is asked).
+
+    All searches of the cell run together, one batch a round, in waves.  The entries on
+    the template's (kit) points go first, in one wave, each started cold at 0: in run
+    20261220T093345Z-eba56a1b a start from the neighbouring column was 86 to 221 ps off,
+    and saved less than one transient an entry while tripling the waves.  Then the points a table's own axes
+    add, one wave a refinement level (axis_levels), each started from the bilinear
+    value of the points of lower level around it."""
+    from terse.measure import search as S
+    runner = constraint_runner(ctx)
+    entries, axes, kit_axes = {}, {}, {}
     for n, con in enumerate(constraints):
-        idx1, idx2 = ctx.cell.grid_index(con.template)
-        grids.append((idx1, idx2))
+        k1, k2 = ctx.cell.grid_index(con.template)
         for table in ("rise_constraint", "fall_constraint"):
             if table not in con.criteria:
                 continue
             if con.criteria[table] != "pushout":
                 raise MeasurementError(f"{ctx.cell.name} {con.pin} {con.timing_type} {table}: "
                                        f"criterion {con.criteria[table]} is not built yet")
-            arc = f"{con.pin} {con.timing_type} {table}"
-            for i, sc in enumerate(idx1):
-                for j, sd in enumerate(idx2):
-                    case = ConstraintCase(con.timing_type, table, ctx.ramp(sc), ctx.ramp(sd),
-                                          ctx.where(arc, ctx.point(con.template, i, j)))
-                    name = (f"{ctx.cell.name} {con.pin} {con.timing_type} {table} at "
-                            f"{ctx.corner.name}, {con.related_pin} transition {sc}, "
-                            f"{con.pin} transition {sd}")
-                    entries[(n, table, i, j)] = (case, name)
-    keys = list(entries)
-    nominals = runner.nominal([entries[k][0] for k in keys], [entries[k][1] for k in keys])
-    nominal = dict(zip(keys, nominals, strict=True))
-    done: dict[tuple, S.Search] = {}
+            xs, ys = ctx.cell.table_index(con, table)
+            missing = [v for v in k1 if v not in xs] + [v for v in k2 if v not in ys]
+            if missing:
+                raise MeasurementError(f"{ctx.cell.name} {con.pin} {con.timing_type} {table}: "
+                                       f"its axes lack the template's points {missing}")
+            axes[(n, table)] = (xs, ys)
+            kit_axes[(n, table)] = (k1, k2)
+            for i, sc in enumerate(xs):
+                for j, sd in enumerate(ys):
+                    entries[(n, table, i, j)] = constraint_entry(ctx, con, table, sc, sd)
+    levels = {nt: (axis_levels(xs, kit_axes[nt][0]), axis_levels(ys, kit_axes[nt][1]))
+              for nt, (xs, ys) in axes.items()}
+    top = max(max(max(l1), max(l2)) for l1, l2 in levels.values())
+    waves: list[list] = [[] for _ in range(top + 1)]
+    for key in entries:
+        n, table, i, j = key
+        l1, l2 = levels[(n, table)]
+        waves[max(l1[i], l2[j])].append(key)
+    waves = [w for w in waves if w]
 
-    def value(key) -> float:
-        try:
-            return done[key].value()
-        except S.SearchError as e:
-            raise CharacterizationError(entries[key][0].where, e.reason) from e
+    def start(key, values):
+        n, table, i, j = key
+        xs, ys = axes[(n, table)]
+        l1, l2 = levels[(n, table)]
+        col = {y: jj for jj, y in enumerate(ys)}
+        row = {x: ii for ii, x in enumerate(xs)}
+        level = max(l1[i], l2[j])
+        if level == 0:
+            return 0.0, S.ROUND0
+        # bilinear in the sub-grid of the points of lower level, all searched before
+        sx = [x for x, lv in zip(xs, l1) if lv < level]
+        sy = [y for y, lv in zip(ys, l2) if lv < level]
+        at = {(x, y): values[(n, table, row[x], col[y])] for x in sx for y in sy}
+        return _bilinear(sx, sy, at, xs[i], ys[j]), S.ROUND0_NEAR
 
-    for j in range(max(len(g[1]) for g in grids)):
-        wave, cases = [], {}
-        for (n, table, i, jj) in keys:
-            if jj != j:
-                continue
-            idx2 = grids[n][1]
-            case, name = entries[(n, table, i, j)]
-            if j == 0:
-                guess = 0.0
-            elif j == 1:
-                guess = value((n, table, i, 0))
-            else:
-                a, b = value((n, table, i, j - 2)), value((n, table, i, j - 1))
-                guess = b + (b - a) * (idx2[j] - idx2[j - 1]) / (idx2[j - 1] - idx2[j - 2])
-            nom = nominal[(n, table, i, j)]
-            s = S.Search(name, nom, case.sclk + case.sdat + 3 * nom, guess)
-            wave.append(((n, table, i, j), s))
-            cases[id(s)] = case
-        try:
-            S.run([s for _, s in wave], lambda asks, cases=cases: runner.evaluate(asks, cases),
-                  progress)
-        except S.SearchError as e:
-            raise CharacterizationError(cases[id(e.search)].where, e.reason) from e
-        done.update(wave)
+    done = run_searches(ctx, runner, entries, waves, start, bare, progress)
     out = []
     for n, con in enumerate(constraints):
-        idx1, idx2 = grids[n]
-        tables = {t: np.full((len(idx1), len(idx2)), np.nan)
-                  for t in ("rise_constraint", "fall_constraint") if t in con.criteria}
-        searches = []
-        for k in keys:
-            if k[0] != n:
+        tables, searches = {}, []
+        for table in ("rise_constraint", "fall_constraint"):
+            if (n, table) not in axes:
                 continue
-            _, table, i, j = k
-            tables[table][i, j] = value(k) / ctx.t_unit
-            searches.append(((table, i, j), done[k]))
+            xs, ys = axes[(n, table)]
+            tables[table] = np.full((len(xs), len(ys)), np.nan)
+            for i in range(len(xs)):
+                for j in range(len(ys)):
+                    s = done[(n, table, i, j)]
+                    tables[table][i, j] = s.value() / ctx.t_unit
+                    searches.append(((table, i, j), s))
         out.append((tables, searches))
     return out
 

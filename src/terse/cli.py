@@ -35,8 +35,8 @@ def cmd_characterize(a) -> int:
         netlist.ports(d.name, flavour)
     header = kit.header(corner, a.kit)
     runner = Runner(a.jobs, progress=not a.quiet)
-    jobs = [f"{d.name} {corner.name} {flavour} {json.dumps(d.grid, sort_keys=True)}"
-            for d in descs]
+    jobs = [f"{d.name} {corner.name} {flavour} {json.dumps(d.grid, sort_keys=True)} "
+            f"{json.dumps(d.table_axes, sort_keys=True)}" for d in descs]
     rid = run_id(jobs)
     out_dir = Path(library.library_dir(a.out, corner, flavour))
     name = library.library_name(corner, flavour)
@@ -50,17 +50,22 @@ def cmd_characterize(a) -> int:
         wave = header.driver_waveform.attr("driver_waveform_name")
         groups.append(library.cell_group(res, wave.strip('"') if wave else None))
         load = d.grid_index(d.arcs[0]["template"])[1][0]
+        entries = transients = 0
         for con, ss in searches:
             for (table, i, j), s in ss:
-                lo, hi = s.bare()
+                xs, ys = d.table_index(con, table)
                 rows.append({
                     "cell": d.name, "pin": con.pin, "timing_type": con.timing_type,
-                    "table": table, "related_pin_transition": d.grid_index(con.template)[0][i],
-                    "constrained_pin_transition": d.grid_index(con.template)[1][j],
+                    "table": table, "related_pin_transition": xs[i],
+                    "constrained_pin_transition": ys[j],
                     "value_ns": f"{s.value() * 1e9:.6f}",
-                    "bare_failed_ns": f"{lo * 1e9:.6f}", "bare_captured_ns": f"{hi * 1e9:.6f}",
                     "nominal_ns": f"{s.nominal * 1e9:.6f}", "transients": len(s.points) + 1,
                     "rounds": s.rounds})
+                entries += 1
+                transients += len(s.points) + 1
+        if entries:
+            summary.append(f"{d.name} constraint entries: {entries}, {transients} transients, "
+                           f"{transients / entries:.1f} a entry (the nominal run included)")
         load_cpu = ch.model_load_cpu(ctx)
         for p in phases:
             summary.append(f"{d.name} {p.name}: {p.analyses} analyses ({p.simulated} simulated, "
@@ -90,9 +95,25 @@ def cmd_characterize(a) -> int:
 
 
 def cmd_grid(a) -> int:
-    from terse import grid
+    from terse import cells, grid
+    from terse.report import grid_report
     for c in a.cell:
-        print(f"wrote {grid.write_grid(c)}")
+        if not a.refine:
+            print(f"wrote {grid.write_grid(c)}")
+            continue
+        rid, corner, flavour, states = grid.refine(c, a.corner, a.netlist, a.jobs,
+                                                   not a.quiet)
+        axes = grid.refined_axes(states, cells.load(c))
+        print(f"wrote {grid.write_grid(c, axes, f'run {rid} at {corner}')}")
+        path = grid_report.write_section(grid_report.report_path(c, corner, a.reports), c,
+                                         corner, grid_report.REFINE_HEADING,
+                                         grid.refine_section(rid, corner, flavour, states))
+        print(f"wrote {path}")
+        for st in states:
+            w = st.rounds[-1]["results"]
+            worst = max(abs(r.error_ps) for r in w)
+            print(f"{st.key}: {len(st.index_1)}x{len(st.index_2)}, worst {worst:.2f} ps"
+                  f"{'' if st.holds else ' (misses the bound)'}")
     return 0
 
 
@@ -137,8 +158,18 @@ def parser() -> argparse.ArgumentParser:
     c.set_defaults(fn=cmd_characterize)
     g = sub.add_parser("grid", help="write a cell's one grid into its description",
                        description="Write the [grid] table of src/terse/cells/CELL.toml from "
-                       "the kit's tt_025C_1v80 index points of the cell.")
+                       "the kit's tt_025C_1v80 index points of the cell, keeping the tables' own "
+                       "axes; with --refine, refine those axes by the between-point check and "
+                       "write the refinement section of reports/grid-CELL-CORNER.md.")
     g.add_argument("cell", nargs="+")
+    g.add_argument("--refine", action="store_true",
+                   help="search between grid points at --corner and add points to each "
+                   "constraint table's own axes where the bound needs them")
+    g.add_argument("--corner", default="tt_025C_1v80", help="corner of the refinement")
+    g.add_argument("--netlist", default="extracted", choices=("extracted", "plain"))
+    g.add_argument("--reports", default="reports", help="folder of the grid report")
+    g.add_argument("--jobs", type=int, default=None)
+    g.add_argument("--quiet", action="store_true")
     g.set_defaults(fn=cmd_grid)
     r = sub.add_parser("roundtrip", help="parse, write and parse Liberty files; compare",
                        description="Exit 1 unless parse(write(parse(f))) == parse(f) for each "
@@ -155,6 +186,9 @@ def parser() -> argparse.ArgumentParser:
     add_plain_study_parser(sub)
     from terse.report.roundtrip import add_roundtrip_parsers
     add_roundtrip_parsers(sub)
+    from terse.report.grid_report import add_between_parser, add_cliffs_parser
+    add_between_parser(sub)
+    add_cliffs_parser(sub)
     for name, why in NOT_BUILT.items():
         n = sub.add_parser(name, help=f"({why})", description=why)
         n.set_defaults(fn=lambda a, why=why: _not_built(why))
@@ -175,6 +209,7 @@ def main(argv=None) -> int:
     from terse.characterize import CharacterizationError, MeasurementError
     from terse.kit import KitError
     from terse.liberty.ast import LibertyError
+    from terse.measure.between import BetweenError
     from terse.measure.search import SearchError
     from terse.netlist import NetlistError
     from terse.spice.ngspice import SimulationError
@@ -184,7 +219,7 @@ def main(argv=None) -> int:
         return 2
     try:
         return a.fn(a)
-    except (KitError, CellError, LibertyError, NetlistError) as e:
+    except (KitError, CellError, LibertyError, NetlistError, BetweenError) as e:
         print(f"terse: {e}", file=sys.stderr)
         return 2
     except (CharacterizationError, MeasurementError, SearchError, SimulationError) as e:

@@ -15,6 +15,7 @@ from terse import __version__, kit, netlist
 from terse.cells import Cell
 from terse.liberty.ast import Attribute, Comment, ComplexAttribute, Group, quote
 from terse.liberty.tables import Table, format_number
+from terse.measure.limits import LoadLimit, max_capacitance
 from terse.measure.search import PUSHOUT_FACTOR
 
 LIBRARY_PREFIX = "terse_sky130_fd_sc_hd_seq__"
@@ -62,6 +63,25 @@ def _pg_pins(g: Group) -> None:
         g.append(p)
 
 
+def output_limit(res: CellResult, pin: str) -> LoadLimit | None:
+    """An output's max_capacitance from its own transition tables: the load at which the
+    largest transition reaches its max_transition, the grid's last input transition.
+    None where no arc to the pin was measured (a test's constraint-only library)."""
+    c = res.cell
+    tables = {}
+    for arc in c.arcs:
+        if arc["pin"] != pin or arc_key(arc) not in res.delays:
+            continue
+        i1, i2 = c.grid_index(arc["template"])
+        for name in ("rise_transition", "fall_transition"):
+            tables[f"{arc['related_pin']}->{pin} {name}"] = Table(
+                np.array(i1), np.array(i2), res.delays[arc_key(arc)][name])
+    if not tables:
+        return None
+    slews = c.grid_index(c.arcs[0]["template"])[0]
+    return max_capacitance(tables, slews[-1])
+
+
 def arc_key(arc: dict) -> str:
     return f"{arc['related_pin']}->{arc['pin']}:{arc['timing_type']}"
 
@@ -82,7 +102,7 @@ def cell_group(res: CellResult, driver_waveform: str | None) -> Group:
             st.set_attr(k, _q(v))
     g.append(st)
     del_t = c.arcs[0]["template"]
-    slews, loads = c.grid_index(del_t)
+    slews = c.grid_index(del_t)[0]
     for pin, d in c.pins.items():
         p = Group("pin", [_q(pin)])
         p.set_attr("direction", _q(d["direction"]))
@@ -96,7 +116,9 @@ def cell_group(res: CellResult, driver_waveform: str | None) -> Group:
             p.set_attr("max_transition", format_number(slews[-1]))
         else:
             p.set_attr("function", _q(d["function"]))
-            p.set_attr("max_capacitance", format_number(loads[-1]))
+            limit = output_limit(res, pin)
+            if limit is not None:     # None: no arc to this pin was measured
+                p.set_attr("max_capacitance", format_number(limit.load))
             p.set_attr("max_transition", format_number(slews[-1]))
         p.set_attr("related_power_pin", _q("VPWR"))
         p.set_attr("related_ground_pin", _q("VGND"))
@@ -108,9 +130,10 @@ def cell_group(res: CellResult, driver_waveform: str | None) -> Group:
             t.set_attr("timing_type", _q(con.timing_type))
             if con.when:
                 t.set_attr("when", _q(con.when))
-            i1, i2 = c.grid_index(con.template)
             for table in ("rise_constraint", "fall_constraint"):
                 if table in res.constraints[con.timing_type]:
+                    # the table's own axes, where its grid gives them, override the template
+                    i1, i2 = c.table_index(con, table)
                     vals = res.constraints[con.timing_type][table]
                     t.append(Table(np.array(i1), np.array(i2), vals).to_group(table, con.template))
             p.append(t)
@@ -150,6 +173,11 @@ def header_comment(corner: kit.Corner, run_id: str, constraint_load: float,
         f"{format_number(constraint_load)} pF.",
         "Capacitance: charge over swing with a ramp of the grid's first transition, "
         "other inputs held at 0; capacitance is the mean of rise and fall.",
+        "Output max_capacitance: the load at which the largest of the pin's rise and fall "
+        "transitions over the grid's input transitions reaches its max_transition, "
+        "interpolated in these tables (the grid's last load where none reaches it).",
+        "Constraint tables may carry index_1/index_2 of their own (points added where the "
+        "between-point check of the grid needed them); they override the template there.",
     ]
 
 

@@ -50,6 +50,9 @@ class Cell:
     arcs: list[dict]
     constraints: list[Constraint]
     grid: dict[str, dict[str, list[float]]] = field(default_factory=dict)
+    # a constraint table's own axes, keyed by table_key(): they override the template's
+    # grid in that table's Liberty group only (index_1/index_2 inside the table)
+    table_axes: dict[str, dict[str, list[float]]] = field(default_factory=dict)
 
     def grid_index(self, template: str) -> tuple[list[float], list[float]]:
         try:
@@ -59,11 +62,30 @@ class Cell:
             raise CellError(f"{self.name}: no grid for template {template}; run `terse grid "
                             f"{self.name}`") from None
 
+    def table_index(self, con: "Constraint", table: str) -> tuple[list[float], list[float]]:
+        """index_1 and index_2 of one constraint table: its own axes where the grid gives
+        them, else its template's."""
+        own = self.table_axes.get(table_key(con, table))
+        if own is None:
+            return self.grid_index(con.template)
+        return list(own["index_1"]), list(own["index_2"])
+
+
+def table_key(con: Constraint, table: str) -> str:
+    """A constraint table's name in the grid, e.g. "D setup_rising fall_constraint"."""
+    when = f" when {con.when}" if con.when else ""
+    return f"{con.pin} {con.timing_type}{when} {table}"
+
 
 def load(cell: str) -> Cell:
     path = description_path(cell)
+    return from_text(path.read_text(), path)
+
+
+def from_text(text: str, path: Path | str = "<description>") -> Cell:
+    """A cell description from its TOML text; path names it in messages."""
     try:
-        d = tomllib.loads(path.read_text())
+        d = tomllib.loads(text)
     except tomllib.TOMLDecodeError as e:
         raise CellError(f"{path}: {e}") from e
     cons = []
@@ -78,9 +100,27 @@ def load(cell: str) -> Cell:
                                 f"criterion {v!r}")
         cons.append(Constraint(c["pin"], c["related_pin"], c["timing_type"], c["template"],
                                criteria, c.get("when")))
+    grid = dict(d.get("grid", {}))
+    axes = grid.pop("table", {})
     try:
-        return Cell(d["cell"], d["family"], d["clock"], d["data"], d["output"],
+        cell = Cell(d["cell"], d["family"], d["clock"], d["data"], d["output"],
                     dict(d.get("side", {})), dict(d["ff"] if "ff" in d else d["latch"]),
-                    d["pins"], d.get("arc", []), cons, d.get("grid", {}))
+                    d["pins"], d.get("arc", []), cons, grid, axes)
     except KeyError as e:
         raise CellError(f"{path}: missing key {e}") from None
+    known = {table_key(c, t): c for c in cons for t in c.criteria}
+    for key, ax in axes.items():
+        if key not in known:
+            raise CellError(f"{path}: grid.table.{key!r} names no constraint table of the cell")
+        if set(ax) != {"index_1", "index_2"}:
+            raise CellError(f"{path}: grid.table.{key!r} needs index_1 and index_2 only")
+        for k in ("index_1", "index_2"):
+            xs = ax[k]
+            if len(xs) < 2 or any(b <= a for a, b in zip(xs, xs[1:])):
+                raise CellError(f"{path}: grid.table.{key!r} {k} is not strictly "
+                                f"increasing: {xs}")
+            template = grid.get(known[key].template, {}).get(k, [])
+            if not set(template) <= set(xs):
+                raise CellError(f"{path}: grid.table.{key!r} {k} lacks the template's "
+                                f"points {sorted(set(template) - set(xs))}")
+    return cell

@@ -10,17 +10,34 @@ offsets of a round together (one batch a round) and hands back the outcomes.  Ro
 lies around a warm start (the neighbouring grid entry's value, where there is one);
 a bracket that is not found there is widened geometrically, on the side the points
 say, up to +-limit.  The pushout bracket keeps a failing point below and a passing
-point above.  Each refining round puts two offsets at its thirds (so it shrinks at
-least threefold) and four around the root of a PCHIP interpolant of the captured
-points (so it shrinks far more where the curve is smooth).  It ends when it is at
-most BRACKET_END wide, and the value is that interpolant's root, found by scipy's
-brentq inside the final bracket, whose two ends must straddle the criterion.  The
-bare pass/fail boundary (where capture itself fails) is bracketed from the same
-rounds, with K_BARE evenly spaced offsets a round, to BARE_END.
+point above.  Each refining round estimates the root inside the bracket and puts
+offsets at GUIDED picoseconds on both sides of it (the bracket ends there when the
+estimate is that close), and, while the bracket is wider than THIRDS_ABOVE, two at its
+thirds (so it shrinks at least threefold whatever the estimate).  A bracket at most
+(K + 1) x BRACKET_END wide gets the fewest evenly spaced offsets that end it.  The estimate is log-linear between the bracket's ends, where both are
+captures slower than nominal: CLK->Q's push-out above nominal grows about
+exponentially as the data edge nears the clock, so this is close where the bracket is
+wide; else it is the root of a PCHIP interpolant of the captured points.  With no
+estimate (the low end a failed capture), K offsets are spread evenly.  The constants
+were chosen by replaying the searches of run 20261220T093345Z-eba56a1b (dfxtp_1, tt,
+extracted) on curves through their recorded points.  The search ends
+when the bracket is at most BRACKET_END wide, and the value is the PCHIP interpolant's
+root, found by scipy's brentq inside the final bracket, whose two ends must straddle
+the criterion.
+
+Round 0 is ROUND0 around a cold start (no neighbour, or one extrapolated from two) and
+ROUND0_NEAR around a start interpolated between searched neighbours, which lies within
+a few picoseconds of the root wherever the table holds its between-point bound.
+
+The bare pass/fail boundary (where capture itself fails) is searched only where a
+caller asks for it (Search(bare_boundary=True): the pushout and plain-netlist studies
+and their tests): it is bracketed from the same rounds, with K_BARE evenly spaced
+offsets a round, to BARE_END.  A library needs the criterion's value only.
 """
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -34,8 +51,11 @@ K = 6                      # offsets a round for the criterion's bracket
 K_BARE = 4                 # offsets a round for the bare boundary's bracket
 BRACKET_END = 0.25e-12     # a search ends on a criterion bracket this wide (seconds)
 BARE_END = 1e-12           # and on a bare-boundary bracket this wide
-ROUND0 = (-160e-12, -40e-12, -10e-12, 10e-12, 40e-12, 160e-12)  # round 0 around the warm start
-GUIDED = (-0.03, -0.006, 0.006, 0.03)   # refining offsets around the estimated root, x width
+ROUND0 = (-160e-12, -40e-12, -10e-12, 10e-12, 40e-12, 160e-12)  # round 0 around a cold start
+ROUND0_NEAR = (-12e-12, -3e-12, 3e-12, 12e-12)   # round 0 around an interpolated start
+GUIDED = (-0.12e-12, 0.12e-12)   # refining offsets around the estimated root
+THIRDS_ABOVE = 10e-12      # a bracket wider than this also gets offsets at its thirds
+WIDEN = (1.0, 4.0, 16.0)   # widening offsets beyond the last point, x its span
 MAX_ROUNDS = 24
 
 
@@ -64,6 +84,8 @@ class Search:
     limit: float               # the bracket may grow to +-limit
     guess: float = 0.0         # warm start
     factor: float = PUSHOUT_FACTOR
+    bare_boundary: bool = False    # also bracket the bare boundary to BARE_END
+    start: tuple[float, ...] = ROUND0   # round 0's offsets around the guess
     points: list[Point] = field(default_factory=list)
     rounds: int = 0
 
@@ -120,9 +142,12 @@ class Search:
     @property
     def done(self) -> bool:
         b = self.bracket()
+        if b is None or b[1] - b[0] > BRACKET_END:
+            return False
+        if not self.bare_boundary:
+            return True
         bb = self.bare_bracket()
-        return (b is not None and b[1] - b[0] <= BRACKET_END and
-                bb is not None and bb[1] - bb[0] <= BARE_END)
+        return bb is not None and bb[1] - bb[0] <= BARE_END
 
     def next_offsets(self) -> list[float]:
         """The offsets to simulate in the next round (empty when done)."""
@@ -131,7 +156,7 @@ class Search:
             raise SearchError(self, f"no {BRACKET_END * 1e12} ps bracket after "
                                     f"{MAX_ROUNDS} rounds")
         if not self.points:
-            return [self.guess + d for d in ROUND0]
+            return [self.guess + d for d in self.start]
         out: list[float] = []
         pts = self._sorted()
         lo, hi = pts[0].offset, pts[-1].offset
@@ -143,20 +168,23 @@ class Search:
                     raise SearchError(self, f"unbracketed: every offset down to "
                                             f"{lo * 1e12:.1f} ps passes (limit "
                                             f"{self.limit * 1e12:.1f} ps)")
-                out += [max(lo - span * 2.0 ** k, -self.limit) for k in range(K)]
+                out += [max(lo - span * k, -self.limit) for k in WIDEN]
             else:
                 if hi >= self.limit:
                     raise SearchError(self, f"unbracketed: every offset up to "
                                             f"{hi * 1e12:.1f} ps fails (limit "
                                             f"{self.limit * 1e12:.1f} ps)")
-                out += [min(hi + span * 2.0 ** k, self.limit) for k in range(K)]
+                out += [min(hi + span * k, self.limit) for k in WIDEN]
         elif b[1] - b[0] > BRACKET_END:
             out += self._refine(*b)
+        if not self.bare_boundary:
+            seen = {p.offset for p in self.points}
+            return sorted({o for o in out if o not in seen})
         bb = self.bare_bracket()
         if bb is None and b is not None:
             # Capture has not failed yet: look below the lowest point for it.
             if lo > -self.limit:
-                out += [max(lo - span * 2.0 ** k, -self.limit) for k in range(K)]
+                out += [max(lo - span * k, -self.limit) for k in WIDEN]
             else:
                 raise SearchError(self, f"capture never fails down to {lo * 1e12:.1f} ps "
                                         f"(limit {self.limit * 1e12:.1f} ps)")
@@ -173,14 +201,25 @@ class Search:
         self.rounds += 1
 
     def estimate(self, lo: float, hi: float) -> float | None:
-        """Root of the PCHIP interpolant of the captured points inside (lo, hi), if the
-        low end is captured (else the curve is not known there)."""
-        cap = [p for p in self._sorted() if p.outcome == CAPTURED]
-        lo_pt = next(p for p in self.points if p.offset == lo)
-        if lo_pt.outcome != CAPTURED or len(cap) < 2:
+        """The estimated root inside (lo, hi): log-linear in the push-out between the
+        two ends where both are captures slower than nominal, else the root of the PCHIP
+        interpolant of the captured points; None where the low end is a failed capture
+        (the curve is not known there)."""
+        at = {p.offset: p for p in self.points}
+        p_lo, p_hi = at[lo], at[hi]
+        if p_lo.outcome != CAPTURED:
             return None
-        f = PchipInterpolator([p.offset for p in cap],
-                              [p.delay - self.factor * self.nominal for p in cap])
+        target = self.factor * self.nominal
+        if p_hi.outcome == CAPTURED and p_hi.delay > self.nominal:
+            y_lo = np.log(p_lo.delay / self.nominal - 1)
+            y_hi = np.log(p_hi.delay / self.nominal - 1)
+            y = np.log(self.factor - 1)
+            if y_lo > y >= y_hi:
+                return float(lo + (hi - lo) * (y_lo - y) / (y_lo - y_hi))
+        cap = [p for p in self._sorted() if p.outcome == CAPTURED]
+        if len(cap) < 2:
+            return None
+        f = PchipInterpolator([p.offset for p in cap], [p.delay - target for p in cap])
         flo, fhi = float(f(lo)), float(f(hi))
         if not flo > 0 >= fhi:
             return None
@@ -189,16 +228,16 @@ class Search:
     def _refine(self, lo: float, hi: float) -> list[float]:
         w = hi - lo
         if w <= (K + 1) * BRACKET_END:
-            return _inside(lo, hi)
-        out = [lo + w / 3, lo + 2 * w / 3]
+            # the fewest evenly spaced offsets that end the search this round
+            return _inside(lo, hi, math.ceil(w / BRACKET_END - 1e-9) - 1)
         est = self.estimate(lo, hi)
         if est is None:
             return _inside(lo, hi)
-        for g in GUIDED:
-            o = est + g * w
-            if lo < o < hi:
-                out.append(o)
-        return out
+        out = [est + g for g in GUIDED]
+        if w > THIRDS_ABOVE:
+            out += [lo + w / 3, lo + 2 * w / 3]
+        out = [o for o in out if lo < o < hi]
+        return out or _inside(lo, hi)
 
     # ---- result
     def value(self) -> float:
@@ -227,6 +266,11 @@ class Search:
         return float(brentq(f, lo, hi, xtol=1e-16))
 
     def bare(self) -> tuple[float, float]:
+        """(highest failed capture, lowest capture), BARE_END apart at most; only for a
+        search made with bare_boundary=True."""
+        if not self.bare_boundary:
+            raise SearchError(self, "the bare boundary was not asked for "
+                                    "(Search(bare_boundary=True))")
         bb = self.bare_bracket()
         if bb is None:
             raise SearchError(self, "no bare boundary bracketed")

@@ -754,11 +754,12 @@ def sweep_setup(runner, run: str, progress: bool) -> Sweep:
                                   f"pushout {SETUP_TABLE}")
         con = found[0]
         cell.grid[con.template] = {"index_1": list(SETUP_CLK), "index_2": [SETUP_D]}
+        cell.table_axes = {}          # the study's column, not the library's own axes
         con = Constraint(con.pin, con.related_pin, con.timing_type, con.template,
                          {SETUP_TABLE: "pushout"})
 
         ctx = ch.Context(cell, corner, header, runner, flavour)
-        _, searches = ch.constraint_tables(ctx, con, report_wave)
+        _, searches = ch.constraint_tables(ctx, con, report_wave, bare=True)
         for (_, i, _), search in searches:
             failed, captured = search.bare()
             points.append(SetupPoint(flavour, SETUP_CLK[i], search.nominal * 1e12,

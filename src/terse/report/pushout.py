@@ -372,7 +372,7 @@ def read_csv(path: Path) -> tuple[str, str, str, list[Case]]:
     for c in cases.values():
         if not c.search:
             raise PushoutError(f"{path}: {c.label}: no search points")
-        s = S.Search(c.label, c.nominal, limit=math.inf)
+        s = S.Search(c.label, c.nominal, limit=math.inf, bare_boundary=True)
         s.points = [S.Point(p.offset, p.outcome, p.delay) for p in c.search]
         try:
             c.value, c.bare = s.value(), s.bare()
@@ -743,7 +743,7 @@ def _simulate_flavour(cell, corner, header, runner, flavour: str, con, load_lib:
     # searches
     searches, by_id = [], {}
     for case, name, nom in zip(cc, names, nominals, strict=True):
-        s = S.Search(name, nom, case.sclk + case.sdat + 3 * nom)
+        s = S.Search(name, nom, case.sclk + case.sdat + 3 * nom, bare_boundary=True)
         searches.append(s)
         by_id[id(s)] = case
     S.run(searches, lambda asks: constraint.evaluate(asks, by_id),

@@ -24,6 +24,8 @@ from pathlib import Path
 import terse
 from terse import kit
 from terse.liberty import Comment, Group, LibertyError, parse, parse_file, write
+from terse.report import sections
+from terse.report.sections import NOT_RUN
 from terse.runs import run_id
 
 LIBRARIES = ("sky130_fd_sc_hd", "sky130_fd_sc_hdll")
@@ -45,7 +47,6 @@ TITLE = "# Liberty round trip and parse time"
 ROUNDTRIP_HEADING = "## Round trip of the kit's Liberty files"
 BENCH_HEADING = "## Parse time against OpenSTA"
 SECTIONS = (ROUNDTRIP_HEADING, BENCH_HEADING)
-NOT_RUN = "Not run yet."
 
 # Empty package modules stand in for terse and terse.liberty, so that their __init__
 # files do not run.  The liberty package imports numpy, and the start-up of its BLAS
@@ -257,30 +258,11 @@ def _cell(text: str) -> str:
 # ---------------------------------------------------------------- report
 
 def read_sections(path) -> dict[str, str]:
-    path = Path(path)
-    if not path.is_file():
-        return {}
-    bodies: dict[str, list[str]] = {}
-    current = None
-    for line in path.read_text().splitlines():
-        if line.startswith("## "):
-            current = line.strip() if line.strip() in SECTIONS else None
-            if current:
-                bodies[current] = []
-        elif current:
-            bodies[current].append(line)
-    return {heading: "\n".join(lines).strip() for heading, lines in bodies.items()}
+    return sections.read_sections(path, SECTIONS)
 
 
 def update_report(path, heading: str, body: str) -> Path:
-    path = Path(path)
-    sections = read_sections(path)
-    sections[heading] = body.strip()
-    parts = [FIRST_LINE, TITLE]
-    parts += [f"{name}\n\n{sections.get(name) or NOT_RUN}" for name in SECTIONS]
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n\n".join(parts) + "\n")
-    return path
+    return sections.update_report(path, FIRST_LINE, TITLE, SECTIONS, heading, body)
 
 
 # ---------------------------------------------------------------- benchmark

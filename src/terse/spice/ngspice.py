@@ -29,7 +29,7 @@ from terse.spice.deck import Analysis, Circuit
 from terse.spice.raw import RawError, read_raw
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-DECK_SIZE = 20          # least analyses a deck where the work allows (model loading costs ~4 s)
+DECK_SIZE = 12          # least analyses a deck where the work allows (model loading costs ~4 s)
 _ERROR_RE = re.compile(
     r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
     r"singular matrix|could not find|unknown subckt|no such vector",
@@ -172,8 +172,9 @@ class Runner:
             self.stats["analyses"] += len(job.analyses)
             self.stats["hits"] += len(job.analyses) - len(miss)
             # Split the misses into decks of at least DECK_SIZE analyses (one deck
-            # when there are fewer), as even as the count allows.
-            for chunk in _chunks(miss, DECK_SIZE):
+            # when there are fewer), no more decks than workers, as even as the count
+            # allows: each deck loads the models once.
+            for chunk in _chunks(miss, DECK_SIZE, self.n):
                 todo.append((j, job.circuit, job.section, chunk))
         if not todo:
             return results  # type: ignore[return-value]
@@ -230,11 +231,14 @@ class Runner:
         return results  # type: ignore[return-value]
 
 
-def _chunks(items: list, size: int) -> list[list]:
-    """items in n even chunks of at least `size` (one chunk when there are fewer)."""
+def _chunks(items: list, size: int, most: int | None = None) -> list[list]:
+    """items in n even chunks of at least `size` (one chunk when there are fewer), and
+    at most `most` chunks."""
     if not items:
         return []
     n = max(1, len(items) // size)
+    if most is not None:
+        n = max(1, min(n, most))
     q, r = divmod(len(items), n)
     out, k = [], 0
     for c in range(n):

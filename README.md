@@ -16,7 +16,8 @@ criterion, and pin capacitance.  What is not built yet is listed, a row each, in
 
 Both make a virtual environment in `.venv` first.  `.ci/run` is what CI runs: it
 installs what it uses, runs `make test`, builds the CI sample from an empty cache and
-round-trips its library, makes the extracted netlists again, runs `signoff run
+round-trips its library, checks its constraint tables between grid points at a fixed
+sample of probes, makes the extracted netlists again, runs `signoff run
 signoff/hd_seq.toml`, and prints `signoff/pending`.
 
 `make test-full` parses, writes and parses again every sky130_fd_sc_hd and
@@ -36,6 +37,36 @@ the text read, and `write` gives one layout that reads back to the same tree.  G
 input fails with file:line:col: an unterminated string, a missing `}` at the end of the
 file (which OpenSTA lets pass), a word in a numeric table, or rows that do not match
 the indices.
+
+## Grids between points
+
+STA interpolates a table bilinearly, so a constraint table is only as good as its worst
+point between grid points.  `terse between` searches each constraint table of a written
+library directly at the middle of every interval of both axes, the last interval
+included, and at the centre of every cell of the grid, and compares each value with
+the table's bilinear value there; the bound is 5 ps.  `make lib` runs it over every
+probe and writes the section "Between grid points of the library" of
+`reports/grid-CELL-CORNER.md`; CI runs it on a fixed sample of probes in the last
+interval of each table (`--sample`) and fails on a miss.
+
+`terse grid CELL --refine` makes the grid that holds the bound: it adds the middle of
+each failing interval to that table's own `index_1` or `index_2`, round by round, and
+stops at a cliff, a jump that no added point shrinks.  A table's own axes are kept in
+`src/terse/cells/CELL.toml` (`[grid.table."D setup_rising fall_constraint"]`), the
+kit's points included, the same at every corner; in Liberty they stand inside that
+table's group and override its template there only, so the other tables keep their
+entries.  `terse cliffs` sweeps one table along the related-pin transition at 1.60,
+1.80 and 1.95 V (25 C) and bisects each sweep's largest step to 0.02 ns.  Each command
+writes its own section of the grid report.
+
+Constraint searches look for the 1.05 point only.  The bare pass/fail boundary is
+searched only where a study or a test asks for it (`terse pushout`, `terse
+plain-study`, `tests/test_second_simulation.py`).  The summary beside each library
+gives the transients a constraint entry.
+
+Q's `max_capacitance` is the load at which the largest of its rise and fall
+transitions, over the grid's input transitions, reaches its `max_transition`,
+interpolated in the library's own tables.
 
 ## Tools it needs
 
@@ -91,6 +122,9 @@ that this table agrees with them.
 
     terse characterize [--cell CELL] [--corner CORNER] [--netlist extracted|plain] [--out DIR]
     terse grid CELL                    # the cell's one grid, from the kit's tt index points
+    terse grid CELL --refine           # refine each constraint table's own axes (reports/grid-*.md)
+    terse between LIB [--sample]       # constraint tables against direct searches between grid points
+    terse cliffs                       # one constraint table swept for cliffs at 1.60, 1.80, 1.95 V
     terse pushout                      # the 5 % pushout study of dfxtp_1 (reports/)
     terse plain-study                  # plain against extracted netlist at the kit corners (reports/)
     terse roundtrip FILE...            # parse, write, parse and compare Liberty
