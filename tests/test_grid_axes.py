@@ -107,3 +107,13 @@ def test_axis_levels_follow_the_refinement_rounds():
     assert axis_levels([0.01, 0.1325, 0.255, 0.5, 1.0, 1.5], kit) == [0, 2, 1, 0, 1, 0]
     # a point that is no middle (a cliff's bracket end) comes after every level
     assert axis_levels([0.01, 0.0253, 0.255, 0.5, 1.5], kit) == [0, 2, 1, 0, 0]
+
+
+def test_plain_terse_grid_keeps_the_refinement_run():
+    """`terse grid` without --refine rewrites the description from the kit and keeps the
+    tables' axes with the run that refined them."""
+    base = from_text(description())
+    axes = {KEY: {"index_1": [0.01, 0.5, 1.0, 1.5], "index_2": [0.01, 0.5, 1.5]}}
+    text = grid.grid_text(base.grid, axes, "run 20261220T000000Z-00000000 at tt_025C_1v80")
+    assert grid._note(text) == "run 20261220T000000Z-00000000 at tt_025C_1v80"
+    assert grid._note(grid.grid_text(base.grid, axes)) == ""

@@ -78,7 +78,7 @@ def grid_text(grid: dict[str, dict[str, list[float]]],
         lines.append("")
     if table_axes:
         lines += ["# Constraint tables with axes of their own: the template's points and the",
-                  "# middle of each interval that failed the between-point check"
+                  "# middle of each interval that `terse grid --refine` split"
                   + (f" ({note})" if note else "") + ".", ""]
         for key in sorted(table_axes):
             lines.append(f'[grid.table."{key}"]')
@@ -99,7 +99,7 @@ def write_grid(cell_name: str, table_axes: dict | None = None, note: str = "") -
         raise cells.CellError(f"{path}: no grid marker line {cells.GRID_MARKER!r}")
     grid = kit_grid(cell)
     if table_axes is None:
-        table_axes, note = {}, _note(text)
+        table_axes, note = {}, note or _note(text)
         for con in cell.constraints:
             for table in con.criteria:
                 own = cell.table_axes.get(cells.table_key(con, table))
@@ -115,7 +115,7 @@ def write_grid(cell_name: str, table_axes: dict | None = None, note: str = "") -
 def _note(text: str) -> str:
     """The run named in the description's table-axes comment, to keep on a rewrite."""
     import re
-    m = re.search(r"failed the between-point check \((.*)\)\.$", text, re.M)
+    m = re.search(r"`terse grid --refine` split \((.*)\)\.$", text, re.M)
     return m.group(1) if m else ""
 
 
