@@ -117,3 +117,74 @@ def test_plain_terse_grid_keeps_the_refinement_run():
     text = grid.grid_text(base.grid, axes, "run 20261220T000000Z-00000000 at tt_025C_1v80")
     assert grid._note(text) == "run 20261220T000000Z-00000000 at tt_025C_1v80"
     assert grid._note(grid.grid_text(base.grid, axes)) == ""
+
+
+# ---- the refinement loop on synthetic tables (the searches replaced by functions)
+
+class _Found:
+    def __init__(self, v):
+        self.v = v
+        self.points = []
+
+    def value(self):
+        return self.v
+
+
+def _refine_with(monkeypatch, surface):
+    """grid.refine with every search replaced by surface(table_key, x, y) in ns."""
+    from terse import characterize as ch
+    cell = cells.load(CELL)
+
+    def tables(ctx, constraints, progress=None, bare=False):
+        out = []
+        for con in constraints:
+            tabs = {}
+            for t in con.criteria:
+                xs, ys = cell.grid_index(con.template)
+                tabs[t] = np.array([[surface(table_key(con, t), x, y) for y in ys] for x in xs])
+            out.append((tabs, []))
+        return out
+
+    def points(ctx, pts, note="", progress=None):
+        return [_Found(surface(table_key(con, t), x, y) * 1e-9) for con, t, x, y, _ in pts]
+
+    monkeypatch.setattr(ch, "cell_constraint_tables", tables)
+    monkeypatch.setattr(ch, "search_points", points)
+    monkeypatch.setattr(cells, "load", lambda name: from_text(description()))
+    return grid.refine(CELL, progress=False)
+
+
+def test_refinement_splits_only_the_failing_axis(monkeypatch):
+    """A surface curved along index_1 only, in one table: only that table's index_1
+    gains points, until every probe holds the target."""
+    def surface(key, x, y):
+        bend = 0.08 * np.sqrt(x) if key == KEY else 0.0
+        return 0.1 + bend + 0.02 * y
+
+    _, _, _, states = _refine_with(monkeypatch, surface)
+    by = {st.key: st for st in states}
+    assert all(st.holds for st in states)
+    assert len(by[KEY].index_1) > 3 and by[KEY].index_2 == [0.01, 0.5, 1.5]
+    for key, st in by.items():
+        if key != KEY:
+            assert (st.index_1, st.index_2) == ([0.01, 0.5, 1.5], [0.01, 0.5, 1.5])
+            assert len(st.rounds) >= 1 and not st.cliffs
+    last = by[KEY].rounds[-1]["results"]
+    assert max(abs(r.error_ps) for r in last) <= grid.REFINE_TARGET_PS
+
+
+def test_refinement_stops_at_a_cliff(monkeypatch):
+    """A 60 ps step at index_1 1.13 ns: no added point shrinks it, so it is located by
+    bisection, reported, and its interval is not split again."""
+    def surface(key, x, y):
+        return 0.1 + (0.06 if (key == KEY and x >= 1.13) else 0.0) - 0.01 * x
+
+    _, _, _, states = _refine_with(monkeypatch, surface)
+    [st] = [s for s in states if s.key == KEY]
+    assert st.cliffs and not st.holds
+    axis, cliff, _ = st.cliffs[0]
+    assert axis == "index_1" and cliff.lo <= 1.13 <= cliff.hi
+    assert cliff.hi - cliff.lo <= 0.02 and cliff.height * 1000 == pytest.approx(60, abs=1)
+    assert len(st.rounds) <= grid.MAX_ROUNDS + 1
+    text = grid.refine_section("r", "tt_025C_1v80", "extracted", states)
+    assert "Cliffs found:" in text and f"Tables that still miss {grid.REFINE_TARGET_PS:g} ps" in text

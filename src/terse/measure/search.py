@@ -5,29 +5,31 @@ PUSHOUT_FACTOR x its nominal value (Lecture 8, section 1.3 of the reference note
 Offsets are signed so that a larger offset is always the safer side: for setup the
 data edge lies `offset` before the reference edge, for hold `offset` after it.
 
-Each round asks for up to K offsets a search; the caller simulates every search's
-offsets of a round together (one batch a round) and hands back the outcomes.  Round 0
-lies around a warm start (the neighbouring grid entry's value, where there is one);
-a bracket that is not found there is widened geometrically, on the side the points
-say, up to +-limit.  The pushout bracket keeps a failing point below and a passing
-point above.  Each refining round estimates the root inside the bracket and puts
-offsets at GUIDED picoseconds on both sides of it (the bracket ends there when the
-estimate is that close), and, while the bracket is wider than THIRDS_ABOVE, two at its
-thirds (so it shrinks at least threefold whatever the estimate).  A bracket at most
-(K + 1) x BRACKET_END wide gets the fewest evenly spaced offsets that end it.  The estimate is log-linear between the bracket's ends, where both are
-captures slower than nominal: CLK->Q's push-out above nominal grows about
-exponentially as the data edge nears the clock, so this is close where the bracket is
-wide; else it is the root of a PCHIP interpolant of the captured points.  With no
-estimate (the low end a failed capture), K offsets are spread evenly.  The constants
-were chosen by replaying the searches of run 20261220T093345Z-eba56a1b (dfxtp_1, tt,
-extracted) on curves through their recorded points.  The search ends
-when the bracket is at most BRACKET_END wide, and the value is the PCHIP interpolant's
-root, found by scipy's brentq inside the final bracket, whose two ends must straddle
-the criterion.
+Each round asks for a few offsets a search; the caller simulates every search's offsets
+of a round together (one batch a round) and hands back the outcomes.
 
-Round 0 is ROUND0 around a cold start (no neighbour, or one extrapolated from two) and
-ROUND0_NEAR around a start interpolated between searched neighbours, which lies within
-a few picoseconds of the root wherever the table holds its between-point bound.
+- Round 0 lies around the search's start: ROUND0 around a cold start, ROUND0_NEAR
+  around a start interpolated between searched neighbours (the caller chooses).  A
+  bracket that is not found there is widened on the side the points say, by WIDEN
+  times the span of the points so far, up to +-limit.
+- The pushout bracket keeps a failing point below and a passing point above.  Each
+  refining round estimates the root inside it and puts offsets GUIDED picoseconds on
+  both sides of the estimate (the bracket ends there when the estimate is that
+  close), and, while the bracket is wider than THIRDS_ABOVE, two at its thirds (so it
+  shrinks at least threefold whatever the estimate).  A bracket at most
+  (K + 1) x BRACKET_END wide gets the fewest evenly spaced offsets that end it.
+- The estimate is log-linear between the bracket's ends where both are captures
+  slower than nominal (CLK->Q's push-out above nominal grows about exponentially as
+  the data edge nears the clock), else the root of a PCHIP interpolant of the
+  captured points.  With no estimate (the low end a failed capture), K offsets are
+  spread evenly.
+- The search ends when the bracket is at most BRACKET_END wide; the value is the
+  PCHIP interpolant's root, found by scipy's brentq inside the final bracket, whose
+  two ends must straddle the criterion.
+
+GUIDED and THIRDS_ABOVE were chosen by replaying the 36 searches of run
+20261220T093345Z-eba56a1b (dfxtp_1, tt, extracted) on curves drawn through their
+recorded points; the same replay kept ROUND0 against five other round-0 patterns.
 
 The bare pass/fail boundary (where capture itself fails) is searched only where a
 caller asks for it (Search(bare_boundary=True): the pushout and plain-netlist studies
