@@ -2,12 +2,13 @@
 PYTHON ?= .venv/bin/python
 TERSE  ?= .venv/bin/terse
 CORNER ?= tt_025C_1v80
-CELLS  ?= sky130_fd_sc_hd__dfxtp_1
+CELLS  ?= $(addprefix sky130_fd_sc_hd__,dfxtp_1 dfrtp_4)
+CI_CELLS ?= sky130_fd_sc_hd__dfxtp_1
 LIB     = terse_sky130_fd_sc_hd_seq__$(CORNER)
 SPEC_CELLS = $(addprefix sky130_fd_sc_hd__,dfxtp_1 dfrtp_4 sdfxtp_1 edfxtp_1 dlxtp_1)
 NETLISTS ?= src/terse/netlists
 
-.PHONY: venv lib ci-sample test test-full bench signoff pending grid grid-refine cliffs print-cells pushout netlists plain-study
+.PHONY: venv lib ci-sample test test-full bench signoff pending grid grid-refine cliffs print-cells print-ci-cells pushout netlists plain-study
 
 venv: .venv/bin/terse
 .venv/bin/terse: pyproject.toml
@@ -15,18 +16,21 @@ venv: .venv/bin/terse
 	.venv/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-# The main job: characterise the cells at the corner into libraries/ (committed), then
-# check every constraint table between its grid points (reports/grid-CELL-CORNER.md).
+# The main job: characterise the cells at the corner into libraries/ (committed), with
+# the CI sample's cells alone from the same run in libraries/ci/, then check every
+# constraint table between its grid points (reports/grid-CELL-CORNER.md).
 lib: venv
-	$(TERSE) characterize $(addprefix --cell ,$(CELLS)) --corner $(CORNER) --out libraries
+	$(TERSE) characterize $(addprefix --cell ,$(CELLS)) --corner $(CORNER) --out libraries \
+	  $(addprefix --ci-view ,$(CI_CELLS))
 	for c in $(CELLS); do \
 	  $(TERSE) between libraries/$(CORNER)/$(LIB).lib --cell $$c \
 	    --report reports/grid-$${c#sky130_fd_sc_hd__}-$(CORNER).md || exit 1; \
 	done
 
-# The CI sample: the same job into build/lib/, compared with libraries/ by signoff's [[rebuilt]].
+# The CI sample: its cells alone into build/lib/, compared with libraries/ci/ by
+# signoff's [[rebuilt]].
 ci-sample: venv
-	$(TERSE) characterize $(addprefix --cell ,$(CELLS)) --corner $(CORNER) --out build/lib --quiet
+	$(TERSE) characterize $(addprefix --cell ,$(CI_CELLS)) --corner $(CORNER) --out build/lib --quiet
 
 # The extracted subcircuits the libraries are characterised on, as signoff simulates them.
 # CI makes them again into build/netlists/ and signoff's [[rebuilt]] compares.
@@ -71,6 +75,9 @@ signoff:
 
 print-cells:
 	@echo $(CELLS)
+
+print-ci-cells:
+	@echo $(CI_CELLS)
 
 pending: venv
 	$(PYTHON) -m terse.pending signoff/pending

@@ -2,12 +2,13 @@
 Design review
 =============
 
-*Design review of the TERSE architecture* records three rounds of findings on the plan
+*Design review of the TERSE architecture* records four rounds of findings on the plan
 (*TERSE architecture*) and the changes they made to it. The first round, before any code, found R1 to R13. The second round re-read the plan
 against the specification and found R14 to R17, which were checked against the plan by
 reading only, because each concerns a part that is not built yet. The third round
 (grids between points, netlist flavour) found R18 to R23. R24 and R25 were found
-while the toolkit was being built.
+while the toolkit was being built. A fourth round (the kit corners, the cost of a
+corner, the enable and scan flops) found R26 to R30.
 
 For each finding the table below gives the failing case, its severity, the fix and
 what covers it. A finding is covered when the named test or run exists and covers the
@@ -52,8 +53,16 @@ problem.
        either pushout or glitch (Q's peak excursion reaches 10 % of the supply).
        ``cells.load`` fails a constraint that names none, and ``characterize`` refuses
        glitch until it is built.
-     - Open: ``terse:criterion:glitch``, with ``terse:cell:sky130_fd_sc_hd__edfxtp_1``
-       and ``terse:cell:sky130_fd_sc_hd__sdfxtp_1``. The criterion check is covered by
+     - Open: ``terse:cell:sky130_fd_sc_hd__edfxtp_1`` and
+       ``terse:cell:sky130_fd_sc_hd__sdfxtp_1``, whose cases are not built. The glitch
+       criterion is built (``measure/glitch.py`` and ``search.Glitch``) and decides
+       dfrtp_4's removal, where Q must stay low. It is covered by
+       ``tests/test_glitch.py`` (9.9 and 10.1 % of the supply on either side of the
+       limit, unequal upward and downward pulses in both orders, an output that never
+       moves failing the search by name) and by
+       ``tests/test_second_simulation_dfrtp_4.py``, where Q stands at the written
+       removal and flips 0.5 ps short of it. ``tests/test_clear_arc.py`` refuses a case
+       whose criterion does not fit what Q does, and the criterion check is covered by
        ``tests/test_kit.py::test_constraint_without_criterion_fails``.
    * - R3
      - dfrtp_4 recovery_rising at a slow CLK. While CLK is low the master takes D
@@ -62,13 +71,15 @@ problem.
      - medium
      - Every constraint is a signed offset, and the bracket grows on both sides of the
        edge (``measure/search.py``). Constraint surfaces fit the value, not its log.
-     - Open: ``terse:arc:recovery_removal``, ``terse:arc:latch`` and ``terse:scale``.
-       Flop setup and hold are covered by ``tests/test_search.py`` (a root at -37 ps,
-       and roots at +700 and -700 ps found by widening) and by
-       ``tests/test_second_simulation.py``, where
+     - Open: ``terse:arc:latch`` and ``terse:scale``. Flop setup and hold are covered
+       by ``tests/test_search.py`` (a root at -37 ps, and roots at +700 and -700 ps
+       found by widening) and by ``tests/test_second_simulation.py``, where
        ``test_negative_hold_found_and_confirmed`` finds a negative hold at the first
        grid point and ``test_pushout_at_written_value`` simulates it again at its
-       written value.
+       written value. dfrtp_4's recovery is covered by
+       ``tests/test_second_simulation_dfrtp_4.py``: at the first grid point it is
+       negative (RESET_B released after the CLK edge), and CLK->Q at the written value
+       is 1.05 x nominal within 0.5 %.
    * - R4
      - ``terse merge`` of ss with ff, or the anchors of the per-entry fit. dfxtp_1's
        last load is 0.162 pF at tt_025C_1v80, 0.216 pF at ff_n40C_1v95 and 0.346 pF at
@@ -327,3 +338,62 @@ problem.
        and a measurement, search or simulation error prints one line naming the cell,
        arc and point with exit status 1. ``tests/test_kit.py`` checks that the README's
        range table agrees with ``src/terse/kit.py``.
+   * - R26
+     - The five cells have 42 constraint tables (dfxtp_1 4, dfrtp_4 6, dlxtp_1 4,
+       edfxtp_1 12, sdfxtp_1 16), about 1,650 entries at dfxtp_1's 39 a table.
+       At 12.2 transients an entry and 1.17 s a transient, a cold corner costs about
+       393 CPU-min against a budget of 150. A warm round 0 of 4 offsets over 6 ps needs
+       a guided round after it (``terse between`` measured 7.6 transients a search), a
+       full between-point check costs about 18 transients an entry (about 9.8 CPU-h a
+       corner), and the work for the second kit corner would take about 7 h on 2 cores.
+     - medium
+     - The budgets are restated from these counts at a 3 ps max step: a cold corner of
+       five cells at most 240 CPU-min (goal 120) and a warm one at most 90 (goal 45).
+       A warm round 0 is two offsets around the neighbour corner's value, shifted by a
+       table-wide ratio taken from a few pilot entries. The full between-point check
+       runs only where axes are refined, with a fixed sample at every other corner.
+       The max step of the constraint decks is set by halving, as in R10.
+     - Open: ``terse:review:R8``.
+   * - R27
+     - CI builds dfxtp_1 alone, but the committed tt library holds dfxtp_1 and dfrtp_4.
+       Signoff's rebuilt check compares the group lists and fails, so CI is red, and
+       rebuilding all five cells in CI would take about 3 h on 2 cores.
+     - medium
+     - ``make lib`` also writes a one-cell CI view of the sample cell from the same run
+       into ``libraries/ci/<corner>/``, outside every ``[[corner]]`` library.
+       ``[[rebuilt]]`` names the view, and a test checks that it equals that cell of
+       the shipped library.
+     - ``tests/test_ci_view.py`` and the ``[[rebuilt]]`` entry of
+       ``signoff/hd_seq.toml`` that names ``libraries/ci/tt_025C_1v80/``.
+   * - R28
+     - The ff figures are the plain-netlist study's medians, and the study gives its
+       own within and misses verdicts, although the comparison with the kit's tables
+       is signoff's ``reference`` check.
+     - medium
+     - The kit-corner comparisons (ff in both flavours, and the plain-netlist study)
+       run signoff on a study configuration with ``--only reference`` and read their
+       figures from its report.json. The study keeps no verdict of its own. The plain
+       flavour is no remedy at ff, because its 15 to 35 % speed would cancel the ff
+       models' slowness by accident (kit cells: plain 10.2 %, extracted 19.6 %).
+     - Open: ``terse:review:R28``. The ff figure of R23 and of
+       ``hd_seq:liberty:ff_n40C_1v95/present`` still comes from the study
+       (``reports/plain-netlist.md``).
+   * - R29
+     - The runner answers every analysis from the cache before dispatch. With CI's
+       shared test cache, the second of the local and Dask runs simulates nothing and
+       compares the cache with itself, so a job that cannot be pickled still passes.
+     - medium
+     - Each run starts from its own empty cache. The test asserts that every analysis
+       was simulated and that the decks ran in the cluster's worker processes, and a
+       worker killed in the middle of a deck fails its job by name.
+     - Open: ``terse:review:R29``.
+   * - R30
+     - tt_100C_1v80 warm-starts from tt_025C_1v80 by a fixed map. A missing or garbled
+       neighbour library was to fall back to a cold start, so a damaged committed
+       library would be accepted and the rebuild would follow another search path.
+     - medium
+     - A missing or garbled neighbour library, table or entry fails the build and is
+       named in the message. A cold start is made only with an explicit ``--cold`` and
+       is recorded in the library header. A test removes one table of the neighbour
+       and expects the failure.
+     - Open: ``terse:review:R30``.

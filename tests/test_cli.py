@@ -33,6 +33,8 @@ def test_top_help(capsys):
     (["characterize", "--corner", "xx_025C_1v80"], "unknown corner name 'xx_025C_1v80'"),
     (["characterize", "--kit", "nokit"], "unknown kit 'nokit'"),
     (["grid", "sky130_fd_sc_hd__nocell_1"], "unknown cell"),
+    (["characterize", "--cell", "sky130_fd_sc_hd__dfxtp_1", "--ci-view",
+      "sky130_fd_sc_hd__dfrtp_4"], "--ci-view names sky130_fd_sc_hd__dfrtp_4, which this run"),
 ])
 def test_bad_names_fail_clearly(capsys, tmp_path, argv, says):
     rc, text = run(capsys, *argv, *(["--out", str(tmp_path)] if argv[0] == "characterize" else []))

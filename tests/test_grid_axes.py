@@ -86,7 +86,7 @@ def test_liberty_table_carries_its_own_index():
     res.delays["CLK->Q:rising_edge"] = {"cell_rise": base, "cell_fall": base,
                                          "rise_transition": base, "fall_transition": base}
     for con in c.constraints:
-        res.constraints[con.timing_type] = {
+        res.constraints[cells.constraint_key(con)] = {
             t: np.arange(len(c.table_index(con, t)[0]) * 3, dtype=float).reshape(-1, 3) / 100
             for t in ("rise_constraint", "fall_constraint")}
     res.capacitance = {"CLK": (0.0017, 0.0018), "D": (0.0019, 0.0016)}

@@ -267,29 +267,32 @@ def _contains(grid: list[float], points) -> bool:
     return all(any(abs(g - float(x)) <= 1e-9 * max(1.0, abs(g)) for g in grid) for x in points)
 
 
-def test_grid_holds_kit_tt_index_points():
-    c = cells.load(DFF)
-    g = kit.cell_group(DFF, "tt_025C_1v80")
+@pytest.mark.parametrize("name", [DFF, "sky130_fd_sc_hd__dfrtp_4"])
+def test_grid_holds_kit_tt_index_points(name):
+    c = cells.load(name)
+    g = kit.cell_group(name, "tt_025C_1v80")
     checked = 0
     for arc in c.arcs:
         i1, i2 = c.grid_index(arc["template"])
         ts = view.timings(view.pin(g, arc["pin"]), arc["related_pin"], arc["timing_type"])
-        assert ts, f"the kit has no {arc['timing_type']} arc of {DFF}"
+        assert ts, f"the kit has no {arc['timing_type']} arc of {name}"
         for t in ts:
-            for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                tab = view.table(t, name)
-                assert _contains(i1, tab.index_1), (name, i1, tab.index_1)
-                assert _contains(i2, tab.index_2), (name, i2, tab.index_2)
+            for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                if t.group.group(table) is None:
+                    continue
+                tab = view.table(t, table)
+                assert _contains(i1, tab.index_1), (table, i1, tab.index_1)
+                assert _contains(i2, tab.index_2), (table, i2, tab.index_2)
                 checked += 1
     for con in c.constraints:
         i1, i2 = c.grid_index(con.template)
         ts = view.timings(view.pin(g, con.pin), con.related_pin, con.timing_type)
-        assert ts, f"the kit has no {con.timing_type} on {con.pin} of {DFF}"
+        assert ts, f"the kit has no {con.timing_type} on {con.pin} of {name}"
         for t in ts:
-            for name in con.criteria:
-                tab = view.table(t, name)
-                assert _contains(i1, tab.index_1), (con.timing_type, name, i1, tab.index_1)
-                assert _contains(i2, tab.index_2), (con.timing_type, name, i2, tab.index_2)
+            for table in con.criteria:
+                tab = view.table(t, table)
+                assert _contains(i1, tab.index_1), (con.timing_type, table, i1, tab.index_1)
+                assert _contains(i2, tab.index_2), (con.timing_type, table, i2, tab.index_2)
                 checked += 1
     assert checked >= 8
 

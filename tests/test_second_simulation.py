@@ -44,7 +44,7 @@ def built():
     searches = {}
     for con in cell.constraints:
         tabs, ss = ch.constraint_tables(ctx, con, bare=True)
-        res.constraints[con.timing_type] = tabs
+        res.constraints[cells.constraint_key(con)] = tabs
         for (table, _, _), s in ss:
             searches[(con.timing_type, table)] = s
     res.capacitance = ch.capacitances(ctx)

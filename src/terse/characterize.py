@@ -6,13 +6,14 @@ units (ns, pF): converted at the edges of this module.
 
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field, replace
 
 import numpy as np
 
 from terse import kit, netlist
-from terse.cells import Cell
-from terse.measure import outcome
+from terse.cells import Cell, constraint_key
+from terse.measure import glitch, outcome
 from terse.measure.crossings import MissingCrossing
 from terse.measure.delay import Thresholds, propagation_delay, ramp_full_time, transition
 from terse.spice.deck import Analysis, Circuit, num
@@ -63,9 +64,10 @@ class Context:
         """0-100 % time in seconds of the linear ramp whose Liberty transition is given."""
         return ramp_full_time(transition_lib, self.th, edge) * self.t_unit
 
-    def side_sources(self) -> str:
+    def side_sources(self, side: dict[str, int] | None = None) -> str:
+        """Sources holding the side pins (the cell's side where none are given)."""
         lines = []
-        for pin, level in sorted(self.cell.side.items()):
+        for pin, level in sorted((self.cell.side if side is None else side).items()):
             lines.append(f"V{pin} {pin} 0 {num(level * self.vdd)}")
         return "\n".join(lines)
 
@@ -191,16 +193,121 @@ def delay_tables(ctx: Context, arc: dict) -> dict[str, np.ndarray]:
     return {k: v / ctx.t_unit for k, v in out.items()}
 
 
+# ---------------------------------------------------------------- clear arc
+
+def state_label(state: dict[str, int]) -> str:
+    """A side state as Liberty writes a condition, e.g. "!CLK&D"."""
+    return "&".join(("" if v else "!") + k for k, v in sorted(state.items())) or "-"
+
+
+def clear_tables(ctx: Context, arc: dict) -> tuple[dict[str, np.ndarray], dict]:
+    """cell_fall and fall_transition of a clear arc (Liberty units): each entry the
+    slowest of the arc's side states, and {state label: its own tables}."""
+    c = ctx.cell
+    clear = arc["related_pin"]
+    states = arc.get("side_states") or [{}]
+    for st in states:
+        if set(st) - {c.clock, c.data}:
+            raise MeasurementError(f"{c.name} clear arc: a side state may hold {c.clock} and "
+                                   f"{c.data} only, not {sorted(set(st) - {c.clock, c.data})}")
+    idx1, idx2 = c.grid_index(arc["template"])
+    side = {k: v for k, v in c.side.items() if k not in (clear, c.clock, c.data)}
+    circuit = Circuit.render("delay_clear.sp", ctx.fields(
+        pin=clear, side_sources=ctx.side_sources(side), sclr0=num(ctx.ramp(idx1[0], "fall")),
+        cl0=num(idx2[0] * ctx.c_unit)))
+    arc_name = f"{clear}->{arc['pin']}"
+    t2 = T1 + 1.5e-9
+    analyses, points, where = [], [], []
+    for st in states:
+        for i, s in enumerate(idx1):
+            for j, cl_lib in enumerate(idx2):
+                sclr = ctx.ramp(s, "fall")
+                cl = cl_lib * ctx.c_unit
+                tstop = t2 + sclr + settle_time(cl)
+                analyses.append(Analysis.make(
+                    {"sclr": sclr, "cl": cl, "clk1": st.get(c.clock, 0),
+                     "dat1": st.get(c.data, 1)}, tstop, TMAX,
+                    (f"v({clear.lower()})", f"v({c.output.lower()})")))
+                points.append((state_label(st), i, j, tstop))
+                where.append(ctx.where(f"{arc_name} clear ({state_label(st)})",
+                                       ctx.point(arc["template"], i, j)))
+    [vecs] = simulate(ctx, [Job(circuit, analyses, ctx.corner.process)], [where])
+    shape = (len(idx1), len(idx2))
+    per_state = {state_label(st): {k: np.full(shape, np.nan)
+                                   for k in ("cell_fall", "fall_transition")} for st in states}
+    pin = c.output
+    for (label, i, j, tstop), v, here in zip(points, vecs, where, strict=True):
+        t, r, q = v["time"], v[f"v({clear.lower()})"], v[f"v({pin.lower()})"]
+        table = "cell_fall"
+        try:
+            for at, want in ((t2, 1), (tstop, 0)):
+                level = outcome.settled_level(t, q, ctx.vdd, at, pin)
+                if level != want:
+                    raise MeasurementError(f"{pin} is {level}, not {want}, at {at:.4g} s")
+            per_state[label]["cell_fall"][i, j] = propagation_delay(
+                t, r, q, ctx.vdd, "fall", "fall", ctx.th, after=t2)
+            table = "fall_transition"
+            per_state[label]["fall_transition"][i, j] = transition(t, q, ctx.vdd, "fall",
+                                                                   ctx.th, after=t2)
+        except (MeasurementError, MissingCrossing, outcome.SettleError) as e:
+            raise CharacterizationError(replace(here, arc=f"{arc_name} {table} ({label})"),
+                                        str(e)) from e
+    per_state = {k: {n: x / ctx.t_unit for n, x in tabs.items()} for k, tabs in per_state.items()}
+    return slowest(per_state), per_state
+
+
+def slowest(per_state: dict[str, dict[str, np.ndarray]]) -> dict[str, np.ndarray]:
+    """Each table entry by entry as the largest over the side states."""
+    if not per_state:
+        raise MeasurementError("no side state to take the slowest of")
+    names = set(next(iter(per_state.values())))
+    for label, tabs in per_state.items():
+        if set(tabs) != names:
+            raise MeasurementError(f"side state {label} has tables {sorted(tabs)}, "
+                                   f"not {sorted(names)}")
+        for n, x in tabs.items():
+            if not np.all(np.isfinite(x)):
+                raise MeasurementError(f"side state {label} {n} holds values that are not "
+                                       "numbers")
+    return {n: np.max([tabs[n] for tabs in per_state.values()], axis=0) for n in sorted(names)}
+
+
+def side_state_summary(arc: str, states: dict[str, dict[str, np.ndarray]],
+                       unit_ps: float = 1000.0) -> list[str]:
+    """Lines saying which side state is the slowest of an arc, table by table: the
+    entries each state gives and by how much at most it leads the next slowest."""
+    lines = []
+    for table in next(iter(states.values())):
+        stack = np.array([states[k][table] for k in states])
+        order = np.sort(stack, axis=0)
+        win = np.argmax(stack, axis=0)
+        lead = order[-1] - order[-2] if len(states) > 1 else np.zeros_like(order[-1])
+        parts = []
+        for n, label in enumerate(states):
+            mine = win == n
+            if mine.any():
+                parts.append(f"{label} {int(mine.sum())} entries (by up to "
+                             f"{float(lead[mine].max()) * unit_ps:.1f} ps)")
+        spread = float((order[-1] - order[0]).max()) * unit_ps
+        lines.append(f"{arc} {table}: slowest side state {', '.join(parts)}; the states "
+                     f"differ by up to {spread:.1f} ps")
+    return lines
+
+
 # ---------------------------------------------------------------- constraints
 
-# (timing_type, table) -> (sign of the offset, data levels (dinit, dbefore, dafter), Q expected)
-# setup: the data edge lies `offset` before the CLK 50 % point and brings the new value;
-# hold: the data edge lies `offset` after it and takes the captured value away.
+# (timing_type, table) -> (sign of the offset, levels of the constrained pin (init,
+# before, after), Q before the measured edge, Q after it).  Setup and recovery: the
+# pin's edge lies `offset` before the CLK 50 % point; hold and removal: `offset` after
+# it.  Q toggles in a pushout case and must stand in a glitch case.
 FLOP_CASES = {
-    ("setup_rising", "rise_constraint"): (+1, (0, 0, 1), 1),
-    ("setup_rising", "fall_constraint"): (+1, (1, 1, 0), 0),
-    ("hold_rising", "rise_constraint"): (-1, (1, 0, 1), 0),
-    ("hold_rising", "fall_constraint"): (-1, (0, 1, 0), 1),
+    ("setup_rising", "rise_constraint"): (+1, (0, 0, 1), 0, 1),
+    ("setup_rising", "fall_constraint"): (+1, (1, 1, 0), 1, 0),
+    ("hold_rising", "rise_constraint"): (-1, (1, 0, 1), 1, 0),
+    ("hold_rising", "fall_constraint"): (-1, (0, 1, 0), 0, 1),
+    # the clear pin is released with D high: the edge raises Q, or must leave it low
+    ("recovery_rising", "rise_constraint"): (+1, (0, 0, 1), 0, 1),
+    ("removal_rising", "rise_constraint"): (-1, (0, 0, 1), 0, 0),
 }
 SETTLE_CONSTRAINT = 1.5e-9      # time after the later of CLK and data for Q to settle
 NOMINAL_MARGIN = 1.5e-9         # the nominal data edge lies this far beyond both ramps
@@ -213,8 +320,21 @@ class ConstraintCase:
     timing_type: str
     table: str
     sclk: float                 # 0-100 % ramp of the measured CLK edge (s)
-    sdat: float                 # 0-100 % ramp of the data edge (s)
+    sdat: float                 # 0-100 % ramp of the constrained pin's edge (s)
     where: Where | None = None  # the table point, when the case is one
+    pin: str | None = None      # the constrained pin; None: the cell's data pin
+    side: tuple[tuple[str, int], ...] | None = None   # held pins; None: the cell's side
+    criterion: str = "pushout"
+
+    def __post_init__(self):
+        if (self.timing_type, self.table) not in FLOP_CASES:
+            raise MeasurementError(f"no stimulus for {self.timing_type} {self.table}")
+        toggles = self.q_before != self.q_after
+        if self.criterion not in ("pushout", "glitch") or \
+                (self.criterion == "pushout") != toggles:
+            raise MeasurementError(
+                f"{self.timing_type} {self.table}: criterion {self.criterion!r} does not fit "
+                f"a case where Q {'toggles' if toggles else 'must stand'}")
 
     def error(self, label: str, reason: str) -> Exception:
         """The error for a failure of this case: named by its table point where it has
@@ -232,8 +352,16 @@ class ConstraintCase:
         return FLOP_CASES[(self.timing_type, self.table)][1]
 
     @property
-    def expected(self) -> int:
+    def q_before(self) -> int:
         return FLOP_CASES[(self.timing_type, self.table)][2]
+
+    @property
+    def q_after(self) -> int:
+        return FLOP_CASES[(self.timing_type, self.table)][3]
+
+    @property
+    def expected(self) -> int:
+        return self.q_after
 
     def timing(self, offset: float) -> tuple[float, float, float]:
         """(t2, td, tstop) for a signed offset: t2 the start of the measured CLK ramp, td
@@ -247,15 +375,41 @@ class ConstraintCase:
     def nominal_offset(self) -> float:
         return self.sclk / 2 + self.sdat / 2 + NOMINAL_MARGIN
 
+    def bracket_limit(self, nominal_delay: float | None) -> float:
+        """How far the bracket may grow on either side of the edge: both ramps and three
+        nominal delays (pushout), both ramps and the nominal margin (glitch)."""
+        if self.criterion == "glitch":
+            return self.sclk + self.sdat + NOMINAL_MARGIN
+        return self.sclk + self.sdat + 3 * nominal_delay
+
 
 class ConstraintRunner:
-    """Simulates constraint analyses of one cell at one corner, in batches."""
+    """Simulates constraint analyses of one cell at one corner, in batches: one circuit
+    a constrained pin and held state."""
 
     def __init__(self, ctx: Context, load: float):
         self.ctx = ctx
         self.load = load           # farads on Q
-        self.circuit = Circuit.render("constraint_flop.sp", ctx.fields(
-            sclk0=num(TFAST), sdat0=num(TFAST), cl=num(load), t2=num(T1 + 1e-9)))
+        self._circuits: dict[tuple, Circuit] = {}
+        self.circuit = self.circuit_for(ConstraintCase("setup_rising", "rise_constraint",
+                                                       TFAST, TFAST))
+
+    def held(self, case: ConstraintCase) -> tuple[str, dict[str, int]]:
+        """(constrained pin, {held pin: level}) of a case."""
+        c = self.ctx.cell
+        pin = case.pin or c.data
+        side = dict(c.side) if case.side is None else dict(case.side)
+        side.pop(pin, None)
+        return pin, side
+
+    def circuit_for(self, case: ConstraintCase) -> Circuit:
+        pin, side = self.held(case)
+        key = (pin, tuple(sorted(side.items())))
+        if key not in self._circuits:
+            self._circuits[key] = Circuit.render("constraint_flop.sp", self.ctx.fields(
+                data=pin, side_sources=self.ctx.side_sources(side), sclk0=num(TFAST),
+                sdat0=num(TFAST), cl=num(self.load), t2=num(T1 + 1e-9)))
+        return self._circuits[key]
 
     def analysis(self, case: ConstraintCase, offset: float):
         t2, td, tstop = case.timing(offset)
@@ -266,18 +420,23 @@ class ConstraintRunner:
                              tstop, TMAX, (f"v({c.clock.lower()})", f"v({c.output.lower()})"))
 
     def measure(self, case: ConstraintCase, offset: float, v: dict, label: str):
-        """(outcome, delay in s or None) of one analysis; label names the case in
-        messages when it has no table point."""
+        """(outcome, measured quantity) of one analysis: (captured, CLK->Q delay in s)
+        or (failed, None) for a pushout case; (held or failed, Q's peak excursion in V)
+        for a glitch case.  label names the case in messages when it has no table point."""
         ctx = self.ctx
         t2, td, tstop = case.timing(offset)
         pin = ctx.cell.output
         t, clk, q = v["time"], v[f"v({ctx.cell.clock.lower()})"], v[f"v({pin.lower()})"]
         try:
             before = outcome.settled_level(t, q, ctx.vdd, t2, pin)
-            if before != 1 - case.expected:
+            if before != case.q_before:
                 raise MeasurementError(f"{pin} is {before} before the measured edge; "
-                                       f"the state-setting edge did not store "
-                                       f"{1 - case.expected}")
+                                       f"the state-setting edge did not leave it at "
+                                       f"{case.q_before}")
+            if case.criterion == "glitch":
+                after = outcome.settled_level(t, q, ctx.vdd, tstop, pin)
+                peak = glitch.peak_excursion(t, q, case.q_before * ctx.vdd, t2, tstop)
+                return (outcome.HELD if after == case.q_before else outcome.FAILED), peak
             res = outcome.capture_outcome(t, q, ctx.vdd, tstop, case.expected, pin)
             if res != outcome.CAPTURED:
                 return res, None
@@ -285,20 +444,31 @@ class ConstraintRunner:
             d = propagation_delay(t, clk, q, ctx.vdd, "rise", edge, ctx.th, after=t2,
                                   before=tstop)
             return res, d
-        except (MeasurementError, MissingCrossing, outcome.SettleError) as e:
+        except (MeasurementError, MissingCrossing, outcome.SettleError,
+                glitch.GlitchError) as e:
             raise case.error(label, f"offset {offset * 1e12:.3f} ps: {e}") from e
+
+    def simulate(self, asked: list[tuple[ConstraintCase, float]]) -> list[dict]:
+        """Vectors of each (case, offset), in order: one job a circuit."""
+        groups: dict[int, tuple[Circuit, list[int]]] = {}
+        for n, (case, _) in enumerate(asked):
+            circuit = self.circuit_for(case)
+            groups.setdefault(id(circuit), (circuit, []))[1].append(n)
+        order = list(groups.values())
+        jobs = [Job(circuit, [self.analysis(*asked[n]) for n in ns], self.ctx.corner.process)
+                for circuit, ns in order]
+        where = [[asked[n][0].where for n in ns] for _, ns in order]
+        out: list[dict | None] = [None] * len(asked)
+        for (_, ns), vecs in zip(order, simulate(self.ctx, jobs, where), strict=True):
+            for n, v in zip(ns, vecs, strict=True):
+                out[n] = v
+        return out  # type: ignore[return-value]
 
     def evaluate(self, asks: list[tuple[object, list[float]]],
                  cases: dict[int, ConstraintCase]) -> list[list[tuple[str, float | None]]]:
-        """Simulate every (search, offsets) ask of a round as one job."""
-        analyses, asked = [], []
-        for s, offs in asks:
-            case = cases[id(s)]
-            for o in offs:
-                analyses.append(self.analysis(case, o))
-                asked.append((s, case, o))
-        [vecs] = simulate(self.ctx, [Job(self.circuit, analyses, self.ctx.corner.process)],
-                          [[case.where for _, case, _ in asked]])
+        """Simulate every (search, offsets) ask of a round as one batch."""
+        asked = [(s, cases[id(s)], o) for s, offs in asks for o in offs]
+        vecs = self.simulate([(case, o) for _, case, o in asked])
         flat = [self.measure(case, o, v, s.name)
                 for (s, case, o), v in zip(asked, vecs, strict=True)]
         out, k = [], 0
@@ -308,16 +478,21 @@ class ConstraintRunner:
         return out
 
     def nominal(self, cases: list[ConstraintCase], names: list[str]) -> list[float]:
-        analyses = [self.analysis(c, c.nominal_offset()) for c in cases]
-        [vecs] = simulate(self.ctx, [Job(self.circuit, analyses, self.ctx.corner.process)],
-                          [[c.where for c in cases]])
+        """The measured quantity with the data edge far from the clock: CLK->Q (pushout),
+        Q's peak excursion (glitch), which must be under the glitch limit."""
+        vecs = self.simulate([(c, c.nominal_offset()) for c in cases])
         out = []
         for c, v, n in zip(cases, vecs, names, strict=True):
-            res, d = self.measure(c, c.nominal_offset(), v, n)
-            if res != outcome.CAPTURED:
+            res, x = self.measure(c, c.nominal_offset(), v, n)
+            far = f"{c.nominal_offset() * 1e12:.0f} ps from the clock"
+            if c.criterion == "glitch":
+                if res != outcome.HELD or x > glitch.limit(self.ctx.vdd):
+                    raise c.error(n, f"{self.ctx.cell.output} does not stand with the data "
+                                     f"edge {far} (peak excursion {x:.3f} V)")
+            elif res != outcome.CAPTURED:
                 raise c.error(n, f"{self.ctx.cell.output} does not capture with the data "
-                                 f"edge {c.nominal_offset() * 1e12:.0f} ps from the clock")
-            out.append(d)
+                                 f"edge {far}")
+            out.append(x)
         return out
 
 
@@ -344,8 +519,11 @@ def constraint_entry(ctx: Context, con, table: str, sc: float, sd: float,
     arc = f"{con.pin} {con.timing_type} {table}{arc_note}"
     names = ctx.header.variables(con.template)
     point = ", ".join(f"{n} {v:g} {ctx.header.unit(n)}" for n, v in zip(names, (sc, sd)))
+    side = {**ctx.cell.side, **con.side}
+    side.pop(con.pin, None)
     case = ConstraintCase(con.timing_type, table, ctx.ramp(sc), ctx.ramp(sd),
-                          ctx.where(arc, point))
+                          ctx.where(arc, point), con.pin, tuple(sorted(side.items())),
+                          con.criteria[table])
     name = (f"{ctx.cell.name} {con.pin} {con.timing_type} {table}{arc_note} at "
             f"{ctx.corner.name}, {con.related_pin} transition {sc:g}, "
             f"{con.pin} transition {sd:g}")
@@ -378,8 +556,12 @@ def run_searches(ctx: Context, runner: "ConstraintRunner", entries: dict, waves:
             e = entries[key]
             guess, offsets = start(key, values)
             nom = nominal[key]
-            s = S.Search(e.name, nom, e.case.sclk + e.case.sdat + 3 * nom, guess,
-                         bare_boundary=bare, start=offsets)
+            limit = e.case.bracket_limit(nom)
+            if e.case.criterion == "glitch":
+                s = S.Search(e.name, math.nan, limit, guess, start=offsets,
+                             criterion=S.Glitch(glitch.limit(ctx.vdd)))
+            else:
+                s = S.Search(e.name, nom, limit, guess, bare_boundary=bare, start=offsets)
             batch.append((key, s))
             cases[id(s)] = e.case
         try:
@@ -452,9 +634,6 @@ def cell_constraint_tables(ctx: Context, constraints: list, progress=None, bare:
         for table in ("rise_constraint", "fall_constraint"):
             if table not in con.criteria:
                 continue
-            if con.criteria[table] != "pushout":
-                raise MeasurementError(f"{ctx.cell.name} {con.pin} {con.timing_type} {table}: "
-                                       f"criterion {con.criteria[table]} is not built yet")
             xs, ys = ctx.cell.table_index(con, table)
             missing = [v for v in k1 if v not in xs] + [v for v in k2 if v not in ys]
             if missing:
@@ -597,8 +776,16 @@ def characterize_cell(ctx: Context, progress: bool = True):
         return out
 
     for arc in ctx.cell.arcs:
-        res.delays[arc_key(arc)] = phase(f"{arc['related_pin']}->{arc['pin']} tables",
-                                         lambda arc=arc: delay_tables(ctx, arc))
+        name = f"{arc['related_pin']}->{arc['pin']} {arc['timing_type']} tables"
+        if arc["timing_type"] == "rising_edge":
+            res.delays[arc_key(arc)] = phase(name, lambda arc=arc: delay_tables(ctx, arc))
+        elif arc["timing_type"] == "clear":
+            tabs, states = phase(name, lambda arc=arc: clear_tables(ctx, arc))
+            res.delays[arc_key(arc)] = tabs
+            res.side_states[arc_key(arc)] = states
+        else:
+            raise MeasurementError(f"{ctx.cell.name}: no measurement for timing_type "
+                                   f"{arc['timing_type']}")
     def prog(done, total):
         if progress:
             print(f"[terse] constraint searches: {done}/{total} of a wave ended",
@@ -606,7 +793,7 @@ def characterize_cell(ctx: Context, progress: bool = True):
     cons = ctx.cell.constraints
     found = phase("constraint searches", lambda: cell_constraint_tables(ctx, cons, prog))
     for con, (tabs, ss) in zip(cons, found, strict=True):
-        res.constraints[con.timing_type] = tabs
+        res.constraints[constraint_key(con)] = tabs
         searches.append((con, ss))
     res.capacitance = phase("pin capacitance", lambda: capacitances(ctx))
     return res, searches, phases

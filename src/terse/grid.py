@@ -51,14 +51,17 @@ def kit_grid(cell: cells.Cell) -> dict[str, dict[str, list[float]]]:
         if not ts:
             raise cells.CellError(f"{cell.name}: the kit has no {arc['timing_type']} arc "
                                   f"{arc['related_pin']}->{arc['pin']}")
-        take(arc["template"], view.table(ts[0], "cell_rise"),
-             f"{arc['related_pin']}->{arc['pin']} cell_rise")
+        # a clear or preset arc has one output edge only
+        first = "cell_rise" if ts[0].group.group("cell_rise") else "cell_fall"
+        take(arc["template"], view.table(ts[0], first),
+             f"{arc['related_pin']}->{arc['pin']} {first}")
     for c in cell.constraints:
         pin = view.pin(g, c.pin)
         ts = view.timings(pin, c.related_pin, c.timing_type)
         if not ts:
             raise cells.CellError(f"{cell.name}: the kit has no {c.timing_type} on {c.pin}")
-        take(c.template, view.table(ts[0], "rise_constraint"), f"{c.pin} {c.timing_type}")
+        first = "rise_constraint" if ts[0].group.group("rise_constraint") else "fall_constraint"
+        take(c.template, view.table(ts[0], first), f"{c.pin} {c.timing_type}")
     return grid
 
 

@@ -12,11 +12,11 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from terse import __version__, kit, netlist
-from terse.cells import Cell
+from terse.cells import Cell, constraint_key
 from terse.liberty.ast import Attribute, Comment, ComplexAttribute, Group, quote
 from terse.liberty.tables import Table, format_number
 from terse.measure.limits import LoadLimit, max_capacitance
-from terse.measure.search import PUSHOUT_FACTOR
+from terse.measure.search import GLITCH_SHARE, PUSHOUT_FACTOR
 
 LIBRARY_PREFIX = "terse_sky130_fd_sc_hd_seq__"
 PLAIN_PREFIX = "terse_sky130_fd_sc_hd_seq_plain__"
@@ -36,14 +36,22 @@ def library_dir(out: str, corner: kit.Corner, flavour: str = netlist.DEFAULT) ->
     return f"{out}/{corner.name}"
 
 
+def ci_view_dir(out: str, corner: kit.Corner, flavour: str = netlist.DEFAULT) -> str:
+    """OUT/ci/CORNER: a library of the CI sample's cells alone, written from the run of
+    the whole library, outside every folder signoff judges as a corner."""
+    return library_dir(f"{out}/ci", corner, flavour)
+
+
 @dataclass
 class CellResult:
     """What characterize measured for one cell at one corner (Liberty units)."""
 
     cell: Cell
     delays: dict[str, dict[str, np.ndarray]] = field(default_factory=dict)   # arc key -> tables
-    constraints: dict[str, dict[str, np.ndarray]] = field(default_factory=dict)  # timing_type -> tables
+    constraints: dict[str, dict[str, np.ndarray]] = field(default_factory=dict)  # constraint_key -> tables
     capacitance: dict[str, tuple[float, float]] = field(default_factory=dict)  # pin -> (rise, fall)
+    # arc key -> {side state: its own tables}, for arcs whose tables keep the slowest state
+    side_states: dict[str, dict[str, dict[str, np.ndarray]]] = field(default_factory=dict)
 
 
 def _q(text: str) -> str:
@@ -74,7 +82,9 @@ def output_limit(res: CellResult, pin: str) -> LoadLimit | None:
             continue
         i1, i2 = c.grid_index(arc["template"])
         for name in ("rise_transition", "fall_transition"):
-            tables[f"{arc['related_pin']}->{pin} {name}"] = Table(
+            if name not in res.delays[arc_key(arc)]:
+                continue
+            tables[f"{arc['related_pin']}->{pin} {arc['timing_type']} {name}"] = Table(
                 np.array(i1), np.array(i2), res.delays[arc_key(arc)][name])
     if not tables:
         return None
@@ -123,7 +133,8 @@ def cell_group(res: CellResult, driver_waveform: str | None) -> Group:
         p.set_attr("related_power_pin", _q("VPWR"))
         p.set_attr("related_ground_pin", _q("VGND"))
         for con in c.constraints:
-            if con.pin != pin or con.timing_type not in res.constraints:
+            key = constraint_key(con)
+            if con.pin != pin or key not in res.constraints:
                 continue
             t = Group("timing", [])
             t.set_attr("related_pin", _q(con.related_pin))
@@ -131,10 +142,10 @@ def cell_group(res: CellResult, driver_waveform: str | None) -> Group:
             if con.when:
                 t.set_attr("when", _q(con.when))
             for table in ("rise_constraint", "fall_constraint"):
-                if table in res.constraints[con.timing_type]:
+                if table in res.constraints[key]:
                     # the table's own axes, where its grid gives them, override the template
                     i1, i2 = c.table_index(con, table)
-                    vals = res.constraints[con.timing_type][table]
+                    vals = res.constraints[key][table]
                     t.append(Table(np.array(i1), np.array(i2), vals).to_group(table, con.template))
             p.append(t)
         for arc in c.arcs:
@@ -147,8 +158,9 @@ def cell_group(res: CellResult, driver_waveform: str | None) -> Group:
             t.set_attr("timing_sense", _q(arc["timing_sense"]))
             i1, i2 = c.grid_index(arc["template"])
             for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                t.append(Table(np.array(i1), np.array(i2), tabs[table]).to_group(table,
-                                                                                  arc["template"]))
+                if table in tabs:      # a clear arc has the falling tables only
+                    t.append(Table(np.array(i1), np.array(i2), tabs[table]).to_group(
+                        table, arc["template"]))
             p.append(t)
         g.append(p)
     return g
@@ -165,10 +177,15 @@ def header_comment(corner: kit.Corner, run_id: str, constraint_load: float,
         f"{kit.LIBRARY} Liberty of this process; every table value is from TERSE's ngspice runs.",
         "Delays: 50 % of input to 50 % of output; transitions: 20-80 % divided by "
         "slew_derate_from_library; inputs are linear ramps as normalized_driver_waveform.",
-        f"Constraints: the signed data offset at which CLK->Q reaches {PUSHOUT_FACTOR} x its "
-        "nominal value (pushout factor "
-        f"{PUSHOUT_FACTOR}); setup is the data edge before, hold after, the CLK 50 % point; "
-        "rising and falling data are searched apart; searches end on a 0.25 ps bracket.",
+        f"Constraints: the signed offset of the constrained pin's edge from the CLK 50 % "
+        "point, positive on the safe side (before the edge for setup and recovery, after "
+        "it for hold and removal). Where Q toggles (setup, hold, recovery) it is the offset "
+        f"at which CLK->Q reaches {PUSHOUT_FACTOR} x its nominal value (pushout factor "
+        f"{PUSHOUT_FACTOR}); where Q must stand (removal) it is the offset at which Q's peak "
+        f"excursion from its rail reaches {GLITCH_SHARE:g} of the supply (glitch criterion). "
+        "Rising and falling data are searched apart; searches end on a 0.25 ps bracket.",
+        "Arcs without a when (clear) keep, entry by entry, the slowest of the side states "
+        "the cell description lists, for delay and transition alike.",
         f"Constraint searches load Q with the grid's first load index, "
         f"{format_number(constraint_load)} pF.",
         "Capacitance: charge over swing with a ramp of the grid's first transition, "

@@ -35,6 +35,7 @@ class Constraint:
     template: str
     criteria: dict[str, str]          # "rise_constraint"/"fall_constraint" -> criterion
     when: str | None = None
+    side: dict[str, int] = field(default_factory=dict)   # held pins, over the cell's side
 
 
 @dataclass
@@ -71,10 +72,24 @@ class Cell:
         return list(own["index_1"]), list(own["index_2"])
 
 
+def constraint_key(con: Constraint) -> str:
+    """A constraint's name, e.g. "RESET_B recovery_rising" or "D setup_rising when DE"."""
+    when = f" when {con.when}" if con.when else ""
+    return f"{con.pin} {con.timing_type}{when}"
+
+
 def table_key(con: Constraint, table: str) -> str:
     """A constraint table's name in the grid, e.g. "D setup_rising fall_constraint"."""
-    when = f" when {con.when}" if con.when else ""
-    return f"{con.pin} {con.timing_type}{when} {table}"
+    return f"{constraint_key(con)} {table}"
+
+
+def _levels(path, what: str, levels: dict, pins: dict) -> dict[str, int]:
+    for pin, level in levels.items():
+        if pin not in pins or pins[pin].get("direction") != "input":
+            raise CellError(f"{path}: {what} holds {pin}, which is no input pin of the cell")
+        if level not in (0, 1):
+            raise CellError(f"{path}: {what} holds {pin} at {level!r}, not 0 or 1")
+    return dict(levels)
 
 
 def load(cell: str) -> Cell:
@@ -99,7 +114,7 @@ def from_text(text: str, path: Path | str = "<description>") -> Cell:
                 raise CellError(f"{path}: {c['pin']} {c['timing_type']} {k}: unknown "
                                 f"criterion {v!r}")
         cons.append(Constraint(c["pin"], c["related_pin"], c["timing_type"], c["template"],
-                               criteria, c.get("when")))
+                               criteria, c.get("when"), dict(c.get("side", {}))))
     grid = dict(d.get("grid", {}))
     axes = grid.pop("table", {})
     try:
@@ -108,6 +123,15 @@ def from_text(text: str, path: Path | str = "<description>") -> Cell:
                     d["pins"], d.get("arc", []), cons, grid, axes)
     except KeyError as e:
         raise CellError(f"{path}: missing key {e}") from None
+    for con in cons:
+        _levels(path, f"constraint {constraint_key(con)} side", con.side, cell.pins)
+        if con.pin in con.side:
+            raise CellError(f"{path}: constraint {constraint_key(con)} holds its own pin")
+    _levels(path, "side", cell.side, cell.pins)
+    for arc in cell.arcs:
+        for state in arc.get("side_states", []):
+            _levels(path, f"arc {arc['related_pin']}->{arc['pin']} side state", state,
+                    cell.pins)
     known = {table_key(c, t): c for c in cons for t in c.criteria}
     for key, ax in axes.items():
         if key not in known:

@@ -1,9 +1,12 @@
 """Constraint searches: bracketing rounds, PCHIP and brentq.
 
-A search looks for the signed data offset at which the observed CLK->Q delay reaches
-PUSHOUT_FACTOR x its nominal value (Lecture 8, section 1.3 of the reference notes).
-Offsets are signed so that a larger offset is always the safer side: for setup the
-data edge lies `offset` before the reference edge, for hold `offset` after it.
+A search looks for the signed data offset at which its criterion is just met.  With
+the pushout criterion the observed CLK->Q delay reaches PUSHOUT_FACTOR x its nominal
+value (Lecture 8, section 1.3 of the reference notes); with the glitch criterion the
+output, which must stand, makes a peak excursion of GLITCH_SHARE of the supply.
+Offsets are signed so that a larger offset is always the safer side: for setup and
+recovery the data edge lies `offset` before the reference edge, for hold and removal
+`offset` after it.
 
 Each round asks for a few offsets a search; the caller simulates every search's offsets
 of a round together (one batch a round) and hands back the outcomes.
@@ -12,17 +15,20 @@ of a round together (one batch a round) and hands back the outcomes.
   around a start interpolated between searched neighbours (the caller chooses).  A
   bracket that is not found there is widened on the side the points say, by WIDEN
   times the span of the points so far, up to +-limit.
-- The pushout bracket keeps a failing point below and a passing point above.  Each
+- The bracket keeps a failing point below and a passing point above.  Each
   refining round estimates the root inside it and puts offsets GUIDED picoseconds on
   both sides of the estimate (the bracket ends there when the estimate is that
   close), and, while the bracket is wider than THIRDS_ABOVE, two at its thirds (so it
   shrinks at least threefold whatever the estimate).  A bracket at most
   (K + 1) x BRACKET_END wide gets the fewest evenly spaced offsets that end it.
-- The estimate is log-linear between the bracket's ends where both are captures
-  slower than nominal (CLK->Q's push-out above nominal grows about exponentially as
-  the data edge nears the clock), else the root of a PCHIP interpolant of the
-  captured points.  With no estimate (the low end a failed capture), K offsets are
-  spread evenly.
+- The points on the criterion's curve are the captures (pushout) or the outputs that
+  returned to their rail (glitch).  The estimate is log-linear in the measured
+  quantity's excess over its base (the nominal delay, or the rail) between the
+  bracket's ends where both lie on the curve above the base, since push-out and
+  excursion both grow about exponentially as the data edge nears the clock; else it
+  is the root of a PCHIP interpolant of the points on the curve.  With no estimate
+  (the low end off the curve: a failed capture, or an output that flipped), K offsets
+  are spread evenly.
 - The search ends when the bracket is at most BRACKET_END wide; the value is the
   PCHIP interpolant's root, found by scipy's brentq inside the final bracket, whose
   two ends must straddle the criterion.
@@ -46,9 +52,10 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-from terse.measure.outcome import CAPTURED, FAILED
+from terse.measure.outcome import CAPTURED, FAILED, HELD
 
 PUSHOUT_FACTOR = 1.05      # the specification's pushout factor
+GLITCH_SHARE = 0.10        # the specification's glitch limit, a share of the supply
 K = 6                      # offsets a round for the criterion's bracket
 K_BARE = 4                 # offsets a round for the bare boundary's bracket
 BRACKET_END = 0.25e-12     # a search ends on a criterion bracket this wide (seconds)
@@ -73,8 +80,60 @@ class SearchError(Exception):
 @dataclass
 class Point:
     offset: float
-    outcome: str               # captured or failed
+    outcome: str               # captured, held or failed
     delay: float | None        # CLK->Q delay when captured
+    peak: float | None = None  # the output's peak excursion from its rail (glitch)
+
+
+@dataclass(frozen=True)
+class Pushout:
+    """Q toggles: met while the capture's delay is at most factor x nominal."""
+
+    nominal: float
+    factor: float = PUSHOUT_FACTOR
+    on_curve = CAPTURED
+    quantity = "delay"
+
+    @property
+    def base(self) -> float:
+        return self.nominal
+
+    @property
+    def target(self) -> float:
+        return self.factor * self.nominal
+
+    def level(self, p: Point) -> float | None:
+        return p.delay
+
+    def point(self, offset: float, outcome: str, measured: float | None) -> Point:
+        return Point(offset, outcome, measured)
+
+    def __str__(self) -> str:
+        return f"{self.factor} x nominal"
+
+
+@dataclass(frozen=True)
+class Glitch:
+    """Q must stand: met while the output returns to its rail with a peak excursion of
+    at most limit (volts)."""
+
+    limit: float
+    on_curve = HELD
+    quantity = "peak excursion"
+    base = 0.0
+
+    @property
+    def target(self) -> float:
+        return self.limit
+
+    def level(self, p: Point) -> float | None:
+        return p.peak
+
+    def point(self, offset: float, outcome: str, measured: float | None) -> Point:
+        return Point(offset, outcome, None, measured)
+
+    def __str__(self) -> str:
+        return f"a peak excursion of {self.limit:.4g} V"
 
 
 @dataclass
@@ -90,12 +149,24 @@ class Search:
     start: tuple[float, ...] = ROUND0   # round 0's offsets around the guess
     points: list[Point] = field(default_factory=list)
     rounds: int = 0
+    criterion: Pushout | Glitch | None = None    # default: Pushout(nominal, factor)
+
+    def __post_init__(self):
+        if self.criterion is None:
+            self.criterion = Pushout(self.nominal, self.factor)
+        if self.bare_boundary and not isinstance(self.criterion, Pushout):
+            raise ValueError(f"{self.name}: a bare boundary is searched with the pushout "
+                             "criterion only")
 
     # ---- classification
+    def on_curve(self, p: Point) -> bool:
+        """A point whose measured quantity the criterion reads: a capture (pushout), an
+        output back on its rail (glitch)."""
+        return p.outcome == self.criterion.on_curve and self.criterion.level(p) is not None
+
     def passes(self, p: Point) -> bool:
-        """The criterion: captured, and delay at most factor x nominal."""
-        return p.outcome == CAPTURED and p.delay is not None and \
-            p.delay <= self.factor * self.nominal
+        """The criterion: on the curve, and its quantity at most the target."""
+        return self.on_curve(p) and self.criterion.level(p) <= self.criterion.target
 
     def _sorted(self) -> list[Point]:
         return sorted(self.points, key=lambda p: p.offset)
@@ -105,22 +176,25 @@ class Search:
         capture below a failed capture."""
         pts = self._sorted()
         seen_pass = None
-        seen_capture = None
+        seen_curve = None
         for p in pts:
             ok = self.passes(p)
             if seen_pass is not None and not ok:
                 raise SearchError(
                     self, f"offset {p.offset * 1e12:.3f} ps fails the criterion above "
                     f"a pass at {seen_pass * 1e12:.3f} ps (two crossings of "
-                    f"{self.factor} x nominal)")
+                    f"{self.criterion})")
             if ok and seen_pass is None:
                 seen_pass = p.offset
-            if seen_capture is not None and p.outcome == FAILED:
+            if seen_curve is not None and p.outcome == FAILED:
+                what = "capture fails" if isinstance(self.criterion, Pushout) else \
+                    "the output flips"
+                good = "a capture" if isinstance(self.criterion, Pushout) else "a hold"
                 raise SearchError(
-                    self, f"capture fails at {p.offset * 1e12:.3f} ps above a capture "
-                    f"at {seen_capture * 1e12:.3f} ps")
-            if p.outcome == CAPTURED and seen_capture is None:
-                seen_capture = p.offset
+                    self, f"{what} at {p.offset * 1e12:.3f} ps above {good} "
+                    f"at {seen_curve * 1e12:.3f} ps")
+            if self.on_curve(p) and seen_curve is None:
+                seen_curve = p.offset
 
     # ---- brackets
     def bracket(self) -> tuple[float, float] | None:
@@ -196,32 +270,36 @@ class Search:
         return sorted({o for o in out if o not in seen})
 
     def add(self, offsets: list[float], results: list[tuple[str, float | None]]) -> None:
-        for o, (outcome, delay) in zip(offsets, results, strict=True):
-            if outcome not in (CAPTURED, FAILED):
-                raise SearchError(self, f"unknown outcome {outcome!r}")
-            self.points.append(Point(o, outcome, delay))
+        """Each offset's (outcome, measured quantity): the delay of a capture (pushout),
+        the peak excursion (glitch)."""
+        allowed = (CAPTURED, FAILED) if isinstance(self.criterion, Pushout) else (HELD, FAILED)
+        for o, (outcome, measured) in zip(offsets, results, strict=True):
+            if outcome not in allowed:
+                raise SearchError(self, f"unknown outcome {outcome!r} for the criterion "
+                                        f"{self.criterion}")
+            self.points.append(self.criterion.point(o, outcome, measured))
         self.rounds += 1
 
     def estimate(self, lo: float, hi: float) -> float | None:
-        """The estimated root inside (lo, hi): log-linear in the push-out between the
-        two ends where both are captures slower than nominal, else the root of the PCHIP
-        interpolant of the captured points; None where the low end is a failed capture
-        (the curve is not known there)."""
+        """The estimated root inside (lo, hi): log-linear in the excess over the base
+        between the two ends where both lie on the curve above the base, else the root
+        of the PCHIP interpolant of the points on the curve; None where the low end is
+        off the curve (the curve is not known there)."""
         at = {p.offset: p for p in self.points}
         p_lo, p_hi = at[lo], at[hi]
-        if p_lo.outcome != CAPTURED:
+        c = self.criterion
+        if not self.on_curve(p_lo):
             return None
-        target = self.factor * self.nominal
-        if p_hi.outcome == CAPTURED and p_hi.delay > self.nominal:
-            y_lo = np.log(p_lo.delay / self.nominal - 1)
-            y_hi = np.log(p_hi.delay / self.nominal - 1)
-            y = np.log(self.factor - 1)
+        if self.on_curve(p_hi) and c.level(p_hi) > c.base:
+            y_lo = np.log(c.level(p_lo) - c.base)
+            y_hi = np.log(c.level(p_hi) - c.base)
+            y = np.log(c.target - c.base)
             if y_lo > y >= y_hi:
                 return float(lo + (hi - lo) * (y_lo - y) / (y_lo - y_hi))
-        cap = [p for p in self._sorted() if p.outcome == CAPTURED]
+        cap = [p for p in self._sorted() if self.on_curve(p)]
         if len(cap) < 2:
             return None
-        f = PchipInterpolator([p.offset for p in cap], [p.delay - target for p in cap])
+        f = PchipInterpolator([p.offset for p in cap], [c.level(p) - c.target for p in cap])
         flo, fhi = float(f(lo)), float(f(hi))
         if not flo > 0 >= fhi:
             return None
@@ -243,20 +321,21 @@ class Search:
 
     # ---- result
     def value(self) -> float:
-        """The offset where the delay reaches factor x nominal."""
+        """The offset where the criterion's quantity reaches its target."""
         self.check()
         b = self.bracket()
         if b is None or b[1] - b[0] > BRACKET_END:
             raise SearchError(self, f"not ended (bracket {b})")
         lo, hi = b
-        target = self.factor * self.nominal
-        cap = [p for p in self._sorted() if p.outcome == CAPTURED]
+        c = self.criterion
+        target = c.target
+        cap = [p for p in self._sorted() if self.on_curve(p)]
         x = np.array([p.offset for p in cap])
-        y = np.array([p.delay for p in cap])
+        y = np.array([c.level(p) for p in cap])
         lo_pt = next(p for p in self.points if p.offset == lo)
-        if lo_pt.outcome != CAPTURED:
-            # The criterion and the capture boundary share the final bracket: the
-            # passing end is kept (it is at most BRACKET_END from the crossing).
+        if not self.on_curve(lo_pt):
+            # The criterion and the capture (or flip) boundary share the final
+            # bracket: the passing end is kept (at most BRACKET_END from the crossing).
             return hi
         f = PchipInterpolator(x, y - target)
         flo, fhi = float(f(lo)), float(f(hi))

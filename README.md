@@ -2,23 +2,27 @@
 
 TERSE characterises sky130_fd_sc_hd sequential cells with its own ngspice runs, writes
 Liberty (NLDM) that OpenSTA and Yosys read, and parses and writes Liberty.  Release 1
-builds sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 on the extracted netlist of the kit's
-layout: CLK->Q delay and transition tables, setup and hold by the 1.05 pushout
-criterion, and pin capacitance.  What is not built yet is listed, a row each, in
-`signoff/pending`.
+builds sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80 on the
+extracted netlists of the kit's layouts: CLK->Q delay and transition tables, the
+RESET_B->Q clear arc, setup, hold, recovery and removal, and pin capacitance.  What is
+not built yet is listed, a row each, in `signoff/pending`.
 
 ## On a fresh machine
 
-    make lib     # the main job: dfxtp_1 at tt_025C_1v80 into libraries/tt_025C_1v80/
+    make lib     # the main job: dfxtp_1 and dfrtp_4 at tt_025C_1v80 into libraries/tt_025C_1v80/
     make test    # the tests
 
 `make netlists` remakes the committed extracted netlists (it needs `signoff`).
 
 Both make a virtual environment in `.venv` first.  `.ci/run` is what CI runs: it
-installs what it uses, runs `make test`, builds the CI sample from an empty cache and
-round-trips its library, checks its constraint tables between grid points at a fixed
-sample of probes, makes the extracted netlists again, runs `signoff run
-signoff/hd_seq.toml`, and prints `signoff/pending`.
+installs what it uses, runs `make test`, builds the CI sample (dfxtp_1 alone) from an
+empty cache and round-trips its library, checks its constraint tables between grid
+points at a fixed sample of probes, makes the extracted netlists again, runs `signoff
+run signoff/hd_seq.toml`, and prints `signoff/pending`.  Rebuilding both cells would
+not fit CI's hour on 2 cores, so `make lib` also writes the CI sample's cell alone,
+from the same run, into `libraries/ci/tt_025C_1v80/`.  Signoff's `[[rebuilt]]` check
+compares the CI sample with that view, and signoff judges the whole library in
+`libraries/tt_025C_1v80/` as committed.
 
 `make test-full` parses, writes and parses again every sky130_fd_sc_hd and
 sky130_fd_sc_hdll Liberty file of the kit (listed in `tests/fixtures/kit_liberty_files.txt`),
@@ -37,6 +41,29 @@ the text read, and `write` gives one layout that reads back to the same tree.  G
 input fails with file:line:col: an unterminated string, a missing `}` at the end of the
 file (which OpenSTA lets pass), a word in a numeric table, or rows that do not match
 the indices.
+
+## Arcs and constraint criteria
+
+| Liberty group | cells | measured |
+|---|---|---|
+| `rising_edge` CLK->Q | dfxtp_1, dfrtp_4 (RESET_B high) | Q rising and falling on the 7x7 grid (CLK transition x Q load) |
+| `clear` RESET_B->Q | dfrtp_4 | Q falling from high, the slowest of four side states (CLK low or high, D low or high), entry by entry |
+| `setup_rising`, `hold_rising` on D | dfxtp_1, dfrtp_4 | pushout, rising and falling D searched apart |
+| `recovery_rising` on RESET_B | dfrtp_4 | pushout of CLK->Q (Q rising), D high |
+| `removal_rising` on RESET_B | dfrtp_4 | glitch, D high: Q must stay low |
+
+Every constraint is a signed offset from the CLK 50 % point, positive on the safe side:
+before the edge for setup and recovery, after it for hold and removal.  Where Q
+toggles, the constraint is the offset at which CLK->Q reaches 1.05 x its nominal value,
+the nominal taken with the constrained pin 1.5 ns beyond both ramps (the pushout
+criterion).  Where Q must stand, it is the offset at which Q's largest excursion from
+its rail, from the start of the CLK edge on, reaches 10 % of the supply (the glitch
+criterion).  Both run on the same search (`src/terse/measure/search.py`).  Each cell
+description names the criterion of each table.
+
+The clear arc has no `when`, so each of its entries is the slowest of the side states
+listed in the cell description, for cell_fall and fall_transition alike.  The summary
+beside the library says which state was the slowest where, and by how much.
 
 ## Grids between points
 
