@@ -35,13 +35,14 @@ def test_slowest_of_nothing_or_garbled_fails():
         ch.slowest({"a": FAST, "b": bad})
 
 
-def test_summary_names_the_winner_and_its_lead():
+def test_summary_counts_the_slowest_and_the_lag():
     lines = ch.side_state_summary("RESET_B->Q:clear", {"!CLK": FAST, "CLK": SLOW})
     fall = next(line for line in lines if "cell_fall" in line)
-    # SLOW wins three entries, by up to 50 ps (0.35 against 0.30); FAST one, by 10 ps
-    assert "CLK 3 entries (by up to 50.0 ps)" in fall
-    assert "!CLK 1 entries (by up to 10.0 ps)" in fall
-    assert "differ by up to 50.0 ps" in fall
+    # SLOW is the slowest at three entries and lags 10 ps at the fourth; FAST the reverse
+    assert "CLK slowest at 3 of 4, up to 10.0 ps faster" in fall
+    assert "!CLK slowest at 1 of 4, up to 50.0 ps faster" in fall
+    tied = ch.side_state_summary("a", {"x": FAST, "y": FAST})
+    assert all("slowest at 4 of 4, up to 0.0 ps faster" in line for line in tied)
 
 
 def test_state_label():
@@ -149,3 +150,60 @@ def test_writer_gives_dfrtp_4_its_groups():
         assert [g.name for g in t.group.groups()] == ["rise_constraint"]
         assert view.table(t, "rise_constraint").values[0][0] == -0.1
     assert len(view.timings(view.pin(cell, "D"), "CLK")) == 2
+
+
+# ---- histories of an asynchronous pin's constraints
+
+class _Found:
+    def __init__(self, value, points=3):
+        self.v = value
+        self.points = [None] * points
+        self.rounds = 2
+        self.nominal = 1e-10
+        self.name = f"search {value}"
+
+    def value(self):
+        return self.v
+
+
+@pytest.mark.parametrize("order", [("clocked", "idle"), ("idle", "clocked")])
+def test_worst_history_keeps_the_larger_value_in_both_orders(order):
+    found = dict(zip(order, (_Found(212e-12), _Found(276e-12, 5))))
+    w = ch.Worst(found)
+    assert w.value() == 276e-12 and w.history == order[1]
+    assert w.transients == 3 + 1 + 5 + 1
+    w = ch.Worst(dict(zip(order, (_Found(-157e-12), _Found(-184e-12)))))
+    assert w.value() == -157e-12 and w.history == order[0]
+
+
+def test_history_summary_counts_the_winners():
+    from terse import cells
+    con = cells.Constraint("RESET_B", "CLK", "removal_rising", "vio_3_3_1",
+                           {"rise_constraint": "glitch"}, histories=["clocked", "idle"])
+    ss = [(("rise_constraint", 0, 0), ch.Worst({"clocked": _Found(212e-12),
+                                               "idle": _Found(276e-12)})),
+          (("rise_constraint", 0, 1), ch.Worst({"clocked": _Found(300e-12),
+                                               "idle": _Found(290e-12)}))]
+    [line] = ch.history_summary(con, ss)
+    assert "clocked at 1 of 2, idle at 1 of 2" in line
+    assert "differ by up to 64.0 ps" in line
+
+
+@pytest.mark.parametrize("histories,says", [
+    ('["clocked", "dc"]', "not a list of clocked and idle"),
+    ("[]", "not a list of clocked and idle"),
+    ('["idle", "idle"]', "not a list of clocked and idle"),
+])
+def test_garbled_histories_fail(histories, says):
+    text = _text().replace('side = {D = 1}\nrise_constraint', f'side = {{D = 1}}\nhistories = {histories}\nrise_constraint')
+    assert "histories" in text
+    with pytest.raises(CellError, match=says):
+        from_text(text)
+
+
+def test_idle_history_only_for_an_asynchronous_pin():
+    with pytest.raises(ch.MeasurementError, match="no history 'idle'"):
+        ch.ConstraintCase("setup_rising", "rise_constraint", 1e-11, 1e-11, history="idle")
+    case = ch.ConstraintCase("removal_rising", "rise_constraint", 1e-11, 1e-11,
+                             criterion="glitch", history="idle")
+    assert case.template == "constraint_async.sp"

@@ -2,10 +2,13 @@
 
 A one-entry library of the RESET_B constraints at the grid's first CLK and RESET_B
 transitions is built through the product path (searches, table assembly, writer,
-parser).  The recovery read back is simulated again: CLK->Q there must be 1.05 x the
-nominal within 0.5 %.  The removal read back must leave Q standing, with Q flipping
-0.5 ps short of it.  The clear arc of the committed library is compared at one grid
-point with each side state simulated on its own.
+parser).  Each value read back is simulated again under both histories of the cell
+(clocked or idle in reset); the value is the larger of the two, so the worse history
+sits on the criterion and the other on its safe side.  Recovery: CLK->Q there is at
+most 1.05 x nominal within 0.5 % under both, and 1.05 x within 0.5 % under one.
+Removal: Q stands under both, and flips under one 0.5 ps short of it.  The clear arc
+of the committed library is compared at one grid point with each side state
+simulated on its own.
 """
 
 from pathlib import Path
@@ -56,7 +59,7 @@ def built():
     for con in cell.constraints:
         [t] = view.timings(pin, "CLK", con.timing_type)
         values[con.timing_type] = float(view.table(t, "rise_constraint").values[0][0]) * ctx.t_unit
-    cases = {con.timing_type: ch.constraint_entry(ctx, con, "rise_constraint", s0, d0).case
+    cases = {con.timing_type: ch.constraint_entry(ctx, con, "rise_constraint", s0, d0).cases
              for con in cell.constraints}
     return ctx, ch.constraint_runner(ctx), values, cases
 
@@ -70,12 +73,17 @@ def simulate(ctx, runner, case, offsets):
 def test_recovery_at_written_value(built):
     ctx, runner, values, cases = built
     at = values["recovery_rising"]
-    (o_nom, d_nom), (o_at, d_at) = simulate(ctx, runner, cases["recovery_rising"], [FAR, at])
-    assert o_nom == CAPTURED and o_at == CAPTURED
-    ratio = d_at / d_nom
-    assert abs(ratio / FACTOR - 1) <= TOLERANCE, (
-        f"recovery_rising: CLK->Q at the written value {at * 1e12:.2f} ps is {ratio:.4f} x "
-        f"nominal, not {FACTOR} x within 0.5 %")
+    ratios = {}
+    for case in cases["recovery_rising"]:
+        (o_nom, d_nom), (o_at, d_at) = simulate(ctx, runner, case, [FAR, at])
+        assert o_nom == CAPTURED and o_at == CAPTURED, case.history
+        ratios[case.history] = d_at / d_nom
+    assert len(ratios) == 2
+    worst = max(ratios, key=ratios.get)
+    assert abs(ratios[worst] / FACTOR - 1) <= TOLERANCE, (
+        f"recovery_rising: CLK->Q at the written value {at * 1e12:.2f} ps is "
+        f"{ratios} x nominal, none {FACTOR} x within 0.5 %")
+    assert all(r <= FACTOR * (1 + TOLERANCE) for r in ratios.values()), ratios
 
 
 def test_negative_recovery_found(built):
@@ -88,22 +96,25 @@ def test_negative_recovery_found(built):
 def test_removal_leaves_q_standing_and_flips_just_short(built):
     ctx, runner, values, cases = built
     at = values["removal_rising"]
-    (o_at, peak_at), (o_short, peak_short) = simulate(
-        ctx, runner, cases["removal_rising"], [at, at - SHORT])
     limit = GLITCH * ctx.vdd
-    assert o_at == HELD and peak_at <= limit, (
-        f"removal_rising: at the written {at * 1e12:.2f} ps Q moves {peak_at:.3f} V ({o_at})")
-    assert peak_short > limit, (
+    short = []
+    for case in cases["removal_rising"]:
+        (o_at, peak_at), (o_short, peak_short) = simulate(ctx, runner, case, [at, at - SHORT])
+        assert o_at == HELD and peak_at <= limit, (
+            f"removal_rising ({case.history} in reset): at the written {at * 1e12:.2f} ps "
+            f"Q moves {peak_at:.3f} V ({o_at})")
+        short.append(peak_short)
+    assert max(short) > limit, (
         f"removal_rising: {SHORT * 1e12:g} ps short of the written {at * 1e12:.2f} ps Q "
-        f"moves {peak_short:.3f} V only ({o_short})")
+        f"moves {max(short):.3f} V at most")
 
 
 def test_removal_excursion_at_written_value(built):
     """The glitch criterion read literally: Q's peak excursion at the written removal is
-    10 % of the supply within 0.5 % of the supply."""
+    10 % of the supply within 0.5 % of the supply, under the worse history."""
     ctx, runner, values, cases = built
     at = values["removal_rising"]
-    [(_, peak)] = simulate(ctx, runner, cases["removal_rising"], [at])
+    peak = max(simulate(ctx, runner, case, [at])[0][1] for case in cases["removal_rising"])
     share = peak / ctx.vdd
     listed_miss(abs(share - GLITCH) <= GLITCH_TOLERANCE, "terse:miss:removal_excursion_step",
                 f"removal_rising: Q's peak excursion at the written {at * 1e12:.2f} ps is "

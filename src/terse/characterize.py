@@ -272,25 +272,22 @@ def slowest(per_state: dict[str, dict[str, np.ndarray]]) -> dict[str, np.ndarray
     return {n: np.max([tabs[n] for tabs in per_state.values()], axis=0) for n in sorted(names)}
 
 
+TIE_PS = 0.1      # side states this close to the slowest count as slowest too
+
+
 def side_state_summary(arc: str, states: dict[str, dict[str, np.ndarray]],
                        unit_ps: float = 1000.0) -> list[str]:
-    """Lines saying which side state is the slowest of an arc, table by table: the
-    entries each state gives and by how much at most it leads the next slowest."""
+    """Lines saying, table by table, at how many entries each side state is the slowest
+    (within TIE_PS) and by how much at most it is faster than the slowest elsewhere."""
     lines = []
     for table in next(iter(states.values())):
-        stack = np.array([states[k][table] for k in states])
-        order = np.sort(stack, axis=0)
-        win = np.argmax(stack, axis=0)
-        lead = order[-1] - order[-2] if len(states) > 1 else np.zeros_like(order[-1])
+        top = np.max([states[k][table] for k in states], axis=0)
         parts = []
-        for n, label in enumerate(states):
-            mine = win == n
-            if mine.any():
-                parts.append(f"{label} {int(mine.sum())} entries (by up to "
-                             f"{float(lead[mine].max()) * unit_ps:.1f} ps)")
-        spread = float((order[-1] - order[0]).max()) * unit_ps
-        lines.append(f"{arc} {table}: slowest side state {', '.join(parts)}; the states "
-                     f"differ by up to {spread:.1f} ps")
+        for label, tabs in states.items():
+            lag = (top - tabs[table]) * unit_ps
+            parts.append(f"{label} slowest at {int(np.sum(lag <= TIE_PS))} of {lag.size}, "
+                         f"up to {float(lag.max()):.1f} ps faster")
+        lines.append(f"{arc} {table} side states: " + "; ".join(parts))
     return lines
 
 
@@ -309,6 +306,14 @@ FLOP_CASES = {
     ("recovery_rising", "rise_constraint"): (+1, (0, 0, 1), 0, 1),
     ("removal_rising", "rise_constraint"): (-1, (0, 0, 1), 0, 0),
 }
+# Constraints on an asynchronous pin start with the cell in reset, by one of two
+# histories: "clocked" (a CLK pulse came while the reset was held) or "idle" (CLK
+# stayed low, so the floating nodes of the stacks sit at their DC levels).  The two
+# move dfrtp_4's removal by tens of picoseconds, so both are searched and the larger
+# value kept.
+ASYNC_TEMPLATE = "constraint_async.sp"
+TEMPLATES = {"recovery_rising": ASYNC_TEMPLATE, "removal_rising": ASYNC_TEMPLATE}
+HISTORIES = {"clocked": 1, "idle": 0}       # history -> CLK pulse before the measured edge
 SETTLE_CONSTRAINT = 1.5e-9      # time after the later of CLK and data for Q to settle
 NOMINAL_MARGIN = 1.5e-9         # the nominal data edge lies this far beyond both ramps
 
@@ -325,10 +330,16 @@ class ConstraintCase:
     pin: str | None = None      # the constrained pin; None: the cell's data pin
     side: tuple[tuple[str, int], ...] | None = None   # held pins; None: the cell's side
     criterion: str = "pushout"
+    history: str = "clocked"
 
     def __post_init__(self):
         if (self.timing_type, self.table) not in FLOP_CASES:
             raise MeasurementError(f"no stimulus for {self.timing_type} {self.table}")
+        if self.history not in HISTORIES or \
+                (self.history != "clocked" and self.template != ASYNC_TEMPLATE):
+            raise MeasurementError(f"{self.timing_type} {self.table}: no history "
+                                   f"{self.history!r} (an asynchronous pin's constraints "
+                                   f"take {' or '.join(HISTORIES)})")
         toggles = self.q_before != self.q_after
         if self.criterion not in ("pushout", "glitch") or \
                 (self.criterion == "pushout") != toggles:
@@ -362,6 +373,10 @@ class ConstraintCase:
     @property
     def expected(self) -> int:
         return self.q_after
+
+    @property
+    def template(self) -> str:
+        return TEMPLATES.get(self.timing_type, "constraint_flop.sp")
 
     def timing(self, offset: float) -> tuple[float, float, float]:
         """(t2, td, tstop) for a signed offset: t2 the start of the measured CLK ramp, td
@@ -404,9 +419,9 @@ class ConstraintRunner:
 
     def circuit_for(self, case: ConstraintCase) -> Circuit:
         pin, side = self.held(case)
-        key = (pin, tuple(sorted(side.items())))
+        key = (case.template, pin, tuple(sorted(side.items())))
         if key not in self._circuits:
-            self._circuits[key] = Circuit.render("constraint_flop.sp", self.ctx.fields(
+            self._circuits[key] = Circuit.render(case.template, self.ctx.fields(
                 data=pin, side_sources=self.ctx.side_sources(side), sclk0=num(TFAST),
                 sdat0=num(TFAST), cl=num(self.load), t2=num(T1 + 1e-9)))
         return self._circuits[key]
@@ -415,9 +430,12 @@ class ConstraintRunner:
         t2, td, tstop = case.timing(offset)
         dinit, dbefore, dafter = case.levels
         c = self.ctx.cell
-        return Analysis.make({"sclk": case.sclk, "sdat": case.sdat, "t2": t2, "td": td,
-                              "dinit": dinit, "dbefore": dbefore, "dafter": dafter},
-                             tstop, TMAX, (f"v({c.clock.lower()})", f"v({c.output.lower()})"))
+        params = {"sclk": case.sclk, "sdat": case.sdat, "t2": t2, "td": td,
+                  "dinit": dinit, "dbefore": dbefore, "dafter": dafter}
+        if case.template == ASYNC_TEMPLATE:
+            params["pulse"] = HISTORIES[case.history]
+        return Analysis.make(params, tstop, TMAX,
+                             (f"v({c.clock.lower()})", f"v({c.output.lower()})"))
 
     def measure(self, case: ConstraintCase, offset: float, v: dict, label: str):
         """(outcome, measured quantity) of one analysis: (captured, CLK->Q delay in s)
@@ -505,10 +523,73 @@ def constraint_tables(ctx: Context, constraint, progress=None, bare: bool = Fals
 
 @dataclass
 class Entry:
-    """One constraint search to run: its stimulus and its name in messages."""
+    """One constraint entry to search: its stimulus under each history (one search
+    each; the entry keeps the largest value) and its name in messages."""
 
-    case: ConstraintCase
+    cases: list[ConstraintCase]
     name: str
+
+    @property
+    def case(self) -> ConstraintCase:
+        return self.cases[0]
+
+
+@dataclass
+class Worst:
+    """The searches of one entry under each history.  The entry's value is the largest,
+    which lies on the safe side of every history."""
+
+    searches: dict[str, object]        # history -> Search
+
+    @property
+    def history(self) -> str:
+        return max(self.searches, key=lambda h: self.searches[h].value())
+
+    def value(self) -> float:
+        return self.searches[self.history].value()
+
+    @property
+    def points(self) -> list:
+        return [p for s in self.searches.values() for p in s.points]
+
+    @property
+    def rounds(self) -> int:
+        return max(s.rounds for s in self.searches.values())
+
+    @property
+    def nominal(self) -> float:
+        return self.searches[self.history].nominal
+
+    @property
+    def name(self) -> str:
+        return self.searches[self.history].name
+
+    @property
+    def transients(self) -> int:
+        """Analyses of every history, the nominal runs included."""
+        return sum(len(s.points) + 1 for s in self.searches.values())
+
+
+def history_summary(con, searches: list) -> list[str]:
+    """Lines saying, table by table, which history gave the larger value at how many
+    entries, and by how much at most the histories differ."""
+    lines = []
+    for table in con.criteria:
+        found = [s for (t, _, _), s in searches if t == table and isinstance(s, Worst)]
+        if not found:
+            continue
+        wins = {h: sum(s.history == h for s in found) for h in con.histories}
+        spread = max(abs(s.searches[a].value() - s.searches[b].value())
+                     for s in found for a in s.searches for b in s.searches) * 1e12
+        lines.append(f"{con.pin} {con.timing_type} {table} histories: the larger value "
+                     + ", ".join(f"{h} at {n} of {len(found)}" for h, n in wins.items())
+                     + f"; they differ by up to {spread:.1f} ps")
+    return lines
+
+
+def transients(search) -> int:
+    """Analyses behind one entry's value, the nominal runs included."""
+    return search.transients if isinstance(search, Worst) else len(search.points) + 1
 
 
 def constraint_entry(ctx: Context, con, table: str, sc: float, sd: float,
@@ -521,13 +602,15 @@ def constraint_entry(ctx: Context, con, table: str, sc: float, sd: float,
     point = ", ".join(f"{n} {v:g} {ctx.header.unit(n)}" for n, v in zip(names, (sc, sd)))
     side = {**ctx.cell.side, **con.side}
     side.pop(con.pin, None)
-    case = ConstraintCase(con.timing_type, table, ctx.ramp(sc), ctx.ramp(sd),
-                          ctx.where(arc, point), con.pin, tuple(sorted(side.items())),
-                          con.criteria[table])
+    cases = [ConstraintCase(con.timing_type, table, ctx.ramp(sc), ctx.ramp(sd),
+                            ctx.where(arc + ("" if h == "clocked" else f" ({h} in reset)"),
+                                      point),
+                            con.pin, tuple(sorted(side.items())), con.criteria[table], h)
+             for h in con.histories]
     name = (f"{ctx.cell.name} {con.pin} {con.timing_type} {table}{arc_note} at "
             f"{ctx.corner.name}, {con.related_pin} transition {sc:g}, "
             f"{con.pin} transition {sd:g}")
-    return Entry(case, name)
+    return Entry(cases, name)
 
 
 def constraint_runner(ctx: Context) -> "ConstraintRunner":
@@ -546,8 +629,9 @@ def run_searches(ctx: Context, runner: "ConstraintRunner", entries: dict, waves:
     keys = [k for wave in waves for k in wave]
     if sorted(map(repr, keys)) != sorted(map(repr, entries)):
         raise ValueError("the waves must hold every entry once")
-    nominals = runner.nominal([entries[k].case for k in keys], [entries[k].name for k in keys])
-    nominal = dict(zip(keys, nominals, strict=True))
+    runs = [(k, case) for k in keys for case in entries[k].cases]
+    nominals = runner.nominal([case for _, case in runs], [entries[k].name for k, _ in runs])
+    nominal = {(k, case.history): n for (k, case), n in zip(runs, nominals, strict=True)}
     done: dict = {}
     values: dict = {}
     for wave in waves:
@@ -555,23 +639,26 @@ def run_searches(ctx: Context, runner: "ConstraintRunner", entries: dict, waves:
         for key in wave:
             e = entries[key]
             guess, offsets = start(key, values)
-            nom = nominal[key]
-            limit = e.case.bracket_limit(nom)
-            if e.case.criterion == "glitch":
-                s = S.Search(e.name, math.nan, limit, guess, start=offsets,
-                             criterion=S.Glitch(glitch.limit(ctx.vdd)))
-            else:
-                s = S.Search(e.name, nom, limit, guess, bare_boundary=bare, start=offsets)
-            batch.append((key, s))
-            cases[id(s)] = e.case
+            for case in e.cases:
+                nom = nominal[(key, case.history)]
+                limit = case.bracket_limit(nom)
+                name = e.name if len(e.cases) == 1 else f"{e.name} ({case.history} in reset)"
+                if case.criterion == "glitch":
+                    s = S.Search(name, math.nan, limit, guess, start=offsets,
+                                 criterion=S.Glitch(glitch.limit(ctx.vdd)))
+                else:
+                    s = S.Search(name, nom, limit, guess, bare_boundary=bare, start=offsets)
+                batch.append((key, case.history, s))
+                cases[id(s)] = case
         try:
-            S.run([s for _, s in batch],
+            S.run([s for _, _, s in batch],
                   lambda asks, cases=cases: runner.evaluate(asks, cases), progress)
-            for key, s in batch:
-                values[key] = s.value()
+            for key in wave:
+                found = {h: s for k, h, s in batch if k == key}
+                done[key] = next(iter(found.values())) if len(found) == 1 else Worst(found)
+                values[key] = done[key].value()
         except S.SearchError as e:
             raise CharacterizationError(cases[id(e.search)].where, e.reason) from e
-        done.update(batch)
     return done
 
 

@@ -67,12 +67,15 @@ def cmd_characterize(a) -> int:
                     "related_pin_transition": xs[i], "constrained_pin_transition": ys[j],
                     "value_ns": f"{s.value() * 1e9:.6f}",
                     "nominal_ns": "" if math.isnan(s.nominal) else f"{s.nominal * 1e9:.6f}",
-                    "transients": len(s.points) + 1, "rounds": s.rounds})
+                    "history": getattr(s, "history", "clocked"),
+                    "transients": ch.transients(s), "rounds": s.rounds})
                 entries += 1
-                transients += len(s.points) + 1
+                transients += ch.transients(s)
         if entries:
             summary.append(f"{d.name} constraint entries: {entries}, {transients} transients, "
                            f"{transients / entries:.1f} a entry (the nominal run included)")
+        for con, ss in searches:
+            summary += [f"{d.name} {line}" for line in ch.history_summary(con, ss)]
         for arc, states in res.side_states.items():
             summary += [f"{d.name} {line}" for line in ch.side_state_summary(arc, states, ctx.t_unit * 1e12)]
         load_cpu = ch.model_load_cpu(ctx)

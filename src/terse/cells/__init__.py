@@ -36,6 +36,9 @@ class Constraint:
     criteria: dict[str, str]          # "rise_constraint"/"fall_constraint" -> criterion
     when: str | None = None
     side: dict[str, int] = field(default_factory=dict)   # held pins, over the cell's side
+    # how the cell came into the case (an asynchronous pin's constraints): "clocked" in
+    # reset or "idle" in reset; each is searched and the entry keeps the larger value
+    histories: list[str] = field(default_factory=lambda: ["clocked"])
 
 
 @dataclass
@@ -113,8 +116,13 @@ def from_text(text: str, path: Path | str = "<description>") -> Cell:
             if v not in CRITERIA:
                 raise CellError(f"{path}: {c['pin']} {c['timing_type']} {k}: unknown "
                                 f"criterion {v!r}")
+        histories = list(c.get("histories", ["clocked"]))
+        if not histories or set(histories) - {"clocked", "idle"} or \
+                len(set(histories)) != len(histories):
+            raise CellError(f"{path}: constraint {c.get('pin')} {c.get('timing_type')}: "
+                            f"histories {histories} are not a list of clocked and idle")
         cons.append(Constraint(c["pin"], c["related_pin"], c["timing_type"], c["template"],
-                               criteria, c.get("when"), dict(c.get("side", {}))))
+                               criteria, c.get("when"), dict(c.get("side", {})), histories))
     grid = dict(d.get("grid", {}))
     axes = grid.pop("table", {})
     try:

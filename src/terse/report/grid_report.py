@@ -124,7 +124,7 @@ def check_library(lib_path, cell_name: str, sample: bool, jobs: int | None = Non
             k += 1
             checked.results.append(B.compare(checked.name, t, p, s.value() / ctx.t_unit,
                                              unit_ps))
-            checked.transients += len(s.points) + 1
+            checked.transients += ch.transients(s)
         out.append(checked)
     return rid, corner.name, flavour, out
 
@@ -257,13 +257,13 @@ def sweep(cell_name: str, key: str, at: float, corner_name: str, flavour: str,
     rid = run_id([f"{cell.name} {corner.name} {flavour} cliffs {key} at {at:g}"])
     note = " (cliff sweep)"
     ss = ch.search_points(ctx, [(con, table, x, at, None) for x in SWEEP], note)
-    transients = sum(len(s.points) + 1 for s in ss)
+    transients = sum(ch.transients(s) for s in ss)
     points = [(x, s.value() / ctx.t_unit) for x, s in zip(SWEEP, ss, strict=True)]
 
     def value(x: float) -> float:
         nonlocal transients
         [s] = ch.search_points(ctx, [(con, table, x, at, None)], note)
-        transients += len(s.points) + 1
+        transients += ch.transients(s)
         return s.value() / ctx.t_unit
 
     order = sorted(range(len(points) - 1),
