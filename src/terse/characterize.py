@@ -623,7 +623,8 @@ def run_searches(ctx: Context, runner: "ConstraintRunner", entries: dict, waves:
                  start, bare: bool = False, progress=None) -> dict:
     """Search every entry {key: Entry}, wave by wave; start(key, values) gives the
     (guess, round-0 offsets) of a key from the values (seconds) of the keys of earlier
-    waves.  Every search of a wave runs together, one batch a round.  Returns {key: Search}.
+    waves.  Every search of a wave runs together, one batch a round.  Returns {key:
+    Search}, a Worst of the histories' searches where an entry has several.
     bare: also bracket each bare pass/fail boundary (reports and tests only)."""
     from terse.measure import search as S
     keys = [k for wave in waves for k in wave]

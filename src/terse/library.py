@@ -184,6 +184,9 @@ def header_comment(corner: kit.Corner, run_id: str, constraint_load: float,
         f"{PUSHOUT_FACTOR}); where Q must stand (removal) it is the offset at which Q's peak "
         f"excursion from its rail reaches {GLITCH_SHARE:g} of the supply (glitch criterion). "
         "Rising and falling data are searched apart; searches end on a 0.25 ps bracket.",
+        "Recovery and removal keep, entry by entry, the larger value of the cell's two "
+        "histories in reset: clocked (a CLK pulse while in reset) and idle (CLK low since "
+        "the DC point).",
         "Arcs without a when (clear) keep, entry by entry, the slowest of the side states "
         "the cell description lists, for delay and transition alike.",
         f"Constraint searches load Q with the grid's first load index, "
