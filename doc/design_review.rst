@@ -108,10 +108,21 @@ problem.
      - The first signoff run of the CI sample decides. Where an item fails on its
        definition, ``[models] differs`` names the criterion, and signoff still checks
        that the value is long enough.
-     - Open: ``terse:criterion:glitch``. For the pushout criterion, the four setup and
+     - Covered for dfxtp_1 and dfrtp_4. For the pushout criterion, the four setup and
        hold items of dfxtp_1 pass signoff's test on the committed library of run
        ``20261220T041545Z-eba56a1b`` (``signoff run signoff/hd_seq.toml --only arcs``,
-       signoff 1.6c), so no ``[models] differs`` is needed there.
+       signoff 1.6c). The first signoff run of the glitch criterion (dfrtp_4's removal
+       on a library of the kit grid, searched after a CLK pulse in reset only) failed:
+       at 5 % beyond the table's 347.3 ps (CLK 10 ps, RESET_B 500 ps) Q flipped.
+       Simulation showed why. signoff starts from the DC point, where two floating stack
+       nodes of the master sit near 0 V instead of near 1 V. From there Q flipped at
+       364.7 ps with signoff's solver options and with ngspice's defaults, at signoff's
+       time step and at 1 ps, and at a 1 ps step the flip boundary lay between 400 and
+       450 ps. After a CLK pulse in reset the same deck left Q standing. Both
+       histories are now searched and the larger value kept, and on the library of run
+       ``20261220T193207Z-9c71ee62`` dfrtp_4's setup, hold, recovery and removal items
+       all pass, so no ``[models] differs`` is needed. The latch hold stands open under
+       ``terse:cell:sky130_fd_sc_hd__dlxtp_1``.
    * - R7
      - CLK->Q rise keeps one sign over 1.40 to 1.95 V, so a single brentq raises. Near
        1.7 V the fall slope is negative cold and positive hot, which is a band and not
@@ -131,12 +142,14 @@ problem.
        budget of 25 CPU-min a corner (goal 15).
      - Open: ``terse:review:R8``. The search looks for the 1.05 point only (the bare
        boundary only where a study or test asks), starts refined points from their
-       interpolated neighbours, and puts no more decks in a batch than workers. A
-       constraint entry of dfxtp_1 at tt now costs 12.2 transients, against 38 before
-       (run ``20261220T104344Z-eba56a1b``, in the ``.summary.txt`` beside the library;
-       ``tests/test_search.py`` holds the cost cases). The refined grid has 157 entries
-       in place of 36, so the corner took 52.7 ngspice CPU-min on a day the machine ran
-       about half as fast, and one cell alone overruns the five-cell budget.
+       interpolated neighbours, and puts no more decks in a batch than workers. From an
+       empty cache on the refined grids, dfxtp_1 took 53.6 ngspice CPU-min at 12.2
+       transients an entry (157 entries, run ``20261220T175930Z-7fc9d785``) and dfrtp_4
+       223.2 CPU-min at 21.1 transients an entry (292 entries, run
+       ``20261220T193207Z-9c71ee62``), where each recovery and removal entry is searched
+       under two histories. Two cells already overrun the five-cell budget, and dfrtp_4
+       overruns 20 transients an entry. The figures stand in the ``.summary.txt``
+       beside the library, and ``tests/test_search.py`` holds the cost cases.
    * - R9
      - Every configuration whole plus four faults that each re-run arcs on a copy
        (about 16 min each) comes to about 93 min on 2 cores. A fault that changes the

@@ -136,7 +136,8 @@ def test_writer_gives_dfrtp_4_its_groups():
         res.delays[arc_key(arc)] = {n: rising for n in names}
     for con in c.constraints:
         res.constraints[cells.constraint_key(con)] = {
-            t: np.full((3, 3), -0.1) for t in con.criteria}
+            t: np.full([len(axis) for axis in c.table_index(con, t)], -0.1)
+            for t in con.criteria}
     res.capacitance = {p: (0.002, 0.003) for p in ("CLK", "D", "RESET_B")}
     cell = view.cell(parse(write(Group("library", ['"l"'], [cell_group(res, None)])), "w"),
                      c.name)
