@@ -64,10 +64,10 @@ description names the criterion of each table.
 Recovery and removal start with the cell in reset, and the cell can come into reset
 two ways: clocked (a CLK pulse while RESET_B is low) or idle (CLK low since the DC
 point).  Two floating stack nodes of dfrtp_4's master latch are left near 1 V by a
-clock pulse and leak to near 0 V when the cell idles, and that moves the removal by up
-to about 135 ps (the idle history is the worse one).  Both histories are searched and
-each entry keeps the larger value, the one that is safe after either.  signoff's own
-test starts from the DC point.
+clock pulse and sit near 0 V at the DC point, and that moves the removal by up to
+135.5 ps (run `20261220T193207Z-9c71ee62`, where the idle history is the worse one at
+every removal entry).  Both histories are searched and each entry keeps the larger
+value, which is safe after either.  signoff's own test starts from the DC point.
 
 The clear arc has no `when`, so each of its entries is the slowest of the side states
 listed in the cell description, for cell_fall and fall_transition alike.  The summary
