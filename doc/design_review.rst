@@ -294,7 +294,8 @@ problem.
        (``tests/test_grid_axes.py``), and ``terse grid --refine`` adds points only in
        the failing intervals of that table (``tests/test_between.py``). dfxtp_1's four
        tables at tt hold 5 ps at all 375 probes between grid points (run
-       ``20261220T105413Z-feb4e993``) at 12.2 transients an entry.
+       ``20261220T105413Z-feb4e993``) at 12.2 transients an entry, and dfrtp_4's six
+       at all 716 (run ``20261220T201344Z-cd845ad1``) at 21.1.
    * - R22
      - tt lowers CLK's ``max_transition`` or leaves a table out, and a scaled corner
        does not. Merge then either fails on unequal arcs or keeps the wider limit,

@@ -123,7 +123,9 @@ def test_removal_excursion_at_written_value(built):
 
 # ---- the clear arc: each entry the slowest side state
 
-POINT = (3, 3)         # grid indices (RESET_B transition, Q load) of the comparison
+# grid indices (RESET_B transition, Q load) of the comparison: RESET_B 1.5 ns into
+# 0.171 pF, where the side states differ most (CLK low slowest by about 51 ps)
+POINT = (6, 5)
 
 
 @pytest.fixture(scope="module")
