@@ -47,8 +47,8 @@ def built():
     cell.constraints = [c for c in cell.constraints if c.pin == "RESET_B"]
     ctx = ch.Context(cell, corner, kit.header(corner), Runner(progress=False))
     res = library.CellResult(cell)
-    for con in cell.constraints:
-        tabs, _ = ch.constraint_tables(ctx, con)
+    found = ch.cell_constraint_tables(ctx, cell.constraints)
+    for con, (tabs, _) in zip(cell.constraints, found, strict=True):
         res.constraints[cells.constraint_key(con)] = tabs
     res.capacitance = {p: (0.001, 0.001) for p, d in cell.pins.items()
                        if d["direction"] == "input"}
