@@ -314,7 +314,7 @@ problem.
      - high
      - Every shipped library is characterised on the extracted netlist
        (``--netlist extracted``, the default, and ``parasitics = "c"`` in
-       ``signoff/hd_seq.toml``) and held to 10 %. The plain netlist stays a study under
+       ``signoff/hd_seq.limits.toml``) and held to 10 %. The plain netlist stays a study under
        its own name.
      - ``reports/plain-netlist.md``, run ``20261220T043633Z-dfb32dfd``. The extracted
        netlist is 5.06, 4.29 and 4.93 % from the kit at tt_025C_1v80, tt_100C_1v80 and

@@ -114,8 +114,8 @@ interpolated in the library's own tables.
 ## Netlists
 
 Every shipped library is characterised on the extracted subcircuit of the cell's layout
-in the kit, the same netlist that signoff simulates (`parasitics = "c"` in
-`signoff/hd_seq.toml`).  The kit's plain SPICE subcircuits carry no diffusion areas and
+in the kit, the same netlist that signoff simulates (`parasitics = "c"` in the locked
+`signoff/hd_seq.limits.toml`).  The kit's plain SPICE subcircuits carry no diffusion areas and
 no wiring capacitance, and their CLK->Q tables come out 15 to 35 % fast against the
 kit's own (median bias at the four kit corners, run `20261220T043633Z-dfb32dfd` in
 `reports/plain-netlist.md`).  They stay available as a study flavour (`--netlist plain`), written under its own library
