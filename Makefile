@@ -2,7 +2,7 @@
 PYTHON ?= .venv/bin/python
 TERSE  ?= .venv/bin/terse
 CORNER ?= tt_025C_1v80
-CELLS  ?= $(addprefix sky130_fd_sc_hd__,dfxtp_1 dfrtp_4)
+CELLS  ?= $(addprefix sky130_fd_sc_hd__,dfxtp_1 dfrtp_4 dlxtp_1)
 CI_CELLS ?= sky130_fd_sc_hd__dfxtp_1
 LIB     = terse_sky130_fd_sc_hd_seq__$(CORNER)
 SPEC_CELLS = $(addprefix sky130_fd_sc_hd__,dfxtp_1 dfrtp_4 sdfxtp_1 edfxtp_1 dlxtp_1)

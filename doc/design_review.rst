@@ -56,13 +56,17 @@ problem.
      - Open: ``terse:cell:sky130_fd_sc_hd__edfxtp_1`` and
        ``terse:cell:sky130_fd_sc_hd__sdfxtp_1``, whose cases are not built. The glitch
        criterion is built (``measure/glitch.py`` and ``search.Glitch``) and decides
-       dfrtp_4's removal, where Q must stay low. It is covered by
+       dfrtp_4's removal, where Q must stay low, and dlxtp_1's hold, where Q must keep
+       the stored value after GATE closes. It is covered by
        ``tests/test_glitch.py`` (9.9 and 10.1 % of the supply on either side of the
        limit, unequal upward and downward pulses in both orders, an output that never
        moves failing the search by name) and by
        ``tests/test_second_simulation_dfrtp_4.py``, where Q stands at the written
-       removal and flips 0.5 ps short of it. ``tests/test_clear_arc.py`` refuses a case
-       whose criterion does not fit what Q does, and the criterion check is covered by
+       removal and flips 0.5 ps short of it, and by
+       ``tests/test_second_simulation_dlxtp_1.py``, where Q stands at the written holds
+       and is disturbed 0.5 ps short of them (the fall hold's excursion is a listed
+       miss, ``terse:miss:hold_falling_fall_excursion_step``). ``tests/test_clear_arc.py``
+       and ``tests/test_latch.py`` refuse a case whose criterion does not fit what Q does, and the criterion check is covered by
        ``tests/test_kit.py::test_constraint_without_criterion_fails``.
    * - R3
      - dfrtp_4 recovery_rising at a slow CLK. While CLK is low the master takes D
@@ -71,7 +75,7 @@ problem.
      - medium
      - Every constraint is a signed offset, and the bracket grows on both sides of the
        edge (``measure/search.py``). Constraint surfaces fit the value, not its log.
-     - Open: ``terse:arc:latch`` and ``terse:scale``. Flop setup and hold are covered
+     - Open: ``terse:scale``. Flop setup and hold are covered
        by ``tests/test_search.py`` (a root at -37 ps, and roots at +700 and -700 ps
        found by widening) and by ``tests/test_second_simulation.py``, where
        ``test_negative_hold_found_and_confirmed`` finds a negative hold at the first
@@ -79,7 +83,12 @@ problem.
        written value. dfrtp_4's recovery is covered by
        ``tests/test_second_simulation_dfrtp_4.py``: at the first grid point it is
        negative (RESET_B released after the CLK edge), and CLK->Q at the written value
-       is 1.05 x nominal within 0.5 %.
+       is 1.05 x nominal within 0.5 %. dlxtp_1's setup_falling and hold_falling are
+       signed offsets from GATE's closing edge. In the library of run
+       ``20261220T224747Z-8da520e3`` its holds at the first grid point are -194.5 and
+       -24.7 ps (rise, fall) and its setups take both signs across the table (down to
+       -370.8 ps at GATE 1.5 ns, D 0.01 ns). ``tests/test_second_simulation_dlxtp_1.py``
+       simulates the written setups and holds again at the first grid point.
    * - R4
      - ``terse merge`` of ss with ff, or the anchors of the per-entry fit. dfxtp_1's
        last load is 0.162 pF at tt_025C_1v80, 0.216 pF at ff_n40C_1v95 and 0.346 pF at
@@ -121,8 +130,9 @@ problem.
        450 ps. After a CLK pulse in reset the same deck left Q standing. Both
        histories are now searched and the larger value kept, and on the library of run
        ``20261220T193207Z-9c71ee62`` dfrtp_4's setup, hold, recovery and removal items
-       all pass, so no ``[models] differs`` is needed. The latch hold stands open under
-       ``terse:cell:sky130_fd_sc_hd__dlxtp_1``.
+       all pass, so no ``[models] differs`` is needed. dlxtp_1's hold, also decided by
+       the glitch criterion, and its setup pass signoff's test on the library of run
+       ``20261220T224747Z-8da520e3``, so the latch needs none either.
    * - R7
      - CLK->Q rise keeps one sign over 1.40 to 1.95 V, so a single brentq raises. Near
        1.7 V the fall slope is negative cold and positive hot, which is a band and not
@@ -147,8 +157,10 @@ problem.
        transients an entry (157 entries, run ``20261220T175930Z-7fc9d785``) and dfrtp_4
        223.2 CPU-min at 21.1 transients an entry (292 entries, run
        ``20261220T193207Z-9c71ee62``), where each recovery and removal entry is searched
-       under two histories. Two cells already overrun the five-cell budget, and dfrtp_4
-       overruns 20 transients an entry. The figures stand in the ``.summary.txt``
+       under two histories. dlxtp_1 took 44.1 CPU-min at 16.6 transients an entry (120
+       entries, run ``20261220T223804Z-83a33082``), its glitch-criterion holds 20.07 an
+       entry. The three cells come to 320.9 CPU-min, over the five-cell budget, and
+       dfrtp_4 overruns 20 transients an entry. The figures stand in the ``.summary.txt``
        beside the library, and ``tests/test_search.py`` holds the cost cases.
    * - R9
      - Every configuration whole plus four faults that each re-run arcs on a copy
@@ -294,8 +306,9 @@ problem.
        (``tests/test_grid_axes.py``), and ``terse grid --refine`` adds points only in
        the failing intervals of that table (``tests/test_between.py``). dfxtp_1's four
        tables at tt hold 5 ps at all 375 probes between grid points (run
-       ``20261220T105413Z-feb4e993``) at 12.2 transients an entry, and dfrtp_4's six
-       at all 716 (run ``20261220T201344Z-cd845ad1``) at 21.1.
+       ``20261220T224845Z-feb4e993``) at 12.2 transients an entry, dfrtp_4's six at
+       all 716 (run ``20261220T224855Z-cd845ad1``) at 21.1, and dlxtp_1's four at all
+       276 (run ``20261220T224925Z-40d607c0``) at 16.6.
    * - R22
      - tt lowers CLK's ``max_transition`` or leaves a table out, and a scaled corner
        does not. Merge then either fails on unequal arcs or keeps the wider limit,

@@ -1,10 +1,11 @@
-"""Yosys maps small designs' flip-flops onto the TERSE library.
+"""Yosys maps small designs' flip-flops and latches onto the TERSE library.
 
 synth/synth.tcl reads the committed library with `read_liberty -lib`, runs
 `synth -top TOP`, `dfflibmap -liberty` of the library and `abc -liberty` of the
 kit's tt Liberty, and writes `stat -json` before and after mapping.  Every register
-bit of each design must become one flop of the cell it names (synth/counter4.v:
-dfxtp_1; synth/shift4_ar.v, with an asynchronous active-low reset: dfrtp_4), with no
+bit of each design must become one storage cell of the kind it names (synth/counter4.v:
+dfxtp_1; synth/shift4_ar.v, with an asynchronous active-low reset: dfrtp_4;
+synth/latch4.v, a latch transparent while its enable is high: dlxtp_1), with no
 internal cell left and no error printed.
 """
 
@@ -25,10 +26,11 @@ ROOT = Path(__file__).resolve().parents[1]
 CORNER = "tt_025C_1v80"
 LIB = ROOT / "libraries" / CORNER / f"terse_sky130_fd_sc_hd_seq__{CORNER}.lib"
 SCRIPT = ROOT / "synth" / "synth.tcl"
-# top module -> (the cell its flops must become, register bits)
+# top module -> (the cell its storage bits must become, storage bits)
 DESIGNS = {
     "counter4": ("sky130_fd_sc_hd__dfxtp_1", 4),
     "shift4_ar": ("sky130_fd_sc_hd__dfrtp_4", 4),
+    "latch4": ("sky130_fd_sc_hd__dlxtp_1", 4),
 }
 # Yosys internal storage cells, coarse ($dff, $sdffe, $dlatch ...) and fine
 # ($_DFF_P_, $_SDFFE_PP0P_, $_DLATCH_P_, $_SR_PP_ ...).

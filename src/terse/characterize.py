@@ -1,4 +1,5 @@
-"""Cell x corner -> measured tables: CLK->Q delay and transition, constraints, pin capacitance.
+"""Cell x corner -> measured tables: clock->Q (CLK or GATE) and D->Q delay and
+transition, the clear arc, constraints, pin capacitance.
 
 Units inside: seconds, farads, volts.  Grids and Liberty tables are in the header's
 units (ns, pF): converted at the edges of this module.
@@ -138,10 +139,62 @@ def simulate(ctx: Context, jobs: list[Job], where: list[list[Where | None]]):
 
 # ---------------------------------------------------------------- CLK->Q tables
 
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+class TableError(Exception):
+    """A measurement of one table of a delay arc failed: names the table."""
+
+    def __init__(self, table: str, reason: str):
+        super().__init__(f"{table}: {reason}")
+        self.table = table
+        self.reason = reason
+
+
+def rise_then_fall(ctx: Context, t, vin, q, t2: float, t3: float, tstop: float,
+                   high_at: float, fall_in: str) -> dict[str, float]:
+    """The four delay tables' values (seconds) of one analysis where Q rises after t2
+    and falls after t3, each delay from the input's 50 % point (rising, then `fall_in`).
+    Q must be low at t2, high at high_at and low at tstop: a wrong level is a simulator
+    fault."""
+    pin = ctx.cell.output
+    out, table = {}, "cell_rise"
+    try:
+        for at, want, table in ((t2, 0, "cell_rise"), (high_at, 1, "cell_rise"),
+                                (tstop, 0, "cell_fall")):
+            level = outcome.settled_level(t, q, ctx.vdd, at, pin)
+            if level != want:
+                raise MeasurementError(f"{pin} is {level}, not {want}, at {at:.4g} s")
+        table = "cell_rise"
+        out[table] = propagation_delay(t, vin, q, ctx.vdd, "rise", "rise", ctx.th, after=t2,
+                                       before=t3)
+        table = "rise_transition"
+        out[table] = transition(t, q, ctx.vdd, "rise", ctx.th, after=t2, before=t3)
+        table = "cell_fall"
+        out[table] = propagation_delay(t, vin, q, ctx.vdd, fall_in, "fall", ctx.th, after=t3)
+        table = "fall_transition"
+        out[table] = transition(t, q, ctx.vdd, "fall", ctx.th, after=t3)
+    except (MeasurementError, MissingCrossing, outcome.SettleError) as e:
+        raise TableError(table, str(e)) from e
+    return out
+
+# family -> the deck of its rising_edge arc: a flop's CLK->Q, a latch's GATE->Q (the
+# latch opens with D at the new value).  Both measure their edges at the same t2 and t3.
+DELAY_TEMPLATES = {"flop": "delay_flop.sp", "latch": "delay_latch.sp"}
+
+
+def delay_template(cell: Cell) -> str:
+    try:
+        return DELAY_TEMPLATES[cell.family]
+    except KeyError:
+        raise MeasurementError(f"{cell.name}: no delay deck for family {cell.family!r} "
+                               f"(known: {', '.join(DELAY_TEMPLATES)})") from None
+
+
 def delay_tables(ctx: Context, arc: dict) -> dict[str, np.ndarray]:
     """cell_rise, cell_fall, rise_transition, fall_transition on the arc's grid (Liberty units)."""
     idx1, idx2 = ctx.cell.grid_index(arc["template"])
-    circuit = Circuit.render("delay_flop.sp", ctx.fields(
+    circuit = Circuit.render(delay_template(ctx.cell), ctx.fields(
         sclk0=num(ctx.ramp(idx1[0])), cl0=num(idx2[0] * ctx.c_unit),
         tq0=num(settle_time(idx2[0] * ctx.c_unit))))
     arc_name = f"{arc['related_pin']}->{arc['pin']}"
@@ -161,35 +214,65 @@ def delay_tables(ctx: Context, arc: dict) -> dict[str, np.ndarray]:
             where.append(ctx.where(f"{arc_name} {arc['timing_type']}",
                                    ctx.point(arc["template"], i, j)))
     [vecs] = simulate(ctx, [Job(circuit, analyses, ctx.corner.process)], [where])
-    shape = (len(idx1), len(idx2))
-    out = {k: np.full(shape, np.nan) for k in
-           ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    out = {k: np.full((len(idx1), len(idx2)), np.nan) for k in DELAY_TABLES}
     clk_name = "v(" + ctx.cell.clock.lower() + ")"
     q_name = "v(" + ctx.cell.output.lower() + ")"
-    pin = ctx.cell.output
     for (i, j, t2, t3, tstop, sclk, tq), v, here in zip(points, vecs, where, strict=True):
-        t, clk, q = v["time"], v[clk_name], v[q_name]
-        table = "cell_rise"
         try:
-            # Q before and after each measured edge: a wrong level is a simulator fault
-            for at, want, table in ((t2, 0, "cell_rise"), (t3 - 0.5e-9, 1, "cell_rise"),
-                                    (tstop, 0, "cell_fall")):
-                level = outcome.settled_level(t, q, ctx.vdd, at, pin)
-                if level != want:
-                    raise MeasurementError(f"{pin} is {level}, not {want}, at {at:.4g} s")
+            found = rise_then_fall(ctx, v["time"], v[clk_name], v[q_name], t2, t3, tstop,
+                                   t3 - 0.5e-9, "rise")
+        except TableError as e:
+            raise CharacterizationError(replace(here, arc=f"{arc_name} {e.table}"),
+                                        e.reason) from e
+        for k, x in found.items():
+            out[k][i, j] = x
+    return {k: v / ctx.t_unit for k, v in out.items()}
 
-            table = "cell_rise"
-            out[table][i, j] = propagation_delay(t, clk, q, ctx.vdd, "rise", "rise", ctx.th,
-                                                 after=t2, before=t3)
-            table = "rise_transition"
-            out[table][i, j] = transition(t, q, ctx.vdd, "rise", ctx.th, after=t2, before=t3)
-            table = "cell_fall"
-            out[table][i, j] = propagation_delay(t, clk, q, ctx.vdd, "rise", "fall", ctx.th,
-                                                 after=t3)
-            table = "fall_transition"
-            out[table][i, j] = transition(t, q, ctx.vdd, "fall", ctx.th, after=t3)
-        except (MeasurementError, MissingCrossing, outcome.SettleError) as e:
-            raise CharacterizationError(replace(here, arc=f"{arc_name} {table}"), str(e)) from e
+
+# ---------------------------------------------------------------- D->Q of a latch
+
+def data_tables(ctx: Context, arc: dict) -> dict[str, np.ndarray]:
+    """A latch's combinational D->Q with GATE high: cell_rise, cell_fall,
+    rise_transition, fall_transition on the arc's grid (D transition x Q load),
+    Liberty units."""
+    c = ctx.cell
+    if c.family != "latch":
+        raise MeasurementError(f"{c.name}: a combinational arc is measured on a latch only "
+                               f"(family {c.family!r})")
+    if arc["related_pin"] != c.data or arc.get("when") != c.clock:
+        raise MeasurementError(f"{c.name}: the combinational arc is {c.data}->{c.output} "
+                               f"when {c.clock!r}, not {arc['related_pin']}->{arc['pin']} "
+                               f"when {arc.get('when')!r}")
+    idx1, idx2 = c.grid_index(arc["template"])
+    circuit = Circuit.render("delay_latch_data.sp", ctx.fields(
+        sdat0=num(ctx.ramp(idx1[0])), cl0=num(idx2[0] * ctx.c_unit),
+        tq0=num(settle_time(idx2[0] * ctx.c_unit))))
+    arc_name = f"{c.data}->{c.output}"
+    d_name, q_name = f"v({c.data.lower()})", f"v({c.output.lower()})"
+    t2 = 1e-9
+    analyses, points, where = [], [], []
+    for i, s in enumerate(idx1):
+        for j, cl_lib in enumerate(idx2):
+            sdat = ctx.ramp(s)
+            cl = cl_lib * ctx.c_unit
+            tq = settle_time(cl)
+            t3 = t2 + sdat + tq + 1e-9
+            tstop = t3 + sdat + tq
+            analyses.append(Analysis.make({"sdat": sdat, "cl": cl, "tq": tq}, tstop, TMAX,
+                                          (d_name, q_name)))
+            points.append((i, j, t3, tstop))
+            where.append(ctx.where(f"{arc_name} combinational", ctx.point(arc["template"], i, j)))
+    [vecs] = simulate(ctx, [Job(circuit, analyses, ctx.corner.process)], [where])
+    out = {k: np.full((len(idx1), len(idx2)), np.nan) for k in DELAY_TABLES}
+    for (i, j, t3, tstop), v, here in zip(points, vecs, where, strict=True):
+        try:
+            found = rise_then_fall(ctx, v["time"], v[d_name], v[q_name], t2, t3, tstop, t3,
+                                   "fall")
+        except TableError as e:
+            raise CharacterizationError(replace(here, arc=f"{arc_name} {e.table}"),
+                                        e.reason) from e
+        for k, x in found.items():
+            out[k][i, j] = x
     return {k: v / ctx.t_unit for k, v in out.items()}
 
 
@@ -295,9 +378,10 @@ def side_state_summary(arc: str, states: dict[str, dict[str, np.ndarray]],
 
 # (timing_type, table) -> (sign of the offset, levels of the constrained pin (init,
 # before, after), Q before the measured edge, Q after it).  Setup and recovery: the
-# pin's edge lies `offset` before the CLK 50 % point; hold and removal: `offset` after
-# it.  Q toggles in a pushout case and must stand in a glitch case.
-FLOP_CASES = {
+# pin's edge lies `offset` before the reference edge's 50 % point (CLK rising, or the
+# latch's closing GATE fall); hold and removal: `offset` after it.  Q toggles in a
+# pushout case and must stand in a glitch case.
+CASES = {
     ("setup_rising", "rise_constraint"): (+1, (0, 0, 1), 0, 1),
     ("setup_rising", "fall_constraint"): (+1, (1, 1, 0), 1, 0),
     ("hold_rising", "rise_constraint"): (-1, (1, 0, 1), 1, 0),
@@ -305,6 +389,13 @@ FLOP_CASES = {
     # the clear pin is released with D high: the edge raises Q, or must leave it low
     ("recovery_rising", "rise_constraint"): (+1, (0, 0, 1), 0, 1),
     ("removal_rising", "rise_constraint"): (-1, (0, 0, 1), 0, 0),
+    # the latch, transparent from the DC point with D at its initial level: setup
+    # moves D to the new value before GATE closes (Q follows it); hold moves D away
+    # from the stored value after GATE closes (Q must stand)
+    ("setup_falling", "rise_constraint"): (+1, (0, 0, 1), 0, 1),
+    ("setup_falling", "fall_constraint"): (+1, (1, 1, 0), 1, 0),
+    ("hold_falling", "rise_constraint"): (-1, (0, 0, 1), 0, 0),
+    ("hold_falling", "fall_constraint"): (-1, (1, 1, 0), 1, 1),
 }
 # Constraints on an asynchronous pin start with the cell in reset, by one of two
 # histories: "clocked" (a CLK pulse came while the reset was held) or "idle" (CLK
@@ -312,7 +403,12 @@ FLOP_CASES = {
 # move dfrtp_4's removal by tens of picoseconds, so both are searched and the larger
 # value kept.
 ASYNC_TEMPLATE = "constraint_async.sp"
-TEMPLATES = {"recovery_rising": ASYNC_TEMPLATE, "removal_rising": ASYNC_TEMPLATE}
+# A latch's constraints refer to GATE's falling (closing) edge.  The pushout case
+# watches D->Q, from D's 50 % point: while GATE is high the new value goes through
+# the transparent latch, and the closing edge launches nothing whose delay could grow.
+LATCH_TEMPLATE = "constraint_latch.sp"
+TEMPLATES = {"recovery_rising": ASYNC_TEMPLATE, "removal_rising": ASYNC_TEMPLATE,
+             "setup_falling": LATCH_TEMPLATE, "hold_falling": LATCH_TEMPLATE}
 HISTORIES = {"clocked": 1, "idle": 0}       # history -> CLK pulse before the measured edge
 SETTLE_CONSTRAINT = 1.5e-9      # time after the later of CLK and data for Q to settle
 NOMINAL_MARGIN = 1.5e-9         # the nominal data edge lies this far beyond both ramps
@@ -324,7 +420,7 @@ class ConstraintCase:
 
     timing_type: str
     table: str
-    sclk: float                 # 0-100 % ramp of the measured CLK edge (s)
+    sclk: float                 # 0-100 % ramp of the measured reference edge (s)
     sdat: float                 # 0-100 % ramp of the constrained pin's edge (s)
     where: Where | None = None  # the table point, when the case is one
     pin: str | None = None      # the constrained pin; None: the cell's data pin
@@ -333,7 +429,7 @@ class ConstraintCase:
     history: str = "clocked"
 
     def __post_init__(self):
-        if (self.timing_type, self.table) not in FLOP_CASES:
+        if (self.timing_type, self.table) not in CASES:
             raise MeasurementError(f"no stimulus for {self.timing_type} {self.table}")
         if self.history not in HISTORIES or \
                 (self.history != "clocked" and self.template != ASYNC_TEMPLATE):
@@ -356,19 +452,19 @@ class ConstraintCase:
 
     @property
     def sign(self) -> int:
-        return FLOP_CASES[(self.timing_type, self.table)][0]
+        return CASES[(self.timing_type, self.table)][0]
 
     @property
     def levels(self) -> tuple[int, int, int]:
-        return FLOP_CASES[(self.timing_type, self.table)][1]
+        return CASES[(self.timing_type, self.table)][1]
 
     @property
     def q_before(self) -> int:
-        return FLOP_CASES[(self.timing_type, self.table)][2]
+        return CASES[(self.timing_type, self.table)][2]
 
     @property
     def q_after(self) -> int:
-        return FLOP_CASES[(self.timing_type, self.table)][3]
+        return CASES[(self.timing_type, self.table)][3]
 
     @property
     def expected(self) -> int:
@@ -377,6 +473,17 @@ class ConstraintCase:
     @property
     def template(self) -> str:
         return TEMPLATES.get(self.timing_type, "constraint_flop.sp")
+
+    @property
+    def latch(self) -> bool:
+        return self.template == LATCH_TEMPLATE
+
+    def window_start(self, offset: float) -> float:
+        """Where the watched window starts: the start of the reference edge, or, for a
+        latch, of D's edge where that comes first (a transparent latch passes D's edge
+        on before GATE closes; a negative hold moves D before the closing edge)."""
+        t2, td, _ = self.timing(offset)
+        return min(t2, td - self.sdat / 2) if self.latch else t2
 
     def timing(self, offset: float) -> tuple[float, float, float]:
         """(t2, td, tstop) for a signed offset: t2 the start of the measured CLK ramp, td
@@ -432,10 +539,15 @@ class ConstraintRunner:
         c = self.ctx.cell
         params = {"sclk": case.sclk, "sdat": case.sdat, "t2": t2, "td": td,
                   "dinit": dinit, "dbefore": dbefore, "dafter": dafter}
+        probes = (f"v({c.clock.lower()})", f"v({c.output.lower()})")
         if case.template == ASYNC_TEMPLATE:
             params["pulse"] = HISTORIES[case.history]
-        return Analysis.make(params, tstop, TMAX,
-                             (f"v({c.clock.lower()})", f"v({c.output.lower()})"))
+        if case.latch:
+            # the latch holds D at dinit until its one edge: no level before it
+            del params["dbefore"]
+            pin, _ = self.held(case)
+            probes += (f"v({pin.lower()})",)
+        return Analysis.make(params, tstop, TMAX, probes)
 
     def measure(self, case: ConstraintCase, offset: float, v: dict, label: str):
         """(outcome, measured quantity) of one analysis: (captured, CLK->Q delay in s)
@@ -443,24 +555,31 @@ class ConstraintRunner:
         for a glitch case.  label names the case in messages when it has no table point."""
         ctx = self.ctx
         t2, td, tstop = case.timing(offset)
+        start = case.window_start(offset)
         pin = ctx.cell.output
         t, clk, q = v["time"], v[f"v({ctx.cell.clock.lower()})"], v[f"v({pin.lower()})"]
         try:
-            before = outcome.settled_level(t, q, ctx.vdd, t2, pin)
+            before = outcome.settled_level(t, q, ctx.vdd, start, pin)
             if before != case.q_before:
                 raise MeasurementError(f"{pin} is {before} before the measured edge; "
                                        f"the state-setting edge did not leave it at "
                                        f"{case.q_before}")
             if case.criterion == "glitch":
                 after = outcome.settled_level(t, q, ctx.vdd, tstop, pin)
-                peak = glitch.peak_excursion(t, q, case.q_before * ctx.vdd, t2, tstop)
+                peak = glitch.peak_excursion(t, q, case.q_before * ctx.vdd, start, tstop)
                 return (outcome.HELD if after == case.q_before else outcome.FAILED), peak
             res = outcome.capture_outcome(t, q, ctx.vdd, tstop, case.expected, pin)
             if res != outcome.CAPTURED:
                 return res, None
             edge = "rise" if case.expected == 1 else "fall"
-            d = propagation_delay(t, clk, q, ctx.vdd, "rise", edge, ctx.th, after=t2,
-                                  before=tstop)
+            if case.latch:
+                # D->Q through the transparent latch: from D's 50 % point
+                data, _ = self.held(case)
+                d = propagation_delay(t, v[f"v({data.lower()})"], q, ctx.vdd, edge, edge,
+                                      ctx.th, after=start, before=tstop)
+            else:
+                d = propagation_delay(t, clk, q, ctx.vdd, "rise", edge, ctx.th, after=t2,
+                                      before=tstop)
             return res, d
         except (MeasurementError, MissingCrossing, outcome.SettleError,
                 glitch.GlitchError) as e:
@@ -602,7 +721,9 @@ def constraint_entry(ctx: Context, con, table: str, sc: float, sd: float,
     point = ", ".join(f"{n} {v:g} {ctx.header.unit(n)}" for n, v in zip(names, (sc, sd)))
     side = {**ctx.cell.side, **con.side}
     side.pop(con.pin, None)
-    cases = [ConstraintCase(con.timing_type, table, ctx.ramp(sc), ctx.ramp(sd),
+    ref_edge = "fall" if con.timing_type.endswith("_falling") else "rise"
+    dat_edge = "rise" if table == "rise_constraint" else "fall"
+    cases = [ConstraintCase(con.timing_type, table, ctx.ramp(sc, ref_edge), ctx.ramp(sd, dat_edge),
                             ctx.where(arc + ("" if h == "clocked" else f" ({h} in reset)"),
                                       point),
                             con.pin, tuple(sorted(side.items())), con.criteria[table], h)
@@ -867,6 +988,8 @@ def characterize_cell(ctx: Context, progress: bool = True):
         name = f"{arc['related_pin']}->{arc['pin']} {arc['timing_type']} tables"
         if arc["timing_type"] == "rising_edge":
             res.delays[arc_key(arc)] = phase(name, lambda arc=arc: delay_tables(ctx, arc))
+        elif arc["timing_type"] == "combinational":
+            res.delays[arc_key(arc)] = phase(name, lambda arc=arc: data_tables(ctx, arc))
         elif arc["timing_type"] == "clear":
             tabs, states = phase(name, lambda arc=arc: clear_tables(ctx, arc))
             res.delays[arc_key(arc)] = tabs

@@ -156,6 +156,9 @@ def cell_group(res: CellResult, driver_waveform: str | None) -> Group:
             t.set_attr("related_pin", _q(arc["related_pin"]))
             t.set_attr("timing_type", _q(arc["timing_type"]))
             t.set_attr("timing_sense", _q(arc["timing_sense"]))
+            for k in ("when", "sdf_cond"):
+                if arc.get(k):
+                    t.set_attr(k, _q(arc[k]))
             i1, i2 = c.grid_index(arc["template"])
             for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 if table in tabs:      # a clear arc has the falling tables only
@@ -177,13 +180,16 @@ def header_comment(corner: kit.Corner, run_id: str, constraint_load: float,
         f"{kit.LIBRARY} Liberty of this process; every table value is from TERSE's ngspice runs.",
         "Delays: 50 % of input to 50 % of output; transitions: 20-80 % divided by "
         "slew_derate_from_library; inputs are linear ramps as normalized_driver_waveform.",
-        f"Constraints: the signed offset of the constrained pin's edge from the CLK 50 % "
-        "point, positive on the safe side (before the edge for setup and recovery, after "
-        "it for hold and removal). Where Q toggles (setup, hold, recovery) it is the offset "
-        f"at which CLK->Q reaches {PUSHOUT_FACTOR} x its nominal value (pushout factor "
-        f"{PUSHOUT_FACTOR}); where Q must stand (removal) it is the offset at which Q's peak "
-        f"excursion from its rail reaches {GLITCH_SHARE:g} of the supply (glitch criterion). "
-        "Rising and falling data are searched apart; searches end on a 0.25 ps bracket.",
+        f"Constraints: the signed offset of the constrained pin's edge from the related "
+        "pin's 50 % point (CLK rising; GATE falling, the closing edge, for a latch), "
+        "positive on the safe side (before the edge for setup and recovery, after it for "
+        "hold and removal). Where Q toggles (flop setup and hold, recovery) it is the "
+        f"offset at which CLK->Q reaches {PUSHOUT_FACTOR} x its nominal value (pushout "
+        f"factor {PUSHOUT_FACTOR}); for a latch's setup the delay is D->Q, which the "
+        "transparent latch launches from D's edge. Where Q must stand (removal, latch "
+        "hold) it is the offset at which Q's peak excursion from its rail reaches "
+        f"{GLITCH_SHARE:g} of the supply (glitch criterion). Rising and falling data are "
+        "searched apart; searches end on a 0.25 ps bracket.",
         "Recovery and removal keep, entry by entry, the larger value of the cell's two "
         "histories in reset: clocked (a CLK pulse while in reset) and idle (CLK low since "
         "the DC point).",

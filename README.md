@@ -2,14 +2,15 @@
 
 TERSE characterises sky130_fd_sc_hd sequential cells with its own ngspice runs, writes
 Liberty (NLDM) that OpenSTA and Yosys read, and parses and writes Liberty.  Release 1
-builds sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80 on the
-extracted netlists of the kit's layouts: CLK->Q delay and transition tables, the
+builds sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfrtp_4 and the latch
+sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80 on the extracted netlists of the kit's
+layouts: CLK->Q and GATE->Q delay and transition tables, the latch's D->Q, the
 RESET_B->Q clear arc, setup, hold, recovery and removal, and pin capacitance.  What is
 not built yet is listed, a row each, in `signoff/pending`.
 
 ## On a fresh machine
 
-    make lib     # the main job: dfxtp_1 and dfrtp_4 at tt_025C_1v80 into libraries/tt_025C_1v80/
+    make lib     # the main job: dfxtp_1, dfrtp_4 and dlxtp_1 at tt_025C_1v80 into libraries/tt_025C_1v80/
     make test    # the tests
 
 `make netlists` remakes the committed extracted netlists (it needs `signoff`).
@@ -18,7 +19,7 @@ Both make a virtual environment in `.venv` first.  `.ci/run` is what CI runs: it
 installs what it uses, runs `make test`, builds the CI sample (dfxtp_1 alone) from an
 empty cache and round-trips its library, checks its constraint tables between grid
 points at a fixed sample of probes, makes the extracted netlists again, runs `signoff
-run signoff/hd_seq.toml`, and prints `signoff/pending`.  Rebuilding both cells would
+run signoff/hd_seq.toml`, and prints `signoff/pending`.  Rebuilding every cell would
 not fit CI's hour on 2 cores, so `make lib` also writes the CI sample's cell alone,
 from the same run, into `libraries/ci/tt_025C_1v80/`.  Signoff's `[[rebuilt]]` check
 compares the CI sample with that view, and signoff judges the whole library in
@@ -51,9 +52,14 @@ the indices.
 | `setup_rising`, `hold_rising` on D | dfxtp_1, dfrtp_4 | pushout, rising and falling D searched apart |
 | `recovery_rising` on RESET_B | dfrtp_4 | pushout of CLK->Q (Q rising), D high |
 | `removal_rising` on RESET_B | dfrtp_4 | glitch, D high: Q must stay low |
+| `rising_edge` GATE->Q | dlxtp_1 | Q rising and falling as GATE opens, D at the new value since the latch closed |
+| `combinational` D->Q, `when : "GATE"` | dlxtp_1 | Q following D with GATE high, on the 7x7 grid (D transition x Q load) |
+| `setup_falling` on D | dlxtp_1 | pushout of D->Q against GATE's closing edge, rising and falling D searched apart |
+| `hold_falling` on D | dlxtp_1 | glitch: D leaves the stored value after GATE closes, Q must stand |
 
-Every constraint is a signed offset from the CLK 50 % point, positive on the safe side:
-before the edge for setup and recovery, after it for hold and removal.  Where Q
+Every constraint is a signed offset from the related pin's 50 % point, positive on the
+safe side: before the edge for setup and recovery, after it for hold and removal.  The
+flops' reference is CLK rising.  The latch's is GATE falling, the edge that closes it.  Where Q
 toggles, the constraint is the offset at which CLK->Q reaches 1.05 x its nominal value,
 the nominal taken with the constrained pin 1.5 ns beyond both ramps (the pushout
 criterion).  Where Q must stand, it is the offset at which Q's largest excursion from
@@ -68,6 +74,15 @@ clock pulse and sit near 0 V at the DC point, and that moves the removal by up t
 135.5 ps (run `20261220T193207Z-9c71ee62`, where the idle history is the worse one at
 every removal entry).  Both histories are searched and each entry keeps the larger
 value, which is safe after either.  signoff's own test starts from the DC point.
+
+The latch is transparent while GATE is high, so its setup watches D->Q, from D's 50 %
+point to Q's.  The closing edge launches nothing, and D->Q is the delay that STA adds
+for a path that goes through the open latch.  The nominal is D->Q with D 1.5 ns beyond
+both ramps before GATE closes, and the setup is the offset at which D->Q reaches 1.05 x
+that nominal.  For the hold, D leaves the stored value after GATE closes and Q must
+stand.  Q's excursion is watched from the earlier of the two edges, because a negative
+hold moves D before GATE's ramp.  The latch decks start from the DC point with GATE
+high, so the latch is open and Q holds D's first level.
 
 The clear arc has no `when`, so each of its entries is the slowest of the side states
 listed in the cell description, for cell_fall and fall_transition alike.  The summary
@@ -187,6 +202,6 @@ cores), `TERSE_CACHE`, `TERSE_BUILD` (run folders; default `build`).
 | `libraries/` | committed Liberty (generated) |
 | `reports/` | short reports, each figure with its run id |
 | `signoff/` | sign-off configuration and the pending list |
-| `sta/`, `synth/` | the OpenSTA timed-path script and the Yosys mapping design used by the tests |
+| `sta/`, `synth/` | the OpenSTA timed-path script and netlist, and the Yosys mapping designs used by the tests |
 | `tests/` | the tests, their input cases (`cases/`), the lists of kit files they read (`fixtures/`) and the planted faults (`faults/`) |
 | `doc/design_review.rst` | the design review's findings and what covers each |
