@@ -85,7 +85,7 @@ problem.
        negative (RESET_B released after the CLK edge), and CLK->Q at the written value
        is 1.05 x nominal within 0.5 %. dlxtp_1's setup_falling and hold_falling are
        signed offsets from GATE's closing edge. In the library of run
-       ``20261220T224747Z-8da520e3`` its holds at the first grid point are -194.5 and
+       ``20261220T230915Z-8da520e3`` its holds at the first grid point are -194.5 and
        -24.7 ps (rise, fall) and its setups take both signs across the table (down to
        -370.8 ps at GATE 1.5 ns, D 0.01 ns). ``tests/test_second_simulation_dlxtp_1.py``
        simulates the written setups and holds again at the first grid point.
@@ -132,7 +132,7 @@ problem.
        ``20261220T193207Z-9c71ee62`` dfrtp_4's setup, hold, recovery and removal items
        all pass, so no ``[models] differs`` is needed. dlxtp_1's hold, also decided by
        the glitch criterion, and its setup pass signoff's test on the library of run
-       ``20261220T224747Z-8da520e3``, so the latch needs none either.
+       ``20261220T230915Z-8da520e3``, so the latch needs none either.
    * - R7
      - CLK->Q rise keeps one sign over 1.40 to 1.95 V, so a single brentq raises. Near
        1.7 V the fall slope is negative cold and positive hot, which is a band and not
@@ -306,9 +306,9 @@ problem.
        (``tests/test_grid_axes.py``), and ``terse grid --refine`` adds points only in
        the failing intervals of that table (``tests/test_between.py``). dfxtp_1's four
        tables at tt hold 5 ps at all 375 probes between grid points (run
-       ``20261220T224845Z-feb4e993``) at 12.2 transients an entry, dfrtp_4's six at
-       all 716 (run ``20261220T224855Z-cd845ad1``) at 21.1, and dlxtp_1's four at all
-       276 (run ``20261220T224925Z-40d607c0``) at 16.6.
+       ``20261220T231008Z-feb4e993``) at 12.2 transients an entry, dfrtp_4's six at
+       all 716 (run ``20261220T231018Z-cd845ad1``) at 21.1, and dlxtp_1's four at all
+       276 (run ``20261220T231047Z-40d607c0``) at 16.6.
    * - R22
      - tt lowers CLK's ``max_transition`` or leaves a table out, and a scaled corner
        does not. Merge then either fails on unequal arcs or keeps the wider limit,

@@ -260,3 +260,17 @@ def test_rise_then_fall_on_drawn_edges(runner):
     with pytest.raises(ch.TableError, match="cell_rise: Q is 0, not 1"):
         ch.rise_then_fall(ctx, t, d, np.zeros_like(t), 0.5 * NS, 2.5 * NS, 5 * NS,
                           2.5 * NS, "fall")
+
+
+def test_summary_names_the_delay_each_criterion_watches():
+    c = cells.load(CELL)
+    setup, hold = (next(k for k in c.constraints if k.timing_type == t)
+                   for t in ("setup_falling", "hold_falling"))
+    assert ch.watched(c, setup, "rise_constraint").startswith("pushout of D->Q, from D's")
+    assert ch.watched(c, hold, "fall_constraint").startswith("glitch, Q's peak excursion")
+    flop = cells.load("sky130_fd_sc_hd__dfxtp_1")
+    assert ch.watched(flop, flop.constraints[0], "rise_constraint") == "pushout of CLK->Q"
+    odd = cells.Constraint("D", "GATE", "setup_falling", "vio_3_3_1",
+                           {"both_constraint": "pushout"})
+    with pytest.raises(ch.MeasurementError, match="no stimulus"):
+        ch.watched(c, odd, "both_constraint")

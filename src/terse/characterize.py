@@ -689,6 +689,20 @@ class Worst:
         return sum(len(s.points) + 1 for s in self.searches.values())
 
 
+def watched(cell: Cell, con, table: str) -> str:
+    """What a constraint table's criterion watches, in words, for the run's summary."""
+    if (con.timing_type, table) not in CASES:
+        raise MeasurementError(f"no stimulus for {con.timing_type} {table}")
+    if con.criteria[table] == "glitch":
+        return (f"glitch, {cell.output}'s peak excursion from the rail it must keep "
+                f"reaches {glitch.GLITCH_SHARE:g} of the supply")
+    if TEMPLATES.get(con.timing_type) == LATCH_TEMPLATE:
+        return (f"pushout of {cell.data}->{cell.output}, from {cell.data}'s 50 % point: the "
+                f"open latch passes {cell.data} on, and {con.related_pin}'s closing edge "
+                "launches nothing")
+    return f"pushout of {con.related_pin}->{cell.output}"
+
+
 def history_summary(con, searches: list) -> list[str]:
     """Lines saying, table by table, which history gave the larger value at how many
     entries, and by how much at most the histories differ."""

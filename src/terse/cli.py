@@ -74,6 +74,10 @@ def cmd_characterize(a) -> int:
         if entries:
             summary.append(f"{d.name} constraint entries: {entries}, {transients} transients, "
                            f"{transients / entries:.1f} a entry (the nominal run included)")
+        for con, _ in searches:
+            for table in con.criteria:
+                summary.append(f"{d.name} {con.pin} {con.timing_type} {table}: "
+                               f"{ch.watched(d, con, table)}")
         for con, ss in searches:
             summary += [f"{d.name} {line}" for line in ch.history_summary(con, ss)]
         for arc, states in res.side_states.items():

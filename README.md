@@ -112,7 +112,8 @@ writes its own section of the grid report.
 Constraint searches look for the 1.05 point only.  The bare pass/fail boundary is
 searched only where a study or a test asks for it (`terse pushout`, `terse
 plain-study`, `tests/test_second_simulation.py`).  The summary beside each library
-gives the transients a constraint entry.
+gives the transients a constraint entry, and for each constraint table the delay or
+excursion its criterion watches.
 
 Q's `max_capacitance` is the load at which the largest of its rise and fall
 transitions, over the grid's input transitions, reaches its `max_transition`,
