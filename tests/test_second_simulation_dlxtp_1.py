@@ -57,13 +57,31 @@ def written():
             values[(con.timing_type, table)] = float(t.values[0][0]) * ctx.t_unit
             [cases[(con.timing_type, table)]] = ch.constraint_entry(ctx, con, table, s0,
                                                                     d0).cases
-    return ctx, ch.constraint_runner(ctx), values, cases
+    runner = ch.constraint_runner(ctx)
+    # every offset the tests ask for, in one batch: each deck loads the models once
+    asked = []
+    for key, case in cases.items():
+        at = values[key]
+        own = [FAR, at] if key[0] == "setup_falling" else [at, at - SHORT]
+        asked += [(case, o) for o in own + list(wrong_values(values, *key).values())]
+    batch(runner, asked)
+    return ctx, runner, values, cases
+
+
+MEASURED: dict = {}      # (id of the case, offset) -> (outcome, measured quantity)
+
+
+def batch(runner, asked):
+    for (case, o), v in zip(asked, runner.simulate(asked), strict=True):
+        MEASURED[(id(case), o)] = runner.measure(case, o, v,
+                                                 f"second simulation at {o * 1e12:.3f} ps")
 
 
 def simulate(runner, case, offsets):
-    vecs = runner.simulate([(case, o) for o in offsets])
-    return [runner.measure(case, o, v, f"second simulation at {o * 1e12:.3f} ps")
-            for o, v in zip(offsets, vecs)]
+    missing = [(case, o) for o in offsets if (id(case), o) not in MEASURED]
+    if missing:
+        batch(runner, missing)
+    return [MEASURED[(id(case), o)] for o in offsets]
 
 
 def setup_miss(runner, case, at) -> str | None:
