@@ -171,8 +171,8 @@ problem.
        fault build re-searches one table or re-runs ``terse scale`` only, and CI's
        budget is measured on 2 cores.
      - Open: ``terse:review:R9``. ``.ci/run`` prints its time, and only hd_seq at one
-       corner runs today: 2372 s on 2 cores, of which the CI sample took 1460 s (the
-       pending row gives the run). The three planted faults of ``signoff/hd_seq.toml``
+       corner runs today: 2909 s on 2 cores with three cells in the library, of
+       which the CI sample took 1470 s (the pending row gives the run). The three planted faults of ``signoff/hd_seq.toml``
        each run ``tests/test_second_simulation.py`` only.
    * - R10
      - Accepting 1.05 x nominal within 0.5 % allows 3 to 10 ps of offset where the
