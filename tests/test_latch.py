@@ -251,15 +251,18 @@ def test_rise_then_fall_on_drawn_edges(runner):
                                                              0.0, VDD)
     q = ramp(t, 1.3 * NS - 20 * PS, 40 * PS, 0.0, VDD) - ramp(t, 3.2 * NS - 15 * PS, 30 * PS,
                                                                0.0, VDD)
-    got = ch.rise_then_fall(ctx, t, d, q, 0.5 * NS, 2.5 * NS, 5 * NS, 2.5 * NS, "fall")
+    here = ctx.where("D->Q combinational", "drawn")
+    got = ch.rise_then_fall(ctx, here, "D->Q", t, d, q, 0.5 * NS, 2.5 * NS, 5 * NS, 2.5 * NS,
+                            "fall")
     assert got["cell_rise"] == pytest.approx(300 * PS, abs=0.05 * PS)
     assert got["cell_fall"] == pytest.approx(200 * PS, abs=0.05 * PS)
     derate = ctx.th.slew_derate
     assert got["rise_transition"] == pytest.approx(0.6 * 40 * PS / derate, rel=1e-3)
     assert got["fall_transition"] == pytest.approx(0.6 * 30 * PS / derate, rel=1e-3)
-    with pytest.raises(ch.TableError, match="cell_rise: Q is 0, not 1"):
-        ch.rise_then_fall(ctx, t, d, np.zeros_like(t), 0.5 * NS, 2.5 * NS, 5 * NS,
-                          2.5 * NS, "fall")
+    with pytest.raises(ch.CharacterizationError, match="D->Q cell_rise at drawn .*: Q is 0, "
+                                                         "not 1"):
+        ch.rise_then_fall(ctx, here, "D->Q", t, d, np.zeros_like(t), 0.5 * NS, 2.5 * NS,
+                          5 * NS, 2.5 * NS, "fall")
 
 
 def test_summary_names_the_delay_each_criterion_watches():

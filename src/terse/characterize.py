@@ -142,21 +142,12 @@ def simulate(ctx: Context, jobs: list[Job], where: list[list[Where | None]]):
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
-class TableError(Exception):
-    """A measurement of one table of a delay arc failed: names the table."""
-
-    def __init__(self, table: str, reason: str):
-        super().__init__(f"{table}: {reason}")
-        self.table = table
-        self.reason = reason
-
-
-def rise_then_fall(ctx: Context, t, vin, q, t2: float, t3: float, tstop: float,
-                   high_at: float, fall_in: str) -> dict[str, float]:
+def rise_then_fall(ctx: Context, here: Where, arc_name: str, t, vin, q, t2: float,
+                   t3: float, tstop: float, high_at: float, fall_in: str) -> dict[str, float]:
     """The four delay tables' values (seconds) of one analysis where Q rises after t2
     and falls after t3, each delay from the input's 50 % point (rising, then `fall_in`).
     Q must be low at t2, high at high_at and low at tstop: a wrong level is a simulator
-    fault."""
+    fault.  A failure names the table point `here` and the table."""
     pin = ctx.cell.output
     out, table = {}, "cell_rise"
     try:
@@ -175,7 +166,7 @@ def rise_then_fall(ctx: Context, t, vin, q, t2: float, t3: float, tstop: float,
         table = "fall_transition"
         out[table] = transition(t, q, ctx.vdd, "fall", ctx.th, after=t3)
     except (MeasurementError, MissingCrossing, outcome.SettleError) as e:
-        raise TableError(table, str(e)) from e
+        raise CharacterizationError(replace(here, arc=f"{arc_name} {table}"), str(e)) from e
     return out
 
 # family -> the deck of its rising_edge arc: a flop's CLK->Q, a latch's GATE->Q (the
@@ -218,12 +209,8 @@ def delay_tables(ctx: Context, arc: dict) -> dict[str, np.ndarray]:
     clk_name = "v(" + ctx.cell.clock.lower() + ")"
     q_name = "v(" + ctx.cell.output.lower() + ")"
     for (i, j, t2, t3, tstop, sclk, tq), v, here in zip(points, vecs, where, strict=True):
-        try:
-            found = rise_then_fall(ctx, v["time"], v[clk_name], v[q_name], t2, t3, tstop,
-                                   t3 - 0.5e-9, "rise")
-        except TableError as e:
-            raise CharacterizationError(replace(here, arc=f"{arc_name} {e.table}"),
-                                        e.reason) from e
+        found = rise_then_fall(ctx, here, arc_name, v["time"], v[clk_name], v[q_name], t2,
+                               t3, tstop, t3 - 0.5e-9, "rise")
         for k, x in found.items():
             out[k][i, j] = x
     return {k: v / ctx.t_unit for k, v in out.items()}
@@ -265,12 +252,8 @@ def data_tables(ctx: Context, arc: dict) -> dict[str, np.ndarray]:
     [vecs] = simulate(ctx, [Job(circuit, analyses, ctx.corner.process)], [where])
     out = {k: np.full((len(idx1), len(idx2)), np.nan) for k in DELAY_TABLES}
     for (i, j, t3, tstop), v, here in zip(points, vecs, where, strict=True):
-        try:
-            found = rise_then_fall(ctx, v["time"], v[d_name], v[q_name], t2, t3, tstop, t3,
-                                   "fall")
-        except TableError as e:
-            raise CharacterizationError(replace(here, arc=f"{arc_name} {e.table}"),
-                                        e.reason) from e
+        found = rise_then_fall(ctx, here, arc_name, v["time"], v[d_name], v[q_name], t2,
+                               t3, tstop, t3, "fall")
         for k, x in found.items():
             out[k][i, j] = x
     return {k: v / ctx.t_unit for k, v in out.items()}
