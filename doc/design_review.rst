@@ -8,7 +8,8 @@ against the specification and found R14 to R17, which were checked against the p
 reading only, because each concerns a part that is not built yet. The third round
 (grids between points, netlist flavour) found R18 to R23. R24 and R25 were found
 while the toolkit was being built. A fourth round (the kit corners, the cost of a
-corner, the enable and scan flops) found R26 to R30.
+corner, the enable and scan flops) found R26 to R30, and R31 was found while edfxtp_1
+was built.
 
 For each finding the table below gives the failing case, its severity, the fix and
 what covers it. A finding is covered when the named test or run exists and covers the
@@ -54,7 +55,14 @@ problem.
        ``cells.load`` fails a constraint that names none, and ``characterize`` refuses
        glitch until it is built.
      - Open: ``terse:cell:sky130_fd_sc_hd__edfxtp_1`` and
-       ``terse:cell:sky130_fd_sc_hd__sdfxtp_1``, whose cases are not built. The glitch
+       ``terse:cell:sky130_fd_sc_hd__sdfxtp_1``, whose tables are not built.
+       edfxtp_1's cases are: its four DE cases take their criterion from the cell's
+       ``next_state`` (``characterize.flop_case``), so setup with DE rising and hold
+       with DE falling let Q toggle (pushout), and setup with DE falling and hold with
+       DE rising must leave Q standing (glitch), under each of ``when`` "D&!Q" and
+       "!D&Q". ``tests/test_enable_flop.py`` checks each case's criterion and refuses
+       the other one, a condition that cannot hold at the measured edge, and a first
+       edge that stores nothing. The glitch
        criterion is built (``measure/glitch.py`` and ``search.Glitch``) and decides
        dfrtp_4's removal, where Q must stay low, and dlxtp_1's hold, where Q must keep
        the stored value after GATE closes. It is covered by
@@ -380,7 +388,19 @@ problem.
        table-wide ratio taken from a few pilot entries. The full between-point check
        runs only where axes are refined, with a fixed sample at every other corner.
        The max step of the constraint decks is set by halving, as in R10.
-     - Open: ``terse:review:R8``.
+     - The time step is covered. Each deck's max step is the largest of 1, 1.25, 1.5
+       and 2 ps at which halving it moves every crossing by less than 0.1 ps
+       (``tests/test_time_step.py``, on a constraint deck and on one arc of each delay
+       deck). The constraint decks keep 1 ps. On dfxtp_1's hold of rising D at the
+       grid's first point, halving 1.25 ps moves Q's crossing by 0.085 ps at the
+       written hold and by 0.132 ps 1 ps past it, a point the search also reads, and
+       halving 3 ps moves them by 0.366 and 0.821 ps. The step moves CLK->Q near the
+       hold, although the constraint value itself moves far less because the nominal
+       delay moves with it. The delay decks go from 1 to 1.5 ps, where the largest move
+       is 0.087 ps (edfxtp_1's cell_fall), and 2 ps moves dfrtp_4's clear arc by 0.120
+       ps. These figures come from step scans run with the deck runner of
+       ``src/terse/characterize.py`` and not kept as a report. The budgets stay open:
+       ``terse:review:R8``.
    * - R27
      - CI builds dfxtp_1 alone, but the committed tt library holds dfxtp_1 and dfrtp_4.
        Signoff's rebuilt check compares the group lists and fails, so CI is red, and
@@ -424,3 +444,20 @@ problem.
        is recorded in the library header. A test removes one table of the neighbour
        and expects the failure.
      - Open: ``terse:review:R30``.
+   * - R31
+     - edfxtp_1 hold_rising of D at CLK 0.01 ns, D 0.224375 ns, tt_025C_1v80. A hold
+       deck sets D's level before the measured edge 0.3 ns ahead of it, and edfxtp_1's
+       D reaches the master through the DE mux, so its own setup of a falling D comes
+       near 0.3 ns. The nominal CLK->Q of Q falling was 388.6 ps against 325.4 ps in
+       the setup deck (a scan with the constraint runner of
+       ``src/terse/characterize.py``, not kept as a report), and the hold search met two crossings of 1.05 x nominal (a
+       capture at -40 ps below a failure at -10 ps) and stopped the refinement.
+     - high
+     - A cell description may set ``constraint_lead``, the time from a constraint
+       deck's state-setting moves to the earliest measured edge (0.3 ns by default).
+       edfxtp_1 sets 1 ns, where its two nominals agree within 0.1 ps (the same
+       scan). A test
+       compares the setup and the hold deck's nominal of each Q edge of every flop.
+     - ``tests/test_lead.py``. dfrtp_4's two nominals are 1.2 ps apart at the default
+       lead, a listed miss (``terse:miss:dfrtp_4_nominal_lead_rise`` and
+       ``terse:miss:dfrtp_4_nominal_lead_fall``).

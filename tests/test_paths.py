@@ -49,7 +49,7 @@ DQ_TOL = 2e-3
 PERIOD = 2e-9
 T0 = 0.5e-9              # first CLK edge starts here
 TDIN = 50e-12            # 0-100 % ramp of din
-TMAX = 1e-12             # max time step, as in characterisation
+TMAX = 1e-12             # max time step, as in the constraint decks
 # The deepest register on a timed net is FF4, four stages from din: it toggles from
 # edge 4 on.  Edges 5 and 6 give each net one rise and one fall.
 EDGES = (5, 6)

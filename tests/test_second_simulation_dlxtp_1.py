@@ -14,19 +14,16 @@ from pathlib import Path
 
 import pytest
 from conftest import listed_miss
+from resim import GLITCH, GLITCH_TOLERANCE, Resim
 
 from terse import cells, characterize as ch, kit
 from terse.liberty import view
 from terse.liberty.parse import parse_file
-from terse.measure.outcome import CAPTURED, HELD
+from terse.measure.outcome import HELD
 from terse.spice.ngspice import Runner
 
 CELL = "sky130_fd_sc_hd__dlxtp_1"
 CORNER = "tt_025C_1v80"
-FACTOR = 1.05          # the specification's pushout factor, written out here on purpose
-TOLERANCE = 0.005      # 0.5 % of 1.05 x nominal
-GLITCH = 0.10          # the specification's glitch limit, a share of the supply
-GLITCH_TOLERANCE = 0.005
 FAR = 3e-9             # the test's own nominal: D 3 ns before the closing edge
 SHORT = 0.5e-12        # a hold this much short must disturb Q
 # GATE high for 1 ns before it closes (half the 2 ns period of sta/paths.tcl): a value
@@ -57,62 +54,20 @@ def written():
             values[(con.timing_type, table)] = float(t.values[0][0]) * ctx.t_unit
             [cases[(con.timing_type, table)]] = ch.constraint_entry(ctx, con, table, s0,
                                                                     d0).cases
-    runner = ch.constraint_runner(ctx)
-    # every offset the tests ask for, in one batch: each deck loads the models once
+    runner = Resim(ch.constraint_runner(ctx), FAR, "D->Q")
     asked = []
     for key, case in cases.items():
         at = values[key]
         own = [FAR, at] if key[0] == "setup_falling" else [at, at - SHORT]
         asked += [(case, o) for o in own + list(wrong_values(values, *key).values())]
-    batch(runner, asked)
+    runner.batch(asked)
     return ctx, runner, values, cases
-
-
-MEASURED: dict = {}      # (id of the case, offset) -> (outcome, measured quantity)
-
-
-def batch(runner, asked):
-    for (case, o), v in zip(asked, runner.simulate(asked), strict=True):
-        MEASURED[(id(case), o)] = runner.measure(case, o, v,
-                                                 f"second simulation at {o * 1e12:.3f} ps")
-
-
-def simulate(runner, case, offsets):
-    missing = [(case, o) for o in offsets if (id(case), o) not in MEASURED]
-    if missing:
-        batch(runner, missing)
-    return [MEASURED[(id(case), o)] for o in offsets]
-
-
-def setup_miss(runner, case, at) -> str | None:
-    """Why D->Q at offset `at` is not 1.05 x nominal within 0.5 %, or None."""
-    (o_nom, d_nom), (o_at, d_at) = simulate(runner, case, [FAR, at])
-    assert o_nom == CAPTURED, f"{case.table}: no capture with D {FAR * 1e9:g} ns early"
-    if o_at != CAPTURED:
-        return f"no capture at {at * 1e12:.2f} ps"
-    ratio = d_at / d_nom
-    if abs(ratio / FACTOR - 1) > TOLERANCE:
-        return (f"D->Q at {at * 1e12:.2f} ps is {d_at * 1e12:.2f} ps, {ratio:.4f} x its "
-                f"nominal {d_nom * 1e12:.2f} ps, not {FACTOR} x within 0.5 %")
-    return None
-
-
-def hold_miss(ctx, runner, case, at) -> str | None:
-    """Why Q's excursion at offset `at` is not 10 % of the supply within 0.5 %, or None."""
-    [(o_at, peak)] = simulate(runner, case, [at])
-    if o_at != HELD:
-        return f"Q flips at {at * 1e12:.2f} ps"
-    share = peak / ctx.vdd
-    if abs(share - GLITCH) > GLITCH_TOLERANCE:
-        return (f"Q's peak excursion at {at * 1e12:.2f} ps is {share * 100:.2f} % of the "
-                f"supply, not {GLITCH * 100:g} % within 0.5 %")
-    return None
 
 
 @pytest.mark.parametrize("table", TABLES)
 def test_setup_pushes_d_to_q_out_by_the_factor(written, table):
     _, runner, values, cases = written
-    miss = setup_miss(runner, cases[("setup_falling", table)], values[("setup_falling", table)])
+    miss = runner.pushout_miss(cases[("setup_falling", table)], values[("setup_falling", table)])
     assert miss is None, f"setup_falling {table}: {miss}"
 
 
@@ -121,8 +76,8 @@ def test_hold_leaves_q_standing_and_disturbs_it_just_short(written, table):
     ctx, runner, values, cases = written
     at = values[("hold_falling", table)]
     limit = GLITCH * ctx.vdd
-    (o_at, peak_at), (o_short, peak_short) = simulate(runner, cases[("hold_falling", table)],
-                                                      [at, at - SHORT])
+    (o_at, peak_at), (o_short, peak_short) = runner.simulate(cases[("hold_falling", table)],
+                                                             [at, at - SHORT])
     assert o_at == HELD and peak_at <= limit * (1 + GLITCH_TOLERANCE / GLITCH), (
         f"hold_falling {table}: at the written {at * 1e12:.2f} ps Q moves {peak_at:.3f} V "
         f"({o_at})")
@@ -137,7 +92,8 @@ def test_hold_excursion_is_the_glitch_limit(written, table):
     cent to a flip within the search's last bracket, no offset at that resolution gives
     10 %, and the entry is a listed miss."""
     ctx, runner, values, cases = written
-    miss = hold_miss(ctx, runner, cases[("hold_falling", table)], values[("hold_falling", table)])
+    miss = runner.glitch_miss(cases[("hold_falling", table)], values[("hold_falling", table)],
+                              ctx.vdd)
     edge = table.split("_")[0]
     listed_miss(miss is None, f"terse:miss:hold_falling_{edge}_excursion_step",
                 f"hold_falling {table}: {miss}")
@@ -158,8 +114,8 @@ def test_checks_catch_the_wrong_values(written, timing_type, table):
     ctx, runner, values, cases = written
     case = cases[(timing_type, table)]
     for fault, at in wrong_values(values, timing_type, table).items():
-        miss = setup_miss(runner, case, at) if timing_type == "setup_falling" else \
-            hold_miss(ctx, runner, case, at)
+        miss = runner.pushout_miss(case, at) if timing_type == "setup_falling" else \
+            runner.glitch_miss(case, at, ctx.vdd)
         assert miss is not None, (
             f"{timing_type} {table}: the check passes at {at * 1e12:.2f} ps ({fault}), so "
             "it would not see that fault")

@@ -12,7 +12,7 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from terse import kit, netlist
+from terse import kit, logic, netlist
 from terse.cells import Cell, constraint_key
 from terse.measure import glitch, outcome
 from terse.measure.crossings import MissingCrossing
@@ -20,9 +20,11 @@ from terse.measure.delay import Thresholds, propagation_delay, ramp_full_time, t
 from terse.spice.deck import Analysis, Circuit, num
 from terse.spice.ngspice import Job, Runner, SimulationError
 
-# Time steps: the max step of every transient.  A test halves it on one deck and
-# checks that crossings move by less than 0.1 ps.
-TMAX = 1e-12
+# Max time steps: halving either moves every crossing by less than 0.1 ps.  The
+# constraint decks need the finer one, because CLK->Q near a hold is the most
+# sensitive to the step.
+TMAX_DELAY = 1.5e-12       # delay decks (clock->Q, D->Q, the clear arc)
+TMAX = 1e-12               # constraint and capacitance decks
 TFAST = 20e-12             # 0-100 % ramp of edges that only set up state
 T1 = 100e-12               # first (state-setting) CLK edge starts here
 
@@ -65,11 +67,21 @@ class Context:
         """0-100 % time in seconds of the linear ramp whose Liberty transition is given."""
         return ramp_full_time(transition_lib, self.th, edge) * self.t_unit
 
-    def side_sources(self, side: dict[str, int] | None = None) -> str:
-        """Sources holding the side pins (the cell's side where none are given)."""
+    def side_sources(self, side: dict[str, int] | None = None,
+                     first: dict[str, int] | None = None) -> str:
+        """Sources holding the side pins (the cell's side where none are given).  A pin
+        in first sits at that level through the state-setting edge of a constraint deck
+        and moves to its side level with the data pin's first move (t1 + 700 ps)."""
         lines = []
+        first = first or {}
         for pin, level in sorted((self.cell.side if side is None else side).items()):
-            lines.append(f"V{pin} {pin} 0 {num(level * self.vdd)}")
+            if first.get(pin, level) != level:
+                a, b = num(first[pin] * self.vdd), num(level * self.vdd)
+                lines.append(f"* {pin} at {a} V through the state-setting edge, then {b} V")
+                lines.append(f"V{pin} {pin} 0 pwl(0 {a} {{t1+700p}} {a} "
+                             f"{{t1+700p+tfast}} {b})")
+            else:
+                lines.append(f"V{pin} {pin} 0 {num(level * self.vdd)}")
         return "\n".join(lines)
 
     def point(self, template: str, *indices: int) -> str:
@@ -198,7 +210,8 @@ def delay_tables(ctx: Context, arc: dict) -> dict[str, np.ndarray]:
             t2 = T1 + 1.5e-9
             t3 = t2 + sclk + tq + 1e-9
             tstop = t3 + sclk + tq
-            analyses.append(Analysis.make({"sclk": sclk, "cl": cl, "tq": tq}, tstop, TMAX,
+            analyses.append(Analysis.make({"sclk": sclk, "cl": cl, "tq": tq}, tstop,
+                                          TMAX_DELAY,
                                           ("v(" + ctx.cell.clock.lower() + ")",
                                            "v(" + ctx.cell.output.lower() + ")")))
             points.append((i, j, t2, t3, tstop, sclk, tq))
@@ -245,8 +258,8 @@ def data_tables(ctx: Context, arc: dict) -> dict[str, np.ndarray]:
             tq = settle_time(cl)
             t3 = t2 + sdat + tq + 1e-9
             tstop = t3 + sdat + tq
-            analyses.append(Analysis.make({"sdat": sdat, "cl": cl, "tq": tq}, tstop, TMAX,
-                                          (d_name, q_name)))
+            analyses.append(Analysis.make({"sdat": sdat, "cl": cl, "tq": tq}, tstop,
+                                          TMAX_DELAY, (d_name, q_name)))
             points.append((i, j, t3, tstop))
             where.append(ctx.where(f"{arc_name} combinational", ctx.point(arc["template"], i, j)))
     [vecs] = simulate(ctx, [Job(circuit, analyses, ctx.corner.process)], [where])
@@ -292,7 +305,7 @@ def clear_tables(ctx: Context, arc: dict) -> tuple[dict[str, np.ndarray], dict]:
                 tstop = t2 + sclr + settle_time(cl)
                 analyses.append(Analysis.make(
                     {"sclr": sclr, "cl": cl, "clk1": st.get(c.clock, 0),
-                     "dat1": st.get(c.data, 1)}, tstop, TMAX,
+                     "dat1": st.get(c.data, 1)}, tstop, TMAX_DELAY,
                     (f"v({clear.lower()})", f"v({c.output.lower()})")))
                 points.append((state_label(st), i, j, tstop))
                 where.append(ctx.where(f"{arc_name} clear ({state_label(st)})",
@@ -390,11 +403,19 @@ ASYNC_TEMPLATE = "constraint_async.sp"
 # watches D->Q, from D's 50 % point: while GATE is high the new value goes through
 # the transparent latch, and the closing edge launches nothing whose delay could grow.
 LATCH_TEMPLATE = "constraint_latch.sp"
+# A flop's setup and hold: the levels, what the state-setting edge stores and what the
+# measured edge must store follow from the cell's next_state (flop_case), so that a
+# pin other than D (an enable, a scan enable) is cased by the same rule as D.
+FLOP_TEMPLATE = "constraint_flop.sp"
 TEMPLATES = {"recovery_rising": ASYNC_TEMPLATE, "removal_rising": ASYNC_TEMPLATE,
              "setup_falling": LATCH_TEMPLATE, "hold_falling": LATCH_TEMPLATE}
 HISTORIES = {"clocked": 1, "idle": 0}       # history -> CLK pulse before the measured edge
 SETTLE_CONSTRAINT = 1.5e-9      # time after the later of CLK and data for Q to settle
 NOMINAL_MARGIN = 1.5e-9         # the nominal data edge lies this far beyond both ramps
+# The levels a case holds before the measured edge are set by moves at t1 + 700 ps, and
+# the measured CLK edge starts LEAD later at the earliest.  A cell whose own setup comes
+# near that sets a longer constraint_lead in its description.
+LEAD = 0.3e-9
 
 
 @dataclass
@@ -410,6 +431,12 @@ class ConstraintCase:
     side: tuple[tuple[str, int], ...] | None = None   # held pins; None: the cell's side
     criterion: str = "pushout"
     history: str = "clocked"
+    # a flop case from the cell's logic (flop_case): held pins' levels at the
+    # state-setting edge, the constrained pin's level there, and Q before and after
+    first: tuple[tuple[str, int], ...] = ()
+    dinit: int | None = None
+    q: tuple[int, int] | None = None
+    lead: float = LEAD          # state-setting moves to the earliest measured edge (s)
 
     def __post_init__(self):
         if (self.timing_type, self.table) not in CASES:
@@ -439,15 +466,16 @@ class ConstraintCase:
 
     @property
     def levels(self) -> tuple[int, int, int]:
-        return CASES[(self.timing_type, self.table)][1]
+        dinit, dbefore, dafter = CASES[(self.timing_type, self.table)][1]
+        return (dinit if self.dinit is None else self.dinit), dbefore, dafter
 
     @property
     def q_before(self) -> int:
-        return CASES[(self.timing_type, self.table)][2]
+        return CASES[(self.timing_type, self.table)][2] if self.q is None else self.q[0]
 
     @property
     def q_after(self) -> int:
-        return CASES[(self.timing_type, self.table)][3]
+        return CASES[(self.timing_type, self.table)][3] if self.q is None else self.q[1]
 
     @property
     def expected(self) -> int:
@@ -455,23 +483,27 @@ class ConstraintCase:
 
     @property
     def template(self) -> str:
-        return TEMPLATES.get(self.timing_type, "constraint_flop.sp")
+        return TEMPLATES.get(self.timing_type, FLOP_TEMPLATE)
 
     @property
     def latch(self) -> bool:
         return self.template == LATCH_TEMPLATE
 
     def window_start(self, offset: float) -> float:
-        """Where the watched window starts: the start of the reference edge, or, for a
-        latch, of D's edge where that comes first (a transparent latch passes D's edge
-        on before GATE closes; a negative hold moves D before the closing edge)."""
+        """Where the watched window starts: the start of the reference edge, or the
+        start of the data edge where that comes first, for a latch (a transparent latch
+        passes D's edge on before GATE closes; a negative hold moves D before the
+        closing edge) and for a flop's glitch case (an enable edge may come first)."""
         t2, td, _ = self.timing(offset)
-        return min(t2, td - self.sdat / 2) if self.latch else t2
+        early = self.latch or (self.template == FLOP_TEMPLATE and self.criterion == "glitch")
+        return min(t2, td - self.sdat / 2) if early else t2
 
     def timing(self, offset: float) -> tuple[float, float, float]:
         """(t2, td, tstop) for a signed offset: t2 the start of the measured CLK ramp, td
         the data edge's 50 % point."""
-        t2 = T1 + 0.9e-9 + max(0.1e-9, self.sdat / 2 + self.sign * offset - self.sclk / 2)
+        extra = round(self.lead - LEAD, 15)      # exactly 0 at the default lead
+        t2 = T1 + 0.9e-9 + extra + max(0.1e-9, self.sdat / 2 + self.sign * offset
+                                       - self.sclk / 2)
         tc = t2 + self.sclk / 2
         td = tc - self.sign * offset
         tstop = max(tc + self.sclk / 2, td + self.sdat / 2) + SETTLE_CONSTRAINT
@@ -509,10 +541,11 @@ class ConstraintRunner:
 
     def circuit_for(self, case: ConstraintCase) -> Circuit:
         pin, side = self.held(case)
-        key = (case.template, pin, tuple(sorted(side.items())))
+        key = (case.template, pin, tuple(sorted(side.items())), case.first)
         if key not in self._circuits:
             self._circuits[key] = Circuit.render(case.template, self.ctx.fields(
-                data=pin, side_sources=self.ctx.side_sources(side), sclk0=num(TFAST),
+                data=pin, side_sources=self.ctx.side_sources(side, dict(case.first)),
+                sclk0=num(TFAST),
                 sdat0=num(TFAST), cl=num(self.load), t2=num(T1 + 1e-9)))
         return self._circuits[key]
 
@@ -708,24 +741,71 @@ def transients(search) -> int:
     return search.transients if isinstance(search, Worst) else len(search.points) + 1
 
 
+def flop_case(cell: Cell, con, table: str) -> tuple[dict[str, int], int, int, int]:
+    """(held pins' levels at the state-setting edge where they differ, the constrained
+    pin's level there, Q before the measured edge, Q after it) of a flop's setup or hold
+    table, from next_state: the first edge must store one level whatever the state
+    before it, and the case's `when` must hold at the measured edge with Q as stored."""
+    sign, (dinit, dbefore, dafter) = CASES[(con.timing_type, table)][:2]
+    dinit = con.first.get(con.pin, dinit)
+    side = {**cell.side, **con.side}
+    side.pop(con.pin, None)
+    first = {p: v for p, v in con.first.items() if p != con.pin and v != side.get(p)}
+    unheld = sorted(set(first) - set(side))
+    if unheld:
+        raise MeasurementError(f"{cell.name} {constraint_key(con)}: first names "
+                               f"{unheld}, which the case does not hold")
+    state, inverse = cell.storage["names"]
+    at_first = {**side, **first, con.pin: dinit}
+    try:
+        stored = {logic.evaluate(cell.storage["next_state"], {**at_first, state: iq})
+                  for iq in (0, 1)}
+        if len(stored) != 1:
+            raise MeasurementError(f"{cell.name} {constraint_key(con)} {table}: the "
+                                   f"state-setting edge keeps {state} as it was (levels "
+                                   f"{at_first}); set first")
+        q_before = stored.pop()
+        at_edge = {**side, con.pin: dafter if sign > 0 else dbefore}
+        q_after = logic.evaluate(cell.storage["next_state"], {**at_edge, state: q_before})
+        if con.when:
+            levels = {**at_edge, state: q_before, inverse: 1 - q_before,
+                      cell.output: q_before}
+            if not logic.evaluate(con.when, levels):
+                raise MeasurementError(f"{cell.name} {constraint_key(con)} {table}: when "
+                                       f"{con.when} does not hold at the measured edge "
+                                       f"(levels {levels})")
+    except logic.LogicError as e:
+        raise MeasurementError(f"{cell.name} {constraint_key(con)} {table}: {e}") from None
+    return first, dinit, q_before, q_after
+
+
 def constraint_entry(ctx: Context, con, table: str, sc: float, sd: float,
                      arc_note: str = "") -> Entry:
     """The search of one constraint table at (related-pin transition sc, constrained-pin
     transition sd), both in Liberty units; arc_note is added to the arc's name in messages
     (e.g. " (between grid points)")."""
-    arc = f"{con.pin} {con.timing_type} {table}{arc_note}"
+    arc = f"{constraint_key(con)} {table}{arc_note}"
     names = ctx.header.variables(con.template)
     point = ", ".join(f"{n} {v:g} {ctx.header.unit(n)}" for n, v in zip(names, (sc, sd)))
     side = {**ctx.cell.side, **con.side}
     side.pop(con.pin, None)
     ref_edge = "fall" if con.timing_type.endswith("_falling") else "rise"
     dat_edge = "rise" if table == "rise_constraint" else "fall"
+    logic_case = {}
+    if con.timing_type not in TEMPLATES and ctx.cell.family == "flop":
+        first, dinit, q_before, q_after = flop_case(ctx.cell, con, table)
+        logic_case = {"first": tuple(sorted(first.items())), "dinit": dinit,
+                      "q": (q_before, q_after)}
+    elif con.first or con.when:
+        raise MeasurementError(f"{ctx.cell.name} {constraint_key(con)}: first and when are "
+                               f"cased for a flop's setup and hold only")
     cases = [ConstraintCase(con.timing_type, table, ctx.ramp(sc, ref_edge), ctx.ramp(sd, dat_edge),
                             ctx.where(arc + ("" if h == "clocked" else f" ({h} in reset)"),
                                       point),
-                            con.pin, tuple(sorted(side.items())), con.criteria[table], h)
+                            con.pin, tuple(sorted(side.items())), con.criteria[table], h,
+                            lead=ctx.cell.constraint_lead * 1e-9, **logic_case)
              for h in con.histories]
-    name = (f"{ctx.cell.name} {con.pin} {con.timing_type} {table}{arc_note} at "
+    name = (f"{ctx.cell.name} {constraint_key(con)} {table}{arc_note} at "
             f"{ctx.corner.name}, {con.related_pin} transition {sc:g}, "
             f"{con.pin} transition {sd:g}")
     return Entry(cases, name)
@@ -843,7 +923,7 @@ def cell_constraint_tables(ctx: Context, constraints: list, progress=None, bare:
             xs, ys = ctx.cell.table_index(con, table)
             missing = [v for v in k1 if v not in xs] + [v for v in k2 if v not in ys]
             if missing:
-                raise MeasurementError(f"{ctx.cell.name} {con.pin} {con.timing_type} {table}: "
+                raise MeasurementError(f"{ctx.cell.name} {constraint_key(con)} {table}: "
                                        f"its axes lack the template's points {missing}")
             axes[(n, table)] = (xs, ys)
             kit_axes[(n, table)] = (k1, k2)

@@ -63,7 +63,7 @@ def cmd_characterize(a) -> int:
                 xs, ys = d.table_index(con, table)
                 rows.append({
                     "cell": d.name, "pin": con.pin, "timing_type": con.timing_type,
-                    "table": table, "criterion": con.criteria[table],
+                    "when": con.when or "", "table": table, "criterion": con.criteria[table],
                     "related_pin_transition": xs[i], "constrained_pin_transition": ys[j],
                     "value_ns": f"{s.value() * 1e9:.6f}",
                     "nominal_ns": "" if math.isnan(s.nominal) else f"{s.nominal * 1e9:.6f}",
@@ -76,7 +76,7 @@ def cmd_characterize(a) -> int:
                            f"{transients / entries:.1f} a entry (the nominal run included)")
         for con, _ in searches:
             for table in con.criteria:
-                summary.append(f"{d.name} {con.pin} {con.timing_type} {table}: "
+                summary.append(f"{d.name} {cells.constraint_key(con)} {table}: "
                                f"{ch.watched(d, con, table)}")
         for con, ss in searches:
             summary += [f"{d.name} {line}" for line in ch.history_summary(con, ss)]

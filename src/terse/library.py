@@ -139,8 +139,9 @@ def cell_group(res: CellResult, driver_waveform: str | None) -> Group:
             t = Group("timing", [])
             t.set_attr("related_pin", _q(con.related_pin))
             t.set_attr("timing_type", _q(con.timing_type))
-            if con.when:
-                t.set_attr("when", _q(con.when))
+            for k in ("when", "sdf_cond"):
+                if getattr(con, k):
+                    t.set_attr(k, _q(getattr(con, k)))
             for table in ("rise_constraint", "fall_constraint"):
                 if table in res.constraints[key]:
                     # the table's own axes, where its grid gives them, override the template

@@ -1,46 +1,11 @@
-"""Constraint searches: bracketing rounds, PCHIP and brentq.
+"""Constraint searches: the signed data offset at which a criterion is just met.
 
-A search looks for the signed data offset at which its criterion is just met.  With
-the pushout criterion the observed CLK->Q delay reaches PUSHOUT_FACTOR x its nominal
-value (Lecture 8, section 1.3 of the reference notes); with the glitch criterion the
-output, which must stand, makes a peak excursion of GLITCH_SHARE of the supply.
-Offsets are signed so that a larger offset is always the safer side: for setup and
-recovery the data edge lies `offset` before the reference edge, for hold and removal
-`offset` after it.
-
-Each round asks for a few offsets a search; the caller simulates every search's offsets
-of a round together (one batch a round) and hands back the outcomes.
-
-- Round 0 lies around the search's start: ROUND0 around a cold start, ROUND0_NEAR
-  around a start interpolated between searched neighbours (the caller chooses).  A
-  bracket that is not found there is widened on the side the points say, by WIDEN
-  times the span of the points so far, up to +-limit.
-- The bracket keeps a failing point below and a passing point above.  Each
-  refining round estimates the root inside it and puts offsets GUIDED picoseconds on
-  both sides of the estimate (the bracket ends there when the estimate is that
-  close), and, while the bracket is wider than THIRDS_ABOVE, two at its thirds (so it
-  shrinks at least threefold whatever the estimate).  A bracket at most
-  (K + 1) x BRACKET_END wide gets the fewest evenly spaced offsets that end it.
-- The points on the criterion's curve are the captures (pushout) or the outputs that
-  returned to their rail (glitch).  The estimate is log-linear in the measured
-  quantity's excess over its base (the nominal delay, or the rail) between the
-  bracket's ends where both lie on the curve above the base, since push-out and
-  excursion both grow about exponentially as the data edge nears the clock; else it
-  is the root of a PCHIP interpolant of the points on the curve.  With no estimate
-  (the low end off the curve: a failed capture, or an output that flipped), K offsets
-  are spread evenly.
-- The search ends when the bracket is at most BRACKET_END wide; the value is the
-  PCHIP interpolant's root, found by scipy's brentq inside the final bracket, whose
-  two ends must straddle the criterion.
-
-GUIDED and THIRDS_ABOVE were chosen by replaying the 36 searches of run
-20261220T093345Z-eba56a1b (dfxtp_1, tt, extracted) on curves drawn through their
-recorded points; the same replay kept ROUND0 against five other round-0 patterns.
-
-The bare pass/fail boundary (where capture itself fails) is searched only where a
-caller asks for it (Search(bare_boundary=True): the pushout and plain-netlist studies
-and their tests): it is bracketed from the same rounds, with K_BARE evenly spaced
-offsets a round, to BARE_END.  A library needs the criterion's value only.
+We bracket the offset where CLK->Q reaches PUSHOUT_FACTOR x its nominal (pushout), or
+where Q, which must stand, makes a peak excursion of GLITCH_SHARE of the supply
+(glitch); a larger offset is always the safer side.  Each round asks every search for
+a few offsets, which the caller simulates as one batch, and places them around a
+log-linear or PCHIP estimate of the root until the bracket is BRACKET_END wide, where
+brentq on the PCHIP interpolant gives the value.
 """
 
 from __future__ import annotations
@@ -62,6 +27,9 @@ BRACKET_END = 0.25e-12     # a search ends on a criterion bracket this wide (sec
 BARE_END = 1e-12           # and on a bare-boundary bracket this wide
 ROUND0 = (-160e-12, -40e-12, -10e-12, 10e-12, 40e-12, 160e-12)  # round 0 around a cold start
 ROUND0_NEAR = (-12e-12, -3e-12, 3e-12, 12e-12)   # round 0 around an interpolated start
+# GUIDED and THIRDS_ABOVE come from replaying the 36 searches of run
+# 20261220T093345Z-eba56a1b (dfxtp_1, tt, extracted) on curves through their points;
+# the same replay kept ROUND0 against five other round-0 patterns.
 GUIDED = (-0.12e-12, 0.12e-12)   # refining offsets around the estimated root
 THIRDS_ABOVE = 10e-12      # a bracket wider than this also gets offsets at its thirds
 WIDEN = (1.0, 4.0, 16.0)   # widening offsets beyond the last point, x its span

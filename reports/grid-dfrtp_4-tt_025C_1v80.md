@@ -39,7 +39,7 @@ Every table holds 4.5 ps after the last round.
 
 ## Between grid points of the library
 
-Run `20261220T231018Z-cd845ad1` of `terse between` searched sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80 (extracted netlist) directly at every probe: the middle of every interval of both axes, the last included, and the centre of every cell, for each constraint table of `libraries/tt_025C_1v80/terse_sky130_fd_sc_hd_seq__tt_025C_1v80.lib`, and compared each value with the table's bilinear value there (OpenSTA's interpolation).  The bound is 5 ps; an error is the searched value less the table's.  716 searches, 11804 transients (16.5 a search, the nominal run included).
+Run `20261221T051049Z-cd845ad1` of `terse between` searched sky130_fd_sc_hd__dfrtp_4 at tt_025C_1v80 (extracted netlist) directly at every probe: the middle of every interval of both axes, the last included, and the centre of every cell, for each constraint table of `libraries/tt_025C_1v80/terse_sky130_fd_sc_hd_seq__tt_025C_1v80.lib`, and compared each value with the table's bilinear value there (OpenSTA's interpolation).  The bound is 5 ps; an error is the searched value less the table's.  716 searches, 11804 transients (16.5 a search, the nominal run included).
 
 | table | index_1 (ns) | index_2 (ns) | probes | worst error (ps) | at (index_1, index_2) | holds |
 |---|---|---|---:|---:|---|---|

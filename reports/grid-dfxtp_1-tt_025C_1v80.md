@@ -31,7 +31,7 @@ Every table holds 4.5 ps after the last round.
 
 ## Between grid points of the library
 
-Run `20261220T231008Z-feb4e993` of `terse between` searched sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 (extracted netlist) directly at every probe: the middle of every interval of both axes, the last included, and the centre of every cell, for each constraint table of `libraries/tt_025C_1v80/terse_sky130_fd_sc_hd_seq__tt_025C_1v80.lib`, and compared each value with the table's bilinear value there (OpenSTA's interpolation).  The bound is 5 ps; an error is the searched value less the table's.  375 searches, 2856 transients (7.6 a search, the nominal run included).
+Run `20261221T051035Z-feb4e993` of `terse between` searched sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 (extracted netlist) directly at every probe: the middle of every interval of both axes, the last included, and the centre of every cell, for each constraint table of `libraries/tt_025C_1v80/terse_sky130_fd_sc_hd_seq__tt_025C_1v80.lib`, and compared each value with the table's bilinear value there (OpenSTA's interpolation).  The bound is 5 ps; an error is the searched value less the table's.  375 searches, 2856 transients (7.6 a search, the nominal run included).
 
 | table | index_1 (ns) | index_2 (ns) | probes | worst error (ps) | at (index_1, index_2) | holds |
 |---|---|---|---:|---:|---|---|
