@@ -8,8 +8,9 @@ against the specification and found R14 to R17, which were checked against the p
 reading only, because each concerns a part that is not built yet. The third round
 (grids between points, netlist flavour) found R18 to R23. R24 and R25 were found
 while the toolkit was being built. A fourth round (the kit corners, the cost of a
-corner, the enable and scan flops) found R26 to R30, and R31 was found while edfxtp_1
-was built.
+corner, the enable and scan flops) found R26 to R30. R31 was found while edfxtp_1
+was built, and R32 by a second simulation with its own decks, which took the lead R31
+had set for one cell to every flop.
 
 For each finding the table below gives the failing case, its severity, the fix and
 what covers it. A finding is covered when the named test or run exists and covers the
@@ -450,14 +451,38 @@ problem.
        D reaches the master through the DE mux, so its own setup of a falling D comes
        near 0.3 ns. The nominal CLK->Q of Q falling was 388.6 ps against 325.4 ps in
        the setup deck (a scan with the constraint runner of
-       ``src/terse/characterize.py``, not kept as a report), and the hold search met two crossings of 1.05 x nominal (a
-       capture at -40 ps below a failure at -10 ps) and stopped the refinement.
+       ``src/terse/characterize.py``, not kept as a report), and the hold search met
+       two crossings of 1.05 x nominal (a capture at -40 ps below a failure at -10 ps)
+       and stopped the refinement.
      - high
-     - A cell description may set ``constraint_lead``, the time from a constraint
-       deck's state-setting moves to the earliest measured edge (0.3 ns by default).
-       edfxtp_1 sets 1 ns, where its two nominals agree within 0.1 ps (the same
-       scan). A test
-       compares the setup and the hold deck's nominal of each Q edge of every flop.
-     - ``tests/test_lead.py``. dfrtp_4's two nominals are 1.2 ps apart at the default
-       lead, a listed miss (``terse:miss:dfrtp_4_nominal_lead_rise`` and
-       ``terse:miss:dfrtp_4_nominal_lead_fall``).
+     - The lead is no longer a choice of the cell description. Every flop takes the
+       flop deck's lead, set by the rule of R32 (1 ns at tt_025C_1v80, where
+       edfxtp_1's two nominals agree within 0.03 ps).
+     - The rule of R32 and its tests. ``tests/test_lead.py`` still compares the setup
+       and the hold deck's nominal of each Q edge of every flop within 1 ps, and a
+       description that sets ``constraint_lead`` is refused.
+   * - R32
+     - dfxtp_1 and dfrtp_4 hold_rising rise_constraint at CLK 0.01 ns, D 0.01 ns,
+       tt_025C_1v80. The hold deck moved D to the captured level 0.3 ns before the
+       measured edge, so each hold case was also a setup of 0.3 ns. A second
+       simulation with its own decks gave -17.63 / -28.36 / -30.05 / -29.98 ps for
+       dfxtp_1 with leads of 0.3 / 0.5 / 1 / 2 ns, and -21.56 / -34.12 / -36.28 /
+       -36.20 ps for dfrtp_4, against -17.39 and -21.0 ps in the library. R31's
+       comparison of nominals agreed within 0.5 ps and could not see it. At
+       tt_n40C_1v40 the 0.3 ns lead failed outright (no capture with the data edge
+       1517 ps from the clock).
+     - high
+     - Every free time of a constraint deck (lead, nominal margin, settle time) is
+       long enough that doubling it moves no constraint value by more than the
+       search's bracket, 0.25 ps. ``terse deck-timing`` checks this at the first and
+       the slowest point of every constraint table, at tt_025C_1v80 and at
+       tt_n40C_1v40, into ``reports/deck-timing-<corner>.md``. The flop deck's lead is
+       1 ns at tt and 2 ns elsewhere, and the settle time is 3 ns away from tt. The tt
+       library is rebuilt from an empty cache with it.
+     - ``tests/test_deck_timing.py`` (a move just past 0.25 ps in both signs, a table
+       or point missing, a garbled line, another corner's or another timing's report,
+       and the committed reports of both corners against the cells of the tt library);
+       ``tests/test_lead.py`` (dfxtp_1's hold rise at 1 and 2 ns within 0.25 ps, and
+       0.3 ns refused by the rule); the hold second simulations of dfxtp_1 and dfrtp_4
+       (``test_written_hold_rise_against_twice_the_lead``); runs
+       ``20261221T092706Z-dc18962c`` (tt) and N40RUN (tt_n40C_1v40).

@@ -53,3 +53,31 @@ class Resim:
             return (f"Q's peak excursion at {at * 1e12:.2f} ps is {share * 100:.2f} % of "
                     f"the supply, not {GLITCH * 100:g} % within 0.5 %")
         return None
+
+
+def written_first(lib_path, cell: str, pin: str, related: str, timing_type: str,
+                  table: str) -> float:
+    """A constraint table's value at its first point in a written library, seconds."""
+    from terse.liberty import view
+    from terse.liberty.parse import parse_file
+    lib = parse_file(str(lib_path))
+    [t] = view.timings(view.pin(view.cell(lib, cell), pin), related, timing_type)
+    return float(view.table(t, table).values[0][0]) * 1e-9
+
+
+def search_twice_the_lead(cell: str, pin: str, timing_type: str, table: str,
+                          corner: str = "tt_025C_1v80") -> float:
+    """One cold search of a constraint table's first point with the deck's lead
+    doubled, seconds."""
+    from terse import cells, characterize as ch, kit
+    from terse.measure import search as S
+    from terse.spice.ngspice import Runner
+    c = kit.Corner.parse(corner)
+    ctx = ch.Context(cells.load(cell), c, kit.header(c), Runner(progress=False))
+    [con] = [k for k in ctx.cell.constraints if k.pin == pin and k.timing_type == timing_type]
+    xs, ys = ctx.cell.table_index(con, table)
+    entry = ch.constraint_entry(ctx, con, table, xs[0], ys[0], " (second simulation)",
+                                doubled="lead")
+    done = ch.run_searches(ctx, ch.constraint_runner(ctx), {0: entry}, [[0]],
+                           lambda key, values: (0.0, S.ROUND0))
+    return done[0].value()

@@ -277,3 +277,26 @@ def test_summary_names_the_delay_each_criterion_watches():
                            {"both_constraint": "pushout"})
     with pytest.raises(ch.MeasurementError, match="no stimulus"):
         ch.watched(c, odd, "both_constraint")
+
+
+def test_hold_with_q_near_mid_rail_at_the_end_misses_the_criterion(runner):
+    """Q leaves its rail after GATE closes and still hangs at mid-rail when the
+    analysis ends: the glitch case fails, since its excursion is already over the
+    limit.  The same end in a pushout case is no outcome."""
+    case = ch.ConstraintCase("hold_falling", "fall_constraint", 20 * PS, 20 * PS,
+                             criterion="glitch")
+    t2, td, tstop = case.timing(20 * PS)
+    t = np.linspace(0.0, tstop, 20001)
+    v = {"time": t, "v(gate)": ramp(t, t2, 20 * PS, VDD, 0.0),
+         "v(d)": ramp(t, td - 10 * PS, 20 * PS, VDD, 0.0),
+         "v(q)": ramp(t, td + 200 * PS, 100 * PS, VDD, VDD / 2)}
+    outcome, peak = runner.measure(case, 20 * PS, v, "drawn")
+    assert outcome == FAILED and peak == pytest.approx(VDD / 2, abs=1e-3)
+    push = ch.ConstraintCase("setup_falling", "fall_constraint", 20 * PS, 20 * PS)
+    t2, td, tstop = push.timing(20 * PS)
+    t = np.linspace(0.0, tstop, 20001)
+    v = {"time": t, "v(gate)": ramp(t, t2, 20 * PS, VDD, 0.0),
+         "v(d)": ramp(t, td - 10 * PS, 20 * PS, VDD, 0.0),
+         "v(q)": ramp(t, td + 200 * PS, 100 * PS, VDD, VDD / 2)}
+    with pytest.raises(ch.MeasurementError, match="mid-rail"):
+        runner.measure(push, 20 * PS, v, "drawn")

@@ -1,20 +1,26 @@
-"""A constraint deck sets the levels before the measured edge early enough to settle.
+"""A flop constraint deck's lead: long enough that doubling it moves no value.
 
-The hold decks move D (and an enable deck D and DE) after the state-setting edge,
-constraint_lead before the measured edge; the setup decks keep D's level since the
-start.  With the constrained pin's edge far from the clock, CLK->Q of the same Q edge
-must then agree between the two within 1 ps, at the grid's first point.
+A hold deck moves D to the captured level a lead before the measured edge, so each
+hold case is also a setup of the lead's length.  At (CLK 0.01 ns, D 0.01 ns) dfxtp_1's
+hold of rising D must move by no more than the search's bracket when the lead is
+doubled, and 0.3 ns, the lead the decks had before, must miss that rule.  With the
+data edge far from the clock, CLK->Q of the same Q edge must also agree between the
+setup and the hold deck within 1 ps.
 """
+
+import dataclasses
 
 import pytest
 from conftest import listed_miss
 
 from terse import cells, characterize as ch, kit
 from terse.cells import CellError, from_text
+from terse.measure.search import BRACKET_END
 from terse.spice.ngspice import Runner
 
 LIMIT_PS = 1.0
 PS = 1e-12
+OLD_LEAD = 0.3e-9
 # Q's edge -> (setup table, hold table) whose nominal runs make it
 SAME_EDGE = {"rise": ("rise_constraint", "fall_constraint"),
              "fall": ("fall_constraint", "rise_constraint")}
@@ -22,11 +28,15 @@ EDGE_WORD = {"rise": "rising", "fall": "falling"}
 FLOPS = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__edfxtp_1"]
 
 
+def context(name):
+    corner = kit.Corner.parse("tt_025C_1v80")
+    return ch.Context(cells.load(name), corner, kit.header(corner), Runner(progress=False))
+
+
 @pytest.fixture(scope="module", params=FLOPS)
 def nominals(request):
-    cell = cells.load(request.param)
-    corner = kit.Corner.parse("tt_025C_1v80")
-    ctx = ch.Context(cell, corner, kit.header(corner), Runner(progress=False))
+    ctx = context(request.param)
+    cell = ctx.cell
     s0 = cell.grid["vio_3_3_1"]["index_1"][0]
     d0 = cell.grid["vio_3_3_1"]["index_2"][0]
     cases, names = [], []
@@ -53,22 +63,58 @@ def test_hold_and_setup_decks_agree_far_from_the_edge(nominals, edge):
                 f"hold deck, {gap:.2f} ps apart")
 
 
+@pytest.fixture(scope="module")
+def hold_rise_by_lead():
+    """dfxtp_1's hold of rising D at the first grid point, searched at the flop deck's
+    lead, at twice it, at 0.3 ns and at 0.6 ns, in one batch."""
+    ctx = context("sky130_fd_sc_hd__dfxtp_1")
+    [con] = [c for c in ctx.cell.constraints if c.timing_type == "hold_rising"]
+    s0 = ctx.cell.grid["vio_3_3_1"]["index_1"][0]
+    d0 = ctx.cell.grid["vio_3_3_1"]["index_2"][0]
+    tt = ch.deck_timing(ch.FLOP_TEMPLATE, ctx.corner.name)
+    leads = [tt.lead, 2 * tt.lead, OLD_LEAD, 2 * OLD_LEAD]
+    entries = {}
+    for n, x in enumerate(leads):
+        e = ch.constraint_entry(ctx, con, "rise_constraint", s0, d0)
+        deck = dataclasses.replace(tt, lead=x)
+        entries[n] = ch.Entry([dataclasses.replace(c, deck=deck) for c in e.cases],
+                              f"{e.name}, lead {x * 1e9:g} ns")
+    from terse.measure import search as S
+    done = ch.run_searches(ctx, ch.constraint_runner(ctx), entries, [list(entries)],
+                           lambda key, values: (0.0, S.ROUND0))
+    return {x: done[n].value() for n, x in enumerate(leads)}
+
+
+def test_doubling_the_chosen_lead_moves_hold_within_the_bracket(hold_rise_by_lead):
+    lead = ch.deck_timing(ch.FLOP_TEMPLATE, "tt_025C_1v80").lead
+    move = hold_rise_by_lead[2 * lead] - hold_rise_by_lead[lead]
+    assert abs(move) <= BRACKET_END, (
+        f"hold rise at a lead of {lead * 1e9:g} ns is {hold_rise_by_lead[lead] / PS:.3f} ps, "
+        f"at twice it {hold_rise_by_lead[2 * lead] / PS:.3f} ps")
+
+
+def test_the_old_lead_misses_the_rule(hold_rise_by_lead):
+    move = hold_rise_by_lead[2 * OLD_LEAD] - hold_rise_by_lead[OLD_LEAD]
+    assert abs(move) > BRACKET_END, (
+        f"doubling 0.3 ns moved hold rise by {move / PS:.3f} ps only")
+
+
 def test_a_longer_lead_moves_the_measured_edges_only():
+    base = ch.DECK_TIMING[ch.FLOP_TEMPLATE]
     short = ch.ConstraintCase("hold_rising", "rise_constraint", 10 * PS, 20 * PS)
-    long = ch.ConstraintCase("hold_rising", "rise_constraint", 10 * PS, 20 * PS, lead=1e-9)
+    long = ch.ConstraintCase("hold_rising", "rise_constraint", 10 * PS, 20 * PS,
+                             deck=base.doubled("lead"))
     for offset in (-50 * PS, 0.0, 50 * PS):
         for a, b in zip(short.timing(offset), long.timing(offset), strict=True):
-            assert b - a == pytest.approx(0.7e-9, abs=1e-18)
-    assert short.timing(0.0) == ch.ConstraintCase("hold_rising", "rise_constraint", 10 * PS,
-                                                  20 * PS, lead=0.3 * 1e-9).timing(0.0)
+            assert b - a == pytest.approx(base.lead, abs=1e-18)
+    at_old = dataclasses.replace(base, lead=OLD_LEAD)
+    t2, _, _ = ch.ConstraintCase("hold_rising", "rise_constraint", 10 * PS, 20 * PS,
+                                 deck=at_old).timing(0.0)
+    assert t2 == ch.T1 + 1.0e-9      # the state-setting move at t1 + 700 ps, 0.3 ns ahead
 
 
-@pytest.mark.parametrize("lead, ok", [(0.29, False), (0.3, True), (5.0, True), (5.01, False)])
-def test_lead_outside_its_range_fails(lead, ok):
+def test_a_description_cannot_set_its_own_lead():
     text = cells.description_path("sky130_fd_sc_hd__dfxtp_1").read_text().replace(
-        'output = "Q"\n', f'output = "Q"\nconstraint_lead = {lead}\n', 1)
-    if ok:
-        assert from_text(text).constraint_lead == lead
-    else:
-        with pytest.raises(CellError, match="constraint_lead"):
-            from_text(text)
+        'output = "Q"\n', 'output = "Q"\nconstraint_lead = 1.0\n', 1)
+    with pytest.raises(CellError, match="constraint_lead"):
+        from_text(text)

@@ -128,3 +128,25 @@ def test_between_point_probe_at_its_written_value(built):
     assert abs(ratio / FACTOR - 1) <= TOLERANCE, (
         f"{worst.table} at ({worst.index_1}, {worst.index_2}): CLK->Q at the written "
         f"{worst.searched_ps:.2f} ps is {ratio:.4f} x nominal, not {FACTOR} x within 0.5 %")
+
+
+# the hold of rising D at the first point that the decks wrote with a 0.3 ns lead,
+# run 20261221T050529Z-8da520e3, 12.6 ps short of a converged lead
+OLD_HOLD_RISE = -17.391e-12
+BRACKET = 0.25e-12
+
+
+def test_written_hold_rise_against_twice_the_lead():
+    """The committed hold of rising D at the first grid point and one search of it
+    with the deck's lead doubled agree within the search's bracket, which the value the
+    0.3 ns lead gave misses."""
+    from pathlib import Path
+
+    from resim import search_twice_the_lead, written_first
+    lib = (Path(__file__).resolve().parents[1] / "libraries" / CORNER
+           / f"terse_sky130_fd_sc_hd_seq__{CORNER}.lib")
+    written = written_first(lib, CELL, "D", "CLK", "hold_rising", "rise_constraint")
+    doubled = search_twice_the_lead(CELL, "D", "hold_rising", "rise_constraint", CORNER)
+    assert abs(written - doubled) <= BRACKET, (
+        f"written {written * 1e12:.3f} ps, twice the lead {doubled * 1e12:.3f} ps")
+    assert abs(OLD_HOLD_RISE - doubled) > BRACKET

@@ -410,12 +410,52 @@ FLOP_TEMPLATE = "constraint_flop.sp"
 TEMPLATES = {"recovery_rising": ASYNC_TEMPLATE, "removal_rising": ASYNC_TEMPLATE,
              "setup_falling": LATCH_TEMPLATE, "hold_falling": LATCH_TEMPLATE}
 HISTORIES = {"clocked": 1, "idle": 0}       # history -> CLK pulse before the measured edge
-SETTLE_CONSTRAINT = 1.5e-9      # time after the later of CLK and data for Q to settle
-NOMINAL_MARGIN = 1.5e-9         # the nominal data edge lies this far beyond both ramps
-# The levels a case holds before the measured edge are set by moves at t1 + 700 ps, and
-# the measured CLK edge starts LEAD later at the earliest.  A cell whose own setup comes
-# near that sets a longer constraint_lead in its description.
-LEAD = 0.3e-9
+
+
+@dataclass(frozen=True)
+class DeckTiming:
+    """The free times of a constraint deck, in seconds: the lead from the state-setting
+    moves to the earliest start of the measured edge, the margin that puts the nominal
+    data edge beyond both ramps, and the settle time after the later of the two edges.
+    Each is long enough that doubling it moves no constraint value by more than the
+    search's bracket (terse deck-timing)."""
+
+    lead: float
+    margin: float
+    settle: float
+
+    def doubled(self, name: str) -> "DeckTiming":
+        if name not in DECK_TIMES:
+            raise ValueError(f"no deck time {name!r}: {', '.join(DECK_TIMES)}")
+        return replace(self, **{name: 2 * getattr(self, name)})
+
+
+DECK_TIMES = ("lead", "margin", "settle")
+# The timing of each deck template at the slowest corner we run (tt_n40C_1v40), which
+# every corner uses unless a report of its own allows shorter times (DECK_TIMING_AT).
+# A flop's hold case is also a setup of the lead's length, so the flop deck has the
+# longest lead.  The latch starts from the DC point and the asynchronous deck's history
+# pulse ends 0.5 ns before the lead starts, so both keep the 0.3 ns they were built
+# with.  At 1.40 V and -40 C a hold or removal near its boundary can hang near mid-rail
+# for nanoseconds before Q resolves, so the settle time there is long.
+DECK_TIMING = {
+    FLOP_TEMPLATE: DeckTiming(lead=4.0e-9, margin=3.0e-9, settle=6.0e-9),
+    ASYNC_TEMPLATE: DeckTiming(lead=0.3e-9, margin=3.0e-9, settle=6.0e-9),
+    LATCH_TEMPLATE: DeckTiming(lead=0.3e-9, margin=3.0e-9, settle=6.0e-9),
+}
+# (template, corner) -> the shorter timing that corner's deck-timing report holds
+DECK_TIMING_AT = {
+    (FLOP_TEMPLATE, "tt_025C_1v80"): DeckTiming(lead=1.0e-9, margin=1.5e-9, settle=1.5e-9),
+    (ASYNC_TEMPLATE, "tt_025C_1v80"): DeckTiming(lead=0.3e-9, margin=1.5e-9, settle=1.5e-9),
+    (LATCH_TEMPLATE, "tt_025C_1v80"): DeckTiming(lead=0.3e-9, margin=1.5e-9, settle=1.5e-9),
+}
+
+
+def deck_timing(template: str, corner: str) -> DeckTiming:
+    return DECK_TIMING_AT.get((template, corner), DECK_TIMING[template])
+
+
+LEAD0 = 0.3e-9      # the lead the deck timing's arithmetic is written around
 
 
 @dataclass
@@ -436,7 +476,7 @@ class ConstraintCase:
     first: tuple[tuple[str, int], ...] = ()
     dinit: int | None = None
     q: tuple[int, int] | None = None
-    lead: float = LEAD          # state-setting moves to the earliest measured edge (s)
+    deck: DeckTiming | None = None     # None: the template's DECK_TIMING
 
     def __post_init__(self):
         if (self.timing_type, self.table) not in CASES:
@@ -498,25 +538,31 @@ class ConstraintCase:
         early = self.latch or (self.template == FLOP_TEMPLATE and self.criterion == "glitch")
         return min(t2, td - self.sdat / 2) if early else t2
 
+    @property
+    def times(self) -> DeckTiming:
+        """The deck's timing: the case's own, else the template's at the slowest corner."""
+        return DECK_TIMING[self.template] if self.deck is None else self.deck
+
     def timing(self, offset: float) -> tuple[float, float, float]:
         """(t2, td, tstop) for a signed offset: t2 the start of the measured CLK ramp, td
         the data edge's 50 % point."""
-        extra = round(self.lead - LEAD, 15)      # exactly 0 at the default lead
+        times = self.times
+        extra = round(times.lead - LEAD0, 15)      # exactly 0 at a lead of LEAD0
         t2 = T1 + 0.9e-9 + extra + max(0.1e-9, self.sdat / 2 + self.sign * offset
                                        - self.sclk / 2)
         tc = t2 + self.sclk / 2
         td = tc - self.sign * offset
-        tstop = max(tc + self.sclk / 2, td + self.sdat / 2) + SETTLE_CONSTRAINT
+        tstop = max(tc + self.sclk / 2, td + self.sdat / 2) + times.settle
         return t2, td, tstop
 
     def nominal_offset(self) -> float:
-        return self.sclk / 2 + self.sdat / 2 + NOMINAL_MARGIN
+        return self.sclk / 2 + self.sdat / 2 + self.times.margin
 
     def bracket_limit(self, nominal_delay: float | None) -> float:
         """How far the bracket may grow on either side of the edge: both ramps and three
         nominal delays (pushout), both ramps and the nominal margin (glitch)."""
         if self.criterion == "glitch":
-            return self.sclk + self.sdat + NOMINAL_MARGIN
+            return self.sclk + self.sdat + self.times.margin
         return self.sclk + self.sdat + 3 * nominal_delay
 
 
@@ -581,8 +627,16 @@ class ConstraintRunner:
                                        f"the state-setting edge did not leave it at "
                                        f"{case.q_before}")
             if case.criterion == "glitch":
-                after = outcome.settled_level(t, q, ctx.vdd, tstop, pin)
                 peak = glitch.peak_excursion(t, q, case.q_before * ctx.vdd, start, tstop)
+                try:
+                    after = outcome.settled_level(t, q, ctx.vdd, tstop, pin)
+                except outcome.SettleError:
+                    # Q still hangs near mid-rail at the end (metastable near a removal
+                    # at a slow corner): its excursion already misses the criterion,
+                    # whichever rail it resolves to.
+                    if peak > glitch.limit(ctx.vdd):
+                        return outcome.FAILED, peak
+                    raise
                 return (outcome.HELD if after == case.q_before else outcome.FAILED), peak
             res = outcome.capture_outcome(t, q, ctx.vdd, tstop, case.expected, pin)
             if res != outcome.CAPTURED:
@@ -780,10 +834,10 @@ def flop_case(cell: Cell, con, table: str) -> tuple[dict[str, int], int, int, in
 
 
 def constraint_entry(ctx: Context, con, table: str, sc: float, sd: float,
-                     arc_note: str = "") -> Entry:
+                     arc_note: str = "", doubled: str | None = None) -> Entry:
     """The search of one constraint table at (related-pin transition sc, constrained-pin
     transition sd), both in Liberty units; arc_note is added to the arc's name in messages
-    (e.g. " (between grid points)")."""
+    (e.g. " (between grid points)").  doubled names a deck time (DECK_TIMES) to double."""
     arc = f"{constraint_key(con)} {table}{arc_note}"
     names = ctx.header.variables(con.template)
     point = ", ".join(f"{n} {v:g} {ctx.header.unit(n)}" for n, v in zip(names, (sc, sd)))
@@ -799,11 +853,14 @@ def constraint_entry(ctx: Context, con, table: str, sc: float, sd: float,
     elif con.first or con.when:
         raise MeasurementError(f"{ctx.cell.name} {constraint_key(con)}: first and when are "
                                f"cased for a flop's setup and hold only")
+    deck = deck_timing(TEMPLATES.get(con.timing_type, FLOP_TEMPLATE), ctx.corner.name)
+    if doubled:
+        deck = deck.doubled(doubled)
     cases = [ConstraintCase(con.timing_type, table, ctx.ramp(sc, ref_edge), ctx.ramp(sd, dat_edge),
                             ctx.where(arc + ("" if h == "clocked" else f" ({h} in reset)"),
                                       point),
                             con.pin, tuple(sorted(side.items())), con.criteria[table], h,
-                            lead=ctx.cell.constraint_lead * 1e-9, **logic_case)
+                            deck=deck, **logic_case)
              for h in con.histories]
     name = (f"{ctx.cell.name} {constraint_key(con)} {table}{arc_note} at "
             f"{ctx.corner.name}, {con.related_pin} transition {sc:g}, "
@@ -864,11 +921,13 @@ def run_searches(ctx: Context, runner: "ConstraintRunner", entries: dict, waves:
 def search_points(ctx: Context, points: list, note: str = "", progress=None) -> list:
     """Searches at points off a cell's grid, one wave: points are (constraint, table,
     related-pin transition, constrained-pin transition, guess in seconds or None for a
-    cold start), transitions in Liberty units.  Returns the Search of each point."""
+    cold start[, deck time to double]), transitions in Liberty units.  Returns the
+    Search of each point."""
     from terse.measure import search as S
     runner = constraint_runner(ctx)
-    entries = {k: constraint_entry(ctx, con, table, sc, sd, note)
-               for k, (con, table, sc, sd, _) in enumerate(points)}
+    entries = {k: constraint_entry(ctx, p[0], p[1], p[2], p[3], note,
+                                   p[5] if len(p) > 5 else None)
+               for k, p in enumerate(points)}
 
     def start(k, values):
         guess = points[k][4]

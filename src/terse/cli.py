@@ -215,6 +215,8 @@ def parser() -> argparse.ArgumentParser:
     from terse.report.grid_report import add_between_parser, add_cliffs_parser
     add_between_parser(sub)
     add_cliffs_parser(sub)
+    from terse.report.deck_timing import add_deck_timing_parser
+    add_deck_timing_parser(sub)
     for name, why in NOT_BUILT.items():
         n = sub.add_parser(name, help=f"({why})", description=why)
         n.set_defaults(fn=lambda a, why=why: _not_built(why))
@@ -237,6 +239,7 @@ def main(argv=None) -> int:
     from terse.liberty.ast import LibertyError
     from terse.measure.between import BetweenError
     from terse.measure.search import SearchError
+    from terse.report.deck_timing import DeckTimingError
     from terse.netlist import NetlistError
     from terse.spice.ngspice import SimulationError
     a = parser().parse_args(argv)
@@ -245,7 +248,8 @@ def main(argv=None) -> int:
         return 2
     try:
         return a.fn(a)
-    except (KitError, CellError, LibertyError, NetlistError, BetweenError) as e:
+    except (KitError, CellError, LibertyError, NetlistError, BetweenError,
+            DeckTimingError) as e:
         print(f"terse: {e}", file=sys.stderr)
         return 2
     except (CharacterizationError, MeasurementError, SearchError, SimulationError) as e:

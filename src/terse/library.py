@@ -170,6 +170,22 @@ def cell_group(res: CellResult, driver_waveform: str | None) -> Group:
     return g
 
 
+def deck_timing_line(corner: str) -> str:
+    from terse.characterize import DECK_TIMING, FLOP_TEMPLATE, deck_timing
+    times = {k: deck_timing(k, corner) for k in DECK_TIMING}
+    flop = times[FLOP_TEMPLATE]
+    others = {t.lead for k, t in times.items() if k != FLOP_TEMPLATE}
+    shared = {(t.margin, t.settle) for t in times.values()}
+    if len(others) != 1 or len(shared) != 1:
+        raise ValueError("the deck templates' timing differs in more than the flop's lead")
+    lead = others.pop()
+    return (f"Constraint decks: a flop's levels are set {flop.lead * 1e9:g} ns before the "
+            f"measured edge ({lead * 1e9:g} ns in the latch and asynchronous decks), the "
+            f"nominal data edge lies {flop.margin * 1e9:g} ns beyond both ramps, and Q settles "
+            f"for {flop.settle * 1e9:g} ns; doubling any of these moved no checked value by "
+            "more than the bracket (terse deck-timing).")
+
+
 def header_comment(corner: kit.Corner, run_id: str, constraint_load: float,
                    cells: list[str], flavour: str = netlist.DEFAULT) -> list[str]:
     return [
@@ -191,6 +207,7 @@ def header_comment(corner: kit.Corner, run_id: str, constraint_load: float,
         "hold) it is the offset at which Q's peak excursion from its rail reaches "
         f"{GLITCH_SHARE:g} of the supply (glitch criterion). Rising and falling data are "
         "searched apart; searches end on a 0.25 ps bracket.",
+        deck_timing_line(corner.name),
         "Recovery and removal keep, entry by entry, the larger value of the cell's two "
         "histories in reset: clocked (a CLK pulse while in reset) and idle (CLK low since "
         "the DC point).",

@@ -65,8 +65,6 @@ class Cell:
     # a constraint table's own axes, keyed by table_key(): they override the template's
     # grid in that table's Liberty group only (index_1/index_2 inside the table)
     table_axes: dict[str, dict[str, list[float]]] = field(default_factory=dict)
-    # ns from a constraint deck's state-setting moves to the earliest measured edge
-    constraint_lead: float = 0.3
 
     def grid_index(self, template: str) -> tuple[list[float], list[float]]:
         try:
@@ -147,8 +145,7 @@ def from_text(text: str, path: Path | str = "<description>") -> Cell:
     try:
         cell = Cell(d["cell"], d["family"], d["clock"], d["data"], d["output"],
                     dict(d.get("side", {})), dict(d[storage]),
-                    d["pins"], d.get("arc", []), cons, grid, axes,
-                    float(d.get("constraint_lead", 0.3)))
+                    d["pins"], d.get("arc", []), cons, grid, axes)
     except KeyError as e:
         raise CellError(f"{path}: missing key {e}") from None
     for con in cons:
@@ -167,9 +164,9 @@ def from_text(text: str, path: Path | str = "<description>") -> Cell:
                 raise CellError(f"{path}: constraint {constraint_key(con)}: when names "
                                 f"{sorted(unknown)}, no pin of the cell")
     _levels(path, "side", cell.side, cell.pins)
-    if not 0.3 <= cell.constraint_lead <= 5.0:
-        raise CellError(f"{path}: constraint_lead {cell.constraint_lead} ns is outside "
-                        "0.3 to 5 ns")
+    if "constraint_lead" in d:
+        raise CellError(f"{path}: constraint_lead is no key of a cell description; the "
+                        "constraint decks' lead is one for every cell of a deck template")
     for arc in cell.arcs:
         for state in arc.get("side_states", []):
             _levels(path, f"arc {arc['related_pin']}->{arc['pin']} side state", state,

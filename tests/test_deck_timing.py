@@ -1,0 +1,155 @@
+"""The deck-timing rule's check, on reports drawn here and on the committed ones."""
+
+from pathlib import Path
+
+import pytest
+
+from terse import cells, characterize as ch
+from terse.liberty.parse import parse
+from terse.report import deck_timing as D
+
+ROOT = Path(__file__).resolve().parents[1]
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+CORNER = "tt_025C_1v80"
+TT_LIB = ROOT / "libraries/tt_025C_1v80/terse_sky130_fd_sc_hd_seq__tt_025C_1v80.lib"
+
+
+def rows_for(cell, moves=None):
+    """A row for each checked point of cell, every move 0.1 ps unless moves says
+    otherwise ({(table, i, j): {deck time: move}})."""
+    out = []
+    for con, table, i, j in D.points(cell):
+        xs, ys = cell.table_index(con, table)
+        key = cells.table_key(con, table)
+        m = {"lead": 0.1, "margin": -0.1, "settle": 0.0}
+        m.update((moves or {}).get((key, i, j), {}))
+        out.append(D.Row(cell.name, key, xs[i], ys[j], -17.0 - i - j, m))
+    return out
+
+
+def write(tmp_path, rows, name="deck-timing-tt_025C_1v80.md"):
+    path = tmp_path / name
+    path.write_text(D.render("20261221T000000Z-00000000", "tt_025C_1v80", "extracted", rows,
+                             100, 60.0))
+    return path
+
+
+def test_two_points_of_every_table():
+    cell = cells.load(CELL)
+    pts = D.points(cell)
+    assert len(pts) == 2 * sum(len(c.criteria) for c in cell.constraints)
+    for con, table, i, j in pts:
+        xs, ys = cell.table_index(con, table)
+        assert (i, j) in ((0, 0), (len(xs) - 1, len(ys) - 1))
+
+
+def test_a_report_that_holds_passes(tmp_path):
+    cell = cells.load(CELL)
+    assert D.check(write(tmp_path, rows_for(cell)), [cell], CORNER) == []
+
+
+@pytest.mark.parametrize("name", ch.DECK_TIMES)
+@pytest.mark.parametrize("move, ok", [(0.25, True), (-0.25, True), (0.26, False),
+                                      (-0.26, False)])
+def test_a_move_just_past_the_bracket_fails(tmp_path, name, move, ok):
+    cell = cells.load(CELL)
+    con = cell.constraints[1]
+    xs, ys = cell.table_index(con, "rise_constraint")
+    key = (cells.table_key(con, "rise_constraint"), len(xs) - 1, len(ys) - 1)
+    problems = D.check(write(tmp_path, rows_for(cell, {key: {name: move}})), [cell], CORNER)
+    if ok:
+        assert problems == []
+    else:
+        [p] = problems
+        assert f"{move:+.3f} ps with the {name} doubled" in p and key[0] in p
+
+
+def test_a_table_missing_from_the_report_fails(tmp_path):
+    cell = cells.load(CELL)
+    key = cells.table_key(cell.constraints[0], "fall_constraint")
+    rows = [r for r in rows_for(cell) if r.table != key]
+    problems = D.check(write(tmp_path, rows), [cell], CORNER)
+    assert len(problems) == 2 and all(f"no row for {CELL} {key}" in p for p in problems)
+
+
+def test_a_point_missing_from_the_report_fails(tmp_path):
+    cell = cells.load(CELL)
+    rows = rows_for(cell)
+    [p] = D.check(write(tmp_path, rows[:3] + rows[4:]), [cell], CORNER)
+    assert p.startswith(f"{tmp_path}") and "no row for" in p
+
+
+def test_a_row_standing_twice_fails(tmp_path):
+    cell = cells.load(CELL)
+    rows = rows_for(cell)
+    [p] = D.check(write(tmp_path, rows + rows[:1]), [cell], CORNER)
+    assert "stands twice" in p
+
+
+@pytest.mark.parametrize("old, new", [
+    ("| +0.100 |", "| 0.1ps |"),          # a word in a number's place
+    ("| +0.100 |", "|"),                  # a cell short
+    ("| yes |", "| maybe |"),             # no verdict
+    ("| yes |", "| no |"),                # a verdict its moves contradict
+])
+def test_a_garbled_line_fails(tmp_path, old, new):
+    cell = cells.load(CELL)
+    path = write(tmp_path, rows_for(cell))
+    path.write_text(path.read_text().replace(old, new, 1))
+    with pytest.raises(D.DeckTimingError, match=r":\d+: "):
+        D.check(path, [cell], CORNER)
+
+
+@pytest.mark.parametrize("damage", ["first line", "run", "rows", "file"])
+def test_a_report_without_its_parts_fails(tmp_path, damage):
+    cell = cells.load(CELL)
+    path = write(tmp_path, rows_for(cell))
+    text = path.read_text()
+    if damage == "first line":
+        path.write_text(text.split("\n", 1)[1])
+    elif damage == "run":
+        path.write_text(text.replace("of `terse deck-timing`", "of something"))
+    elif damage == "rows":
+        path.write_text("\n".join(line for line in text.splitlines()
+                                  if not line.startswith(f"| {CELL}")))
+    else:
+        path.unlink()
+    with pytest.raises(D.DeckTimingError):
+        D.check(path, [cell], CORNER)
+
+
+def test_other_deck_timing_than_the_products_fails(tmp_path):
+    cell = cells.load(CELL)
+    path = write(tmp_path, rows_for(cell))
+    lead = ch.deck_timing(ch.FLOP_TEMPLATE, CORNER).lead * 1e9
+    path.write_text(path.read_text().replace(f"| constraint_flop.sp | {lead:g} |",
+                                             f"| constraint_flop.sp | {lead / 2:g} |"))
+    [p] = D.check(path, [cell], CORNER)
+    assert "other deck timing" in p
+
+
+def test_doubling_a_deck_time():
+    t = ch.DeckTiming(1e-9, 1.5e-9, 2e-9)
+    assert t.doubled("lead") == ch.DeckTiming(2e-9, 1.5e-9, 2e-9)
+    assert t.doubled("margin") == ch.DeckTiming(1e-9, 3e-9, 2e-9)
+    assert t.doubled("settle") == ch.DeckTiming(1e-9, 1.5e-9, 4e-9)
+    with pytest.raises(ValueError, match="no deck time"):
+        t.doubled("step")
+
+
+def library_cells():
+    lib = parse(TT_LIB.read_text(), str(TT_LIB))
+    return sorted(g.args[0].strip('"') for g in lib.groups("cell"))
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "tt_n40C_1v40"])
+def test_committed_reports_hold_for_every_cell_of_the_library(corner):
+    descs = [cells.load(c) for c in library_cells()]
+    assert len(descs) >= 3
+    assert D.check(ROOT / "reports" / f"deck-timing-{corner}.md", descs, corner) == []
+
+
+def test_a_report_of_another_corner_fails(tmp_path):
+    cell = cells.load(CELL)
+    problems = D.check(write(tmp_path, rows_for(cell)), [cell], "tt_n40C_1v40")
+    assert any("made at tt_025C_1v80, not tt_n40C_1v40" in p for p in problems)

@@ -88,6 +88,41 @@ The clear arc has no `when`, so each of its entries is the slowest of the side s
 listed in the cell description, for cell_fall and fall_transition alike.  The summary
 beside the library says which state was the slowest where, and by how much.
 
+## Constraint deck timing
+
+A flop's constraint deck first stores the level a case starts from with a fast CLK
+pulse, then moves the constrained and held pins to their levels before the measured
+edge, and starts that edge a lead later.  A hold case is therefore also a setup of the
+lead's length.  With a 0.3 ns lead, dfxtp_1's hold of rising D at the grid's first point
+came out at -17.39 ps, 12.6 ps more pessimistic than the -29.99 ps that longer leads
+converge to.
+
+Each constraint deck has three free times: the lead, the margin that puts the nominal
+data edge beyond both ramps, and the settle time after the later of the two edges.
+Each must be long enough that doubling it moves no constraint value by more than the
+search's bracket, 0.25 ps.  `terse deck-timing` checks that rule on every constraint
+table at its first point and at its slowest related and constrained pin: each point is
+searched with the deck's timing, then once with each time doubled, starting from the
+first value.  `make deck-timing` runs it at tt_025C_1v80 and at tt_n40C_1v40, the
+slowest corner we run, into `reports/deck-timing-CORNER.md`, and a test reads each
+report back against the cells of the tt library and the timing the decks use.
+
+| deck | corner | lead | margin | settle |
+|---|---|---:|---:|---:|
+| flop (`constraint_flop.sp`) | tt_025C_1v80 | 1 ns | 1.5 ns | 1.5 ns |
+| flop | every other corner | 2 ns | 1.5 ns | 3 ns |
+| latch and asynchronous (`constraint_latch.sp`, `constraint_async.sp`) | tt_025C_1v80 | 0.3 ns | 1.5 ns | 1.5 ns |
+| latch and asynchronous | every other corner | 0.3 ns | 1.5 ns | 3 ns |
+
+A slower corner needs longer times, so a corner without a report of its own takes the
+times checked at tt_n40C_1v40.  At tt the largest move is +0.209 ps, dfxtp_1's setup of
+rising D at the first point with the lead doubled (run `20261221T092706Z-dc18962c`).
+At tt_n40C_1v40 a 1 ns lead moved dfxtp_1's hold of rising D by 4.4 ps when doubled,
+and Q hung near mid-rail for more than 1.5 ns after the CLK edge in dfrtp_4's removal
+search, which stopped the run; the times above hold there (run N40RUN, largest move N40MOVE).
+The latch starts from the DC point, and the asynchronous deck's pulse in reset ends
+0.5 ns before its lead starts, so both keep their 0.3 ns lead.
+
 ## Grids between points
 
 STA interpolates a table bilinearly, so a constraint table is only as good as its worst
@@ -176,6 +211,7 @@ that this table agrees with them.
     terse grid CELL --refine           # refine each constraint table's own axes (reports/grid-*.md)
     terse between LIB [--sample]       # constraint tables against direct searches between grid points
     terse cliffs                       # one constraint table swept for cliffs at 1.60, 1.80, 1.95 V
+    terse deck-timing --corner C --cell CELL...   # the constraint decks' timing rule (reports/)
     terse pushout                      # the 5 % pushout study of dfxtp_1 (reports/)
     terse plain-study                  # plain against extracted netlist at the kit corners (reports/)
     terse roundtrip FILE...            # parse, write, parse and compare Liberty
