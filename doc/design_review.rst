@@ -162,15 +162,18 @@ problem.
      - Open: ``terse:review:R8``. The search looks for the 1.05 point only (the bare
        boundary only where a study or test asks), starts refined points from their
        interpolated neighbours, and puts no more decks in a batch than workers. From an
-       empty cache on the refined grids, dfxtp_1 took 53.6 ngspice CPU-min at 12.2
-       transients an entry (157 entries, run ``20261220T175930Z-7fc9d785``) and dfrtp_4
-       223.2 CPU-min at 21.1 transients an entry (292 entries, run
-       ``20261220T193207Z-9c71ee62``), where each recovery and removal entry is searched
-       under two histories. dlxtp_1 took 44.1 CPU-min at 16.6 transients an entry (120
-       entries, run ``20261220T223804Z-83a33082``), its glitch-criterion holds 20.07 an
-       entry. The three cells come to 320.9 CPU-min, over the five-cell budget, and
-       dfrtp_4 overruns 20 transients an entry. The figures stand in the ``.summary.txt``
-       beside the library, and ``tests/test_search.py`` holds the cost cases.
+       empty cache on the refined grids with the flop deck's 1 ns lead of R32 (run
+       ``20261221T094552Z-8da520e3``, which shared the machine with other ngspice work
+       for 52 of its 81 minutes), dfxtp_1 took 65.1 ngspice CPU-min at 12.1 transients
+       an entry (157 entries), dfrtp_4 263.9 CPU-min at 21.1 (292 entries, each
+       recovery and removal entry searched under two histories) and dlxtp_1 50.0
+       CPU-min at 16.6 (120 entries), 379.0 CPU-min in all. dlxtp_1's decks did not
+       change and took 44.1 CPU-min alone before (run ``20261220T223804Z-83a33082``),
+       so sharing the machine adds about 13 %. The three cells are over the five-cell
+       budget, and dfrtp_4 overruns 20 transients an entry. The cold run's summary is
+       ``reports/cold-build-tt_025C_1v80.summary.txt``, and the library beside it was
+       written again from the cache (run ``20261221T111149Z-8da520e3``).
+       ``tests/test_search.py`` holds the cost cases.
    * - R9
      - Every configuration whole plus four faults that each re-run arcs on a copy
        (about 16 min each) comes to about 93 min on 2 cores. A fault that changes the
@@ -476,13 +479,15 @@ problem.
        long enough that doubling it moves no constraint value by more than the
        search's bracket, 0.25 ps. ``terse deck-timing`` checks this at the first and
        the slowest point of every constraint table, at tt_025C_1v80 and at
-       tt_n40C_1v40, into ``reports/deck-timing-<corner>.md``. The flop deck's lead is
-       1 ns at tt and 2 ns elsewhere, and the settle time is 3 ns away from tt. The tt
-       library is rebuilt from an empty cache with it.
-     - ``tests/test_deck_timing.py`` (a move just past 0.25 ps in both signs, a table
-       or point missing, a garbled line, another corner's or another timing's report,
-       and the committed reports of both corners against the cells of the tt library);
+       tt_n40C_1v40, into ``reports/deck-timing-<corner>.md``. At tt the flop deck's
+       lead is 1 ns, and the latch and asynchronous decks keep 0.3 ns. The tt library
+       is rebuilt from an empty cache with it.
+     - Covered at tt_025C_1v80: ``tests/test_deck_timing.py`` (a move just past
+       0.25 ps in both signs, a table or point missing, a garbled line, another
+       corner's or another timing's report, and the committed tt report against the
+       cells of the tt library, run ``20261221T092706Z-dc18962c``);
        ``tests/test_lead.py`` (dfxtp_1's hold rise at 1 and 2 ns within 0.25 ps, and
        0.3 ns refused by the rule); the hold second simulations of dfxtp_1 and dfrtp_4
-       (``test_written_hold_rise_against_twice_the_lead``); runs
-       ``20261221T092706Z-dc18962c`` (tt) and N40RUN (tt_n40C_1v40).
+       (``test_written_hold_rise_against_twice_the_lead``). Open at tt_n40C_1v40,
+       where 5 of 28 points still miss (run ``20261221T100056Z-7eef119f``):
+       ``terse:miss:deck_timing_tt_n40C_1v40``.

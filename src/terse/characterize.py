@@ -433,17 +433,19 @@ class DeckTiming:
 DECK_TIMES = ("lead", "margin", "settle")
 # The timing of each deck template at the slowest corner we run (tt_n40C_1v40), which
 # every corner uses unless a report of its own allows shorter times (DECK_TIMING_AT).
-# A flop's hold case is also a setup of the lead's length, so the flop deck has the
-# longest lead.  The latch starts from the DC point and the asynchronous deck's history
-# pulse ends 0.5 ns before the lead starts, so both keep the 0.3 ns they were built
-# with.  At 1.40 V and -40 C a hold or removal near its boundary can hang near mid-rail
-# for nanoseconds before Q resolves, so the settle time there is long.
+# These are the longest times tried there so far, and the rule does not hold with them
+# yet: the asynchronous lead and the latch's settle time are still short.  A flop's
+# hold case is also a setup of the lead's length, so the flop deck has the longest lead.
+# At 1.40 V and -40 C a hold or removal near its boundary can hang near mid-rail for
+# nanoseconds before Q resolves, so the settle time there is long.
 DECK_TIMING = {
     FLOP_TEMPLATE: DeckTiming(lead=4.0e-9, margin=3.0e-9, settle=6.0e-9),
     ASYNC_TEMPLATE: DeckTiming(lead=0.3e-9, margin=3.0e-9, settle=6.0e-9),
     LATCH_TEMPLATE: DeckTiming(lead=0.3e-9, margin=3.0e-9, settle=6.0e-9),
 }
-# (template, corner) -> the shorter timing that corner's deck-timing report holds
+# (template, corner) -> the shorter timing that corner's deck-timing report holds.  At
+# tt the latch starts from the DC point and the asynchronous deck's history pulse ends
+# 0.5 ns before its lead starts, so both keep the 0.3 ns lead they were built with.
 DECK_TIMING_AT = {
     (FLOP_TEMPLATE, "tt_025C_1v80"): DeckTiming(lead=1.0e-9, margin=1.5e-9, settle=1.5e-9),
     (ASYNC_TEMPLATE, "tt_025C_1v80"): DeckTiming(lead=0.3e-9, margin=1.5e-9, settle=1.5e-9),

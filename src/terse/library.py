@@ -179,11 +179,16 @@ def deck_timing_line(corner: str) -> str:
     if len(others) != 1 or len(shared) != 1:
         raise ValueError("the deck templates' timing differs in more than the flop's lead")
     lead = others.pop()
+    from terse.characterize import DECK_TIMING_AT
+    checked = any(at == corner for _, at in DECK_TIMING_AT)
     return (f"Constraint decks: a flop's levels are set {flop.lead * 1e9:g} ns before the "
             f"measured edge ({lead * 1e9:g} ns in the latch and asynchronous decks), the "
             f"nominal data edge lies {flop.margin * 1e9:g} ns beyond both ramps, and Q settles "
-            f"for {flop.settle * 1e9:g} ns; doubling any of these moved no checked value by "
-            "more than the bracket (terse deck-timing).")
+            f"for {flop.settle * 1e9:g} ns; "
+            + ("doubling any of these moved no checked value at this corner by more than "
+               "the bracket (terse deck-timing)." if checked else
+               "these are the times tried at tt_n40C_1v40, where doubling them still moved "
+               "some values by more than the bracket (terse deck-timing)."))
 
 
 def header_comment(corner: kit.Corner, run_id: str, constraint_load: float,

@@ -110,18 +110,27 @@ report back against the cells of the tt library and the timing the decks use.
 | deck | corner | lead | margin | settle |
 |---|---|---:|---:|---:|
 | flop (`constraint_flop.sp`) | tt_025C_1v80 | 1 ns | 1.5 ns | 1.5 ns |
-| flop | every other corner | 2 ns | 1.5 ns | 3 ns |
+| flop | every other corner | 4 ns | 3 ns | 6 ns |
 | latch and asynchronous (`constraint_latch.sp`, `constraint_async.sp`) | tt_025C_1v80 | 0.3 ns | 1.5 ns | 1.5 ns |
-| latch and asynchronous | every other corner | 0.3 ns | 1.5 ns | 3 ns |
+| latch and asynchronous | every other corner | 0.3 ns | 3 ns | 6 ns |
 
 A slower corner needs longer times, so a corner without a report of its own takes the
-times checked at tt_n40C_1v40.  At tt the largest move is +0.209 ps, dfxtp_1's setup of
-rising D at the first point with the lead doubled (run `20261221T092706Z-dc18962c`).
-At tt_n40C_1v40 a 1 ns lead moved dfxtp_1's hold of rising D by 4.4 ps when doubled,
-and Q hung near mid-rail for more than 1.5 ns after the CLK edge in dfrtp_4's removal
-search, which stopped the run; the times above hold there (run N40RUN, largest move N40MOVE).
-The latch starts from the DC point, and the asynchronous deck's pulse in reset ends
-0.5 ns before its lead starts, so both keep their 0.3 ns lead.
+times checked at tt_n40C_1v40.  At tt every point holds the rule, and the largest move
+is +0.209 ps, dfxtp_1's setup of rising D at the first point with the lead doubled (run
+`20261221T092706Z-dc18962c`).  The latch starts from the DC point, and the asynchronous
+deck's pulse in reset ends 0.5 ns before its lead starts, so at tt both keep the 0.3 ns
+lead they were built with.
+
+At tt_n40C_1v40 the rule does not hold yet, and no library of that corner is built.
+With the times above, 5 of 28 points miss (run `20261221T100056Z-7eef119f`).  Doubling
+the asynchronous deck's lead moves dfrtp_4's recovery at the first point by +12.8 ps.
+dfxtp_1's setup of rising D at the first point moves by +0.39 ps with the lead doubled
+and by -0.46 ps with the margin doubled, little less than at half those times, because
+CLK->Q drifts with the time since the state-setting pulse and the nominal's CLK edge
+comes later than the searched ones.  Near its hold boundary dlxtp_1's Q can take
+nanoseconds to resolve, and doubling the settle time from 6 ns still moves its hold of
+rising D by +0.66 ps.  `signoff/pending` lists these figures
+(`terse:miss:deck_timing_tt_n40C_1v40`).
 
 ## Grids between points
 
