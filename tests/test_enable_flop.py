@@ -172,7 +172,7 @@ def test_glitch_counts_a_bump_before_the_clock_edge():
                              criterion="glitch", pin="DE", dinit=1, q=(0, 0))
     offset = -300 * PS
     t2, td, tstop = case.timing(offset)
-    t = np.linspace(0.0, tstop, 20001)
+    t = np.linspace(0.0, tstop, 200001)
     bump = 0.4 * np.clip(1 - np.abs(t - (td + 100 * PS)) / (50 * PS), 0.0, None)
     clk = VDD * np.clip((t - t2) / (20 * PS), 0.0, 1.0)
     assert td + 150 * PS < t2

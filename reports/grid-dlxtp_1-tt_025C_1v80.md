@@ -27,7 +27,7 @@ Every table holds 4.5 ps after the last round.
 
 ## Between grid points of the library
 
-Run `20261221T051151Z-40d607c0` of `terse between` searched sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80 (extracted netlist) directly at every probe: the middle of every interval of both axes, the last included, and the centre of every cell, for each constraint table of `libraries/tt_025C_1v80/terse_sky130_fd_sc_hd_seq__tt_025C_1v80.lib`, and compared each value with the table's bilinear value there (OpenSTA's interpolation).  The bound is 5 ps; an error is the searched value less the table's.  276 searches, 2766 transients (10.0 a search, the nominal run included).
+Run `20261221T111300Z-40d607c0` of `terse between` searched sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80 (extracted netlist) directly at every probe: the middle of every interval of both axes, the last included, and the centre of every cell, for each constraint table of `libraries/tt_025C_1v80/terse_sky130_fd_sc_hd_seq__tt_025C_1v80.lib`, and compared each value with the table's bilinear value there (OpenSTA's interpolation).  The bound is 5 ps; an error is the searched value less the table's.  276 searches, 2766 transients (10.0 a search, the nominal run included).
 
 | table | index_1 (ns) | index_2 (ns) | probes | worst error (ps) | at (index_1, index_2) | holds |
 |---|---|---|---:|---:|---|---|
