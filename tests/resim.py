@@ -66,9 +66,9 @@ def written_first(lib_path, cell: str, pin: str, related: str, timing_type: str,
 
 
 def search_twice_the_lead(cell: str, pin: str, timing_type: str, table: str,
-                          corner: str = "tt_025C_1v80") -> float:
-    """One cold search of a constraint table's first point with the deck's lead
-    doubled, seconds."""
+                          corner: str = "tt_025C_1v80", guess: float = 0.0) -> float:
+    """One search of a constraint table's first point with the deck's lead doubled,
+    started around guess (seconds), as the deck-timing rule starts a doubled search."""
     from terse import cells, characterize as ch, kit
     from terse.measure import search as S
     from terse.spice.ngspice import Runner
@@ -79,5 +79,5 @@ def search_twice_the_lead(cell: str, pin: str, timing_type: str, table: str,
     entry = ch.constraint_entry(ctx, con, table, xs[0], ys[0], " (second simulation)",
                                 doubled="lead")
     done = ch.run_searches(ctx, ch.constraint_runner(ctx), {0: entry}, [[0]],
-                           lambda key, values: (0.0, S.ROUND0))
+                           lambda key, values: (guess, S.ROUND0_NEAR))
     return done[0].value()

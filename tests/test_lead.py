@@ -80,8 +80,10 @@ def hold_rise_by_lead():
         entries[n] = ch.Entry([dataclasses.replace(c, deck=deck) for c in e.cases],
                               f"{e.name}, lead {x * 1e9:g} ns")
     from terse.measure import search as S
+    # started near where each hold lies, which saves the wide round of a cold start
+    guesses = [-30e-12, -30e-12, -17.4e-12, -28.4e-12]
     done = ch.run_searches(ctx, ch.constraint_runner(ctx), entries, [list(entries)],
-                           lambda key, values: (0.0, S.ROUND0))
+                           lambda key, values: (guesses[key], S.ROUND0_NEAR))
     return {x: done[n].value() for n, x in enumerate(leads)}
 
 

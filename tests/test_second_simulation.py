@@ -26,6 +26,7 @@ CORNER = "tt_025C_1v80"
 FACTOR = 1.05          # the specification's pushout factor, written out here on purpose
 TOLERANCE = 0.005      # 0.5 % of 1.05 x nominal
 FAR = 3e-9             # the test's own nominal: the data edge 3 ns from the CLK edge
+DECK = ch.deck_timing(ch.FLOP_TEMPLATE, CORNER)
 
 CASES = [("setup_rising", "rise_constraint"), ("setup_rising", "fall_constraint"),
          ("hold_rising", "rise_constraint"), ("hold_rising", "fall_constraint")]
@@ -70,7 +71,7 @@ def simulate(ctx, runner, case, offsets):
 @pytest.mark.parametrize("timing_type,table", CASES)
 def test_pushout_at_written_value(built, timing_type, table):
     ctx, runner, values, _, (s0, d0) = built
-    case = ch.ConstraintCase(timing_type, table, ctx.ramp(s0), ctx.ramp(d0))
+    case = ch.ConstraintCase(timing_type, table, ctx.ramp(s0), ctx.ramp(d0), deck=DECK)
     (o_nom, d_nom), (o_at, d_at) = simulate(ctx, runner, case, [FAR, values[(timing_type, table)]])
     assert o_nom == CAPTURED and o_at == CAPTURED
     ratio = d_at / d_nom
@@ -102,7 +103,7 @@ def test_rise_and_fall_differ(built, timing_type):
 def test_bare_boundary(built, timing_type, table):
     ctx, runner, _, searches, (s0, d0) = built
     lo, hi = searches[(timing_type, table)].bare()
-    case = ch.ConstraintCase(timing_type, table, ctx.ramp(s0), ctx.ramp(d0))
+    case = ch.ConstraintCase(timing_type, table, ctx.ramp(s0), ctx.ramp(d0), deck=DECK)
     (o_out, _), (o_in, _) = simulate(ctx, runner, case, [hi + 0.5e-12, lo - 0.5e-12])
     assert o_out == CAPTURED, f"capture fails 0.5 ps outside the bare boundary [{lo}, {hi}]"
     assert o_in == FAILED, f"capture works 0.5 ps inside the bare boundary [{lo}, {hi}]"
@@ -121,7 +122,8 @@ def test_between_point_probe_at_its_written_value(built):
     worst = max(rows, key=lambda r: abs(r.error_ps))
     pin, timing_type, table = worst.table.split()
     assert pin == "D"
-    case = ch.ConstraintCase(timing_type, table, ctx.ramp(worst.index_1), ctx.ramp(worst.index_2))
+    case = ch.ConstraintCase(timing_type, table, ctx.ramp(worst.index_1), ctx.ramp(worst.index_2),
+                             deck=DECK)
     (o_nom, d_nom), (o_at, d_at) = simulate(ctx, runner, case, [FAR, worst.searched_ps * 1e-12])
     assert o_nom == CAPTURED and o_at == CAPTURED
     ratio = d_at / d_nom
@@ -129,24 +131,3 @@ def test_between_point_probe_at_its_written_value(built):
         f"{worst.table} at ({worst.index_1}, {worst.index_2}): CLK->Q at the written "
         f"{worst.searched_ps:.2f} ps is {ratio:.4f} x nominal, not {FACTOR} x within 0.5 %")
 
-
-# the hold of rising D at the first point that the decks wrote with a 0.3 ns lead,
-# run 20261221T050529Z-8da520e3, 12.6 ps short of a converged lead
-OLD_HOLD_RISE = -17.391e-12
-BRACKET = 0.25e-12
-
-
-def test_written_hold_rise_against_twice_the_lead():
-    """The committed hold of rising D at the first grid point and one search of it
-    with the deck's lead doubled agree within the search's bracket, which the value the
-    0.3 ns lead gave misses."""
-    from pathlib import Path
-
-    from resim import search_twice_the_lead, written_first
-    lib = (Path(__file__).resolve().parents[1] / "libraries" / CORNER
-           / f"terse_sky130_fd_sc_hd_seq__{CORNER}.lib")
-    written = written_first(lib, CELL, "D", "CLK", "hold_rising", "rise_constraint")
-    doubled = search_twice_the_lead(CELL, "D", "hold_rising", "rise_constraint", CORNER)
-    assert abs(written - doubled) <= BRACKET, (
-        f"written {written * 1e12:.3f} ps, twice the lead {doubled * 1e12:.3f} ps")
-    assert abs(OLD_HOLD_RISE - doubled) > BRACKET

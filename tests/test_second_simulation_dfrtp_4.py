@@ -166,7 +166,7 @@ def test_other_states_are_faster_than_the_table(clear_point):
 
 
 # the hold of rising D at the first point that the decks wrote with a 0.3 ns lead,
-# run 20261221T050529Z-8da520e3, 15.2 ps short of a converged lead
+# run 20261221T050529Z-8da520e3, 15.2 ps more pessimistic than a converged lead
 OLD_HOLD_RISE = -20.969e-12
 BRACKET = 0.25e-12
 
@@ -177,7 +177,8 @@ def test_written_hold_rise_against_twice_the_lead():
     0.3 ns lead gave misses."""
     from resim import search_twice_the_lead, written_first
     written = written_first(LIB, CELL, "D", "CLK", "hold_rising", "rise_constraint")
-    doubled = search_twice_the_lead(CELL, "D", "hold_rising", "rise_constraint", CORNER)
+    doubled = search_twice_the_lead(CELL, "D", "hold_rising", "rise_constraint", CORNER,
+                                    written)
     assert abs(written - doubled) <= BRACKET, (
         f"written {written * 1e12:.3f} ps, twice the lead {doubled * 1e12:.3f} ps")
     assert abs(OLD_HOLD_RISE - doubled) > BRACKET

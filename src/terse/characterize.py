@@ -417,8 +417,8 @@ class DeckTiming:
     """The free times of a constraint deck, in seconds: the lead from the state-setting
     moves to the earliest start of the measured edge, the margin that puts the nominal
     data edge beyond both ramps, and the settle time after the later of the two edges.
-    Each is long enough that doubling it moves no constraint value by more than the
-    search's bracket (terse deck-timing)."""
+    Each must be long enough that doubling it moves no constraint value by more than the
+    search's bracket, which terse deck-timing checks at a corner."""
 
     lead: float
     margin: float
