@@ -316,11 +316,12 @@ problem.
      - Open: ``terse:review:R8`` and ``terse:review:R9``. Each constraint table has
        its own axes in ``cells/<cell>.toml`` and in its Liberty group
        (``tests/test_grid_axes.py``), and ``terse grid --refine`` adds points only in
-       the failing intervals of that table (``tests/test_between.py``). dfxtp_1's four
-       tables at tt hold 5 ps at all 375 probes between grid points (run
-       ``20261220T231008Z-feb4e993``) at 12.2 transients an entry, dfrtp_4's six at
-       all 716 (run ``20261220T231018Z-cd845ad1``) at 21.1, and dlxtp_1's four at all
-       276 (run ``20261220T231047Z-40d607c0``) at 16.6.
+       the failing intervals of that table (``tests/test_between.py``). On the tt
+       library rebuilt with the 1 ns flop lead, dfxtp_1's four tables hold 5 ps at all
+       375 probes between grid points (run ``20261221T111300Z-0c70ee7f``) at 12.1
+       transients an entry, dfrtp_4's six at all 716 (run
+       ``20261221T111300Z-90ffcfea``) at 21.1, and dlxtp_1's four at all 276 (run
+       ``20261221T111300Z-40d607c0``) at 16.6.
    * - R22
      - tt lowers CLK's ``max_transition`` or leaves a table out, and a scaled corner
        does not. Merge then either fails on unequal arcs or keeps the wider limit,
