@@ -10,7 +10,9 @@ reading only, because each concerns a part that is not built yet. The third roun
 while the toolkit was being built. A fourth round (the kit corners, the cost of a
 corner, the enable and scan flops) found R26 to R30. R31 was found while edfxtp_1
 was built, and R32 by a second simulation with its own decks, which took the lead R31
-had set for one cell to every flop.
+had set for one cell to every flop. A fifth round (release 2's anchors and the
+deck-timing rule) found R33 to R37. R38 was found when the deck-timing check was run on
+edfxtp_1 at tt_025C_1v80.
 
 For each finding the table below gives the failing case, its severity, the fix and
 what covers it. A finding is covered when the named test or run exists and covers the
@@ -486,9 +488,92 @@ problem.
      - Covered at tt_025C_1v80: ``tests/test_deck_timing.py`` (a move just past
        0.25 ps in both signs, a table or point missing, a garbled line, another
        corner's or another timing's report, and the committed tt report against the
-       cells of the tt library, run ``20261221T092706Z-dc18962c``);
+       cells of the tt library, run ``20261221T150719Z-e66eab77``, whose rows of
+       dfxtp_1, dfrtp_4 and dlxtp_1 are those of run ``20261221T092706Z-dc18962c``,
+       read back from its cache);
        ``tests/test_lead.py`` (dfxtp_1's hold rise at 1 and 2 ns within 0.25 ps, and
        0.3 ns refused by the rule); the hold second simulations of dfxtp_1 and dfrtp_4
        (``test_written_hold_rise_against_twice_the_lead``). Open at tt_n40C_1v40,
        where 5 of 28 points still miss (run ``20261221T100056Z-7eef119f``):
-       ``terse:miss:deck_timing_tt_n40C_1v40``.
+       ``terse:miss:deck_timing_tt_n40C_1v40``. Open for edfxtp_1 at tt, where 14 of
+       24 points miss with the lead doubled and no longer lead ends it (R38):
+       ``terse:miss:deck_timing_edfxtp_1_tt_025C_1v80``.
+   * - R33
+     - Anchors at 1.40, 1.60 and 1.95 V only. Every basis passes exactly through the
+       three supplies at each temperature, so leave-one-out at the anchors cannot
+       choose the supply variable; on dfxtp_1's forecast the pick in 1/vdd missed 5 ps
+       at unseen corners by up to 9.1 ps (7 of 84 values).
+     - high
+     - Twelve anchors, 1.80 V added; V0 and the degree chosen by leave-one-out median.
+     - Open: ``terse:scale``, whose row carries the rule.
+   * - R34
+     - dfxtp_1 setup_rising fall_constraint at (0.01, 0.01) ns is 384.44 / 305.91 /
+       235.89 ps at 1.40 V and -40 / 25 / 125 C. The picked basis is 8.07 ps low at
+       tt_n40C_1v40 and 13.11 ps high at tt_025C_1v40, and nothing checks the residual
+       at the anchors.
+     - high
+     - The basis family gains x T^2 and x^2 T^2; a basis whose residual at any anchor
+       exceeds its class's bound is rejected before leave-one-out ranks the rest;
+       held-out corners at 1.45 V, -40 and 25 C.
+     - Open: ``terse:scale``, whose row carries the rule.
+   * - R35
+     - R33 was decided on the results of four of the seven unseen corners, and the
+       standing remedy (another supply in the worst interval) would pick the supplies
+       of three unseen corners.
+     - high
+     - An added supply is triggered only by evidence at the anchors (residuals,
+       leave-one-out). Corners that drove a decision stay as direct checks and leave
+       the held-out count; the held-out set is fresh (tt_n40C_1v45, tt_025C_1v45,
+       tt_110C_1v55, tt_n10C_1v66, tt_025C_1v62, tt_125C_1v62, tt_070C_1v85), and
+       tt_100C_1v80 and tt_n40C_1v62 stay as direct checks.
+     - Open: ``terse:corner:unseen_set``, whose row carries the rule.
+   * - R36
+     - Tests and CI sample (1,660 s), faults (294 s) and 27 signoff corner runs at
+       68 s come to 3,790 s on 2 cores, over CI's hour.
+     - medium
+     - Each direct library is judged in one configuration only (tt_025C_1v80 in
+       ``hd_seq``, not again with the anchors); the sampled unseen corners are judged by
+       our own entry-by-entry test, not by signoff; every landing re-times CI under
+       ``taskset -c 0,1``.
+     - Open: ``terse:review:R9``, whose row carries the rule and the last time.
+   * - R37
+     - tt cold 205, its full between-point check 300, two kit corners warm 180, eleven
+       anchors warm 990 and a full check at the slowest anchor 300 CPU-min make 32.9
+       CPU-h against 25, before the deck-timing check and the longer lead.
+     - medium
+     - A full between-point check only where axes are refined (tt), a sample at every
+       other corner including the slowest anchor; the doubling check at tt and
+       tt_n40C_1v40 only, warm from the values before doubling; the lead may be set per
+       corner as long as the rule holds there; the budget restated as a sum.
+     - Open: ``terse:review:R8``, whose row carries the rule.
+   * - R38
+     - edfxtp_1 DE setup_rising when "D&!Q" fall_constraint at CLK 0.01 ns, DE 0.01
+       ns, tt_025C_1v80 (DE falls before the edge, Q must stay 0 with D = 1: glitch).
+       The deck stores Q with a CLK pulse and moves D a lead before the measured edge.
+       The value is 228.34 ps with the 1 ns lead and moves +0.429 ps at each doubling
+       of the lead up to 8 ns (229.62 ps), as if in the logarithm of the time. At the
+       start of the measured edge, node a_1717_47 (between two series nfets) is at
+       1.143 / 1.164 / 1.185 / 1.206 V with leads of 1 / 2 / 4 / 8 ns, and a_1101_47
+       and a_1514_47 are near -0.14 V and rising: floating stack nodes still relaxing
+       after the pulse and D's move. Started instead from the DC point with D = 1, DE
+       = 1, CLK low and the slave storing 0 (``.nodeset`` of a_1591_413, Q's gate
+       net), with no pulse and no move before DE's edge, the value is 236.09 ps at
+       leads of 1 and 4 ns: the deck's value is 7.8 ps short of a cell that has sat in
+       that state. dfxtp_1 at the same point gives smaller values from the DC point
+       than from its deck (setup rise 92.17 against 92.64 ps, setup fall 117.76
+       against 123.19, hold rise -30.45 against -29.98, hold fall -19.51 against
+       -16.95).
+     - high
+     - Not decided. A flop's setup and hold would be searched under two histories,
+       as dfrtp_4's recovery and removal are: clocked (the state-setting pulse, then
+       the lead) and idle (the DC point with the levels before the measured edge and
+       the stored state set by a ``.nodeset`` of the storage node the description
+       names), each entry keeping the larger value. Holds fall with a longer lead, so
+       where the clocked history is the larger the kept value still moves with it;
+       whether the deck-timing rule can then hold for the kept value, or must only
+       forbid a longer lead from giving a larger value than the one kept, is decided
+       with the data of both histories.
+     - Open: ``terse:review:R38``. The figures come from scans in which the product's
+       search (``characterize.search_points``) was run at leads of 2, 4 and 8 ns and
+       decks written by its runner were edited by hand for the DC start; neither is
+       kept as a report.

@@ -148,6 +148,52 @@ def test_garbled_table_fails():
         B.library_table(parse(text, "case"), "c", "D", "CLK", "setup_rising", "rise_constraint")
 
 
+# Two groups of one pin, related_pin and timing_type told apart by their when, as
+# edfxtp_1's DE has them; each table's corners all differ.
+WHEN_LIB = """library (l) {
+  lu_table_template (vio_3_3_1) { variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition; index_1 ("1, 2, 3"); index_2 ("1, 2, 3"); }
+  cell (c) { pin (DE) { direction : input;
+    timing () { related_pin : "CLK"; timing_type : setup_rising; when : "D&!Q";
+      sdf_cond : "D & !Q";
+      rise_constraint (vio_3_3_1) { index_1 ("0.01, 1.5"); index_2 ("0.01, 1.5");
+        values ("0.11, 0.21", "0.31, 0.41"); } }
+    timing () { related_pin : "CLK"; timing_type : setup_rising; when : "!D&Q";
+      sdf_cond : "!D & Q";
+      rise_constraint (vio_3_3_1) { index_1 ("0.01, 1.5"); index_2 ("0.01, 1.5");
+        values ("0.12, 0.22", "0.32, 0.42"); } } } }
+}
+"""
+
+
+@pytest.mark.parametrize("when, first", [("D&!Q", 0.11), ("!D&Q", 0.12)])
+def test_library_table_takes_the_group_of_its_when(when, first):
+    t = B.library_table(parse(WHEN_LIB, "case"), "c", "DE", "CLK", "setup_rising",
+                        "rise_constraint", when)
+    assert t.values[0][0] == first and t.values[1][1] == first + 0.30
+
+
+def test_library_table_with_the_two_when_swapped_reads_the_other_values():
+    text = WHEN_LIB.replace('"D&!Q"', '"X"').replace('"!D&Q"', '"D&!Q"').replace('"X"', '"!D&Q"')
+    t = B.library_table(parse(text, "case"), "c", "DE", "CLK", "setup_rising",
+                        "rise_constraint", "D&!Q")
+    assert t.values[0][0] == 0.12
+
+
+@pytest.mark.parametrize("when", ["D&!Q", "!D&Q"])
+def test_group_without_its_when_fails(when):
+    """Without one group's when, that condition finds no group."""
+    text = WHEN_LIB.replace(f'when : "{when}";', "", 1)
+    lib = parse(text, "case")
+    with pytest.raises(B.BetweenError, match="0 timing groups"):
+        B.library_table(lib, "c", "DE", "CLK", "setup_rising", "rise_constraint", when)
+
+
+def test_two_when_groups_without_a_when_asked_fail():
+    with pytest.raises(B.BetweenError, match="0 timing groups"):
+        B.library_table(parse(WHEN_LIB, "case"), "c", "DE", "CLK", "setup_rising",
+                        "rise_constraint")
+
 # ---- refinement: which interval a failing probe blames
 
 def results(errors: dict) -> list:

@@ -150,6 +150,17 @@ def test_committed_tt_report_holds_for_every_cell_of_the_library():
                    "tt_025C_1v80") == []
 
 
+def test_committed_tt_report_for_the_described_cells_outside_the_library():
+    """A cell is described before it joins the library; the tt report covers it too, and
+    where the rule does not hold for it the miss is listed."""
+    for name in sorted(set(cells.known_cells()) - set(library_cells())):
+        problems = D.check(ROOT / "reports" / "deck-timing-tt_025C_1v80.md",
+                           [cells.load(name)], "tt_025C_1v80")
+        short = name.removeprefix("sky130_fd_sc_hd__")
+        listed_miss(not problems, f"terse:miss:deck_timing_{short}_tt_025C_1v80",
+                    "; ".join(problems))
+
+
 def test_committed_slowest_corner_report_for_every_cell_of_the_library():
     corner = "tt_n40C_1v40"
     descs = [cells.load(c) for c in library_cells()]

@@ -16,9 +16,9 @@ not built yet is listed, a row each, in `signoff/pending`.
 `make netlists` remakes the committed extracted netlists (it needs `signoff`).
 
 Both make a virtual environment in `.venv` first.  `.ci/run` is what CI runs: it
-installs what it uses, runs `make test`, builds the CI sample (dfxtp_1 alone) from an
-empty cache and round-trips its library, checks its constraint tables between grid
-points at a fixed sample of probes, makes the extracted netlists again, runs `signoff
+installs what it uses, builds the CI sample (dfxtp_1 alone) from an empty cache, runs
+`make test` on the sample's cache, round-trips the sample's library, checks its
+constraint tables between grid points at a fixed sample of probes, makes the extracted netlists again, runs `signoff
 run signoff/hd_seq.toml`, and prints `signoff/pending`.  Rebuilding every cell would
 not fit CI's hour on 2 cores, so `make lib` also writes the CI sample's cell alone,
 from the same run, into `libraries/ci/tt_025C_1v80/`.  Signoff's `[[rebuilt]]` check
@@ -115,9 +115,10 @@ report back against the cells of the tt library and the timing the decks use.
 | latch and asynchronous | every other corner | 0.3 ns | 3 ns | 6 ns |
 
 A slower corner needs longer times, so a corner without a report of its own takes the
-times checked at tt_n40C_1v40.  At tt every point holds the rule, and the largest move
-is +0.209 ps, dfxtp_1's setup of rising D at the first point with the lead doubled (run
-`20261221T092706Z-dc18962c`).  The latch starts from the DC point, and the asynchronous
+times checked at tt_n40C_1v40.  At tt every point of the library's cells holds the rule,
+and the largest move is +0.209 ps, dfxtp_1's setup of rising D at the first point with
+the lead doubled (run `20261221T150719Z-e66eab77`, whose rows of those cells are read
+back from the cache of run `20261221T092706Z-dc18962c`).  The latch starts from the DC point, and the asynchronous
 deck's pulse in reset ends 0.5 ns before its lead starts, so at tt both keep the 0.3 ns
 lead they were built with.
 
@@ -131,6 +132,17 @@ comes later than the searched ones.  Near its hold boundary dlxtp_1's Q can take
 nanoseconds to resolve, and doubling the settle time from 6 ns still moves its hold of
 rising D by +0.66 ps.  `signoff/pending` lists these figures
 (`terse:miss:deck_timing_tt_n40C_1v40`).
+
+The enable flop edfxtp_1, described but not yet in the library, misses the rule at tt:
+14 of its 24 points move by more than 0.25 ps with the lead doubled, up to -1.44 ps
+(run `20261221T150719Z-e66eab77`), and longer leads keep moving them by up to 0.7 ps
+a doubling.  Stack nodes of its slave latch are still relaxing after the state-setting
+pulse and the data move when the measured edge comes.  Started from the DC point in the
+state before the edge, its setup of falling DE under `"D&!Q"` at the first point is
+236.09 ps, 7.8 ps more than the deck's 228.34 ps (a scan in which decks written by the
+product's runner were edited by hand for the DC start; it is not kept as a report).  A second history that starts from
+the DC point is the candidate fix (`terse:review:R38` in `signoff/pending`), and
+edfxtp_1's tables wait for it.
 
 ## Grids between points
 
