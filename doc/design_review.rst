@@ -185,9 +185,11 @@ problem.
        fault build re-searches one table or re-runs ``terse scale`` only, and CI's
        budget is measured on 2 cores.
      - Open: ``terse:review:R9``. ``.ci/run`` prints its time, and only hd_seq at one
-       corner runs today: 2909 s on 2 cores with three cells in the library, of
-       which the CI sample took 1470 s (the pending row gives the run). The three planted faults of ``signoff/hd_seq.toml``
-       each run ``tests/test_second_simulation.py`` only.
+       corner runs today: 2969 s on 2 cores with three cells in the library, of
+       which the CI sample took 1671 s (the pending row gives the run). The CI sample
+       runs first, and the tests and the faults run on its cache. The three planted
+       faults of ``signoff/hd_seq.toml`` each run ``tests/test_second_simulation.py``
+       only.
    * - R10
      - Accepting 1.05 x nominal within 0.5 % allows 3 to 10 ps of offset where the
        pushout curve is flat, and an exactly determined 9-term fit on 9 anchors carries
@@ -559,10 +561,14 @@ problem.
        = 1, CLK low and the slave storing 0 (``.nodeset`` of a_1591_413, Q's gate
        net), with no pulse and no move before DE's edge, the value is 236.09 ps at
        leads of 1 and 4 ns: the deck's value is 7.8 ps short of a cell that has sat in
-       that state. dfxtp_1 at the same point gives smaller values from the DC point
-       than from its deck (setup rise 92.17 against 92.64 ps, setup fall 117.76
-       against 123.19, hold rise -30.45 against -29.98, hold fall -19.51 against
-       -16.95).
+       that state. Over the 24 points of edfxtp_1 in the deck-timing report the DC
+       start gives a value larger by more than 0.25 ps at 7, by up to +9.38 ps (the
+       same table at (1.5, 1.5) ns), and at 6 of them Q must stand (DE's setup of
+       falling DE and hold of rising DE); it is within 0.25 ps at 1 and smaller at
+       16, by up to 14.22 ps (D's hold of falling D at (1.5, 1.5) ns). dfxtp_1 at the first point gives smaller
+       values from the DC point than from its deck (setup rise 92.17 against 92.64
+       ps, setup fall 117.76 against 123.19, hold rise -30.45 against -29.98, hold
+       fall -19.51 against -16.95).
      - high
      - Not decided. A flop's setup and hold would be searched under two histories,
        as dfrtp_4's recovery and removal are: clocked (the state-setting pulse, then

@@ -140,7 +140,9 @@ a doubling.  Stack nodes of its slave latch are still relaxing after the state-s
 pulse and the data move when the measured edge comes.  Started from the DC point in the
 state before the edge, its setup of falling DE under `"D&!Q"` at the first point is
 236.09 ps, 7.8 ps more than the deck's 228.34 ps (a scan in which decks written by the
-product's runner were edited by hand for the DC start; it is not kept as a report).  A second history that starts from
+product's runner were edited by hand for the DC start; it is not kept as a report).
+Over its 24 checked points the DC start gives a value larger by more than 0.25 ps at 7,
+by up to 9.38 ps, six of them cases where Q must stand, and a smaller one at 16.  A second history that starts from
 the DC point is the candidate fix (`terse:review:R38` in `signoff/pending`), and
 edfxtp_1's tables wait for it.
 
