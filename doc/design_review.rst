@@ -516,7 +516,7 @@ problem.
      - high
      - The basis family gains x T^2 and x^2 T^2; a basis whose residual at any anchor
        exceeds its class's bound is rejected before leave-one-out ranks the rest;
-       held-out corners at 1.45 V, -40 and 25 C.
+       unseen corners at 1.45 V, -40 and 25 C.
      - Open: ``terse:scale``, whose row carries the rule.
    * - R35
      - R33 was decided on the results of four of the seven unseen corners, and the
@@ -525,7 +525,7 @@ problem.
      - high
      - An added supply is triggered only by evidence at the anchors (residuals,
        leave-one-out). Corners that drove a decision stay as direct checks and leave
-       the held-out count; the held-out set is fresh (tt_n40C_1v45, tt_025C_1v45,
+       the unseen count; the unseen set is new (tt_n40C_1v45, tt_025C_1v45,
        tt_110C_1v55, tt_n10C_1v66, tt_025C_1v62, tt_125C_1v62, tt_070C_1v85), and
        tt_100C_1v80 and tt_n40C_1v62 stay as direct checks.
      - Open: ``terse:corner:unseen_set``, whose row carries the rule.
@@ -581,5 +581,5 @@ problem.
        with the data of both histories.
      - Open: ``terse:review:R38``. The figures come from scans in which the product's
        search (``characterize.search_points``) was run at leads of 2, 4 and 8 ns and
-       decks written by its runner were edited by hand for the DC start; neither is
-       kept as a report.
+       a script rewrote the sources of decks written by its runner for the DC start
+       and added a ``.nodeset``; neither is kept as a report.

@@ -134,17 +134,17 @@ rising D by +0.66 ps.  `signoff/pending` lists these figures
 (`terse:miss:deck_timing_tt_n40C_1v40`).
 
 The enable flop edfxtp_1, described but not yet in the library, misses the rule at tt:
-14 of its 24 points move by more than 0.25 ps with the lead doubled, up to -1.44 ps
-(run `20261221T150719Z-e66eab77`), and longer leads keep moving them by up to 0.7 ps
-a doubling.  Stack nodes of its slave latch are still relaxing after the state-setting
-pulse and the data move when the measured edge comes.  Started from the DC point in the
-state before the edge, its setup of falling DE under `"D&!Q"` at the first point is
-236.09 ps, 7.8 ps more than the deck's 228.34 ps (a scan in which decks written by the
-product's runner were edited by hand for the DC start; it is not kept as a report).
-Over its 24 checked points the DC start gives a value larger by more than 0.25 ps at 7,
-by up to 9.38 ps, six of them cases where Q must stand, and a smaller one at 16.  A second history that starts from
-the DC point is the candidate fix (`terse:review:R38` in `signoff/pending`), and
-edfxtp_1's tables wait for it.
+14 of its 24 points move by more than 0.25 ps with the lead doubled, up to -1.44 ps (run
+`20261221T150719Z-e66eab77`), and longer leads keep moving them by up to 0.7 ps a
+doubling. Stack nodes of its latches are still relaxing after the state-setting pulse
+and the data move when the measured edge comes. Started from the DC point in the state
+before the edge, its setup of falling DE under `"D&!Q"` at the first point is 236.09 ps,
+7.8 ps more than the deck's 228.34 ps (a scan in which a script rewrote the sources of
+decks written by the product's runner for the DC start and added a `.nodeset`; it is not
+kept as a report). Over its 24 checked points the DC start gives a value larger by more
+than 0.25 ps at 7, by up to 9.38 ps, six of them cases where Q must stand, and a smaller
+one at 16. A second history that starts from the DC point is the candidate fix
+(`terse:review:R38` in `signoff/pending`), and edfxtp_1's tables wait for it.
 
 ## Grids between points
 
