@@ -170,7 +170,7 @@ WHEN_LIB = """library (l) {
 def test_library_table_takes_the_group_of_its_when(when, first):
     t = B.library_table(parse(WHEN_LIB, "case"), "c", "DE", "CLK", "setup_rising",
                         "rise_constraint", when)
-    assert t.values[0][0] == first and t.values[1][1] == first + 0.30
+    assert t.values[0][0] == first and t.values[1][1] == pytest.approx(first + 0.30)
 
 
 def test_library_table_with_the_two_when_swapped_reads_the_other_values():
