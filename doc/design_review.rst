@@ -490,15 +490,16 @@ problem.
      - Covered at tt_025C_1v80: ``tests/test_deck_timing.py`` (a move just past
        0.25 ps in both signs, a table or point missing, a garbled line, another
        corner's or another timing's report, and the committed tt report against the
-       cells of the tt library, run ``20261221T150719Z-e66eab77``, whose rows of
-       dfxtp_1, dfrtp_4 and dlxtp_1 are those of run ``20261221T092706Z-dc18962c``,
-       read back from its cache);
+       cells of the tt library, run ``20261221T201253Z-6f170f92``, whose searches
+       of dfxtp_1, dfrtp_4 and dlxtp_1 with the flop deck's clocked history are
+       those of run ``20261221T092706Z-dc18962c``, read back from its cache);
        ``tests/test_lead.py`` (dfxtp_1's hold rise at 1 and 2 ns within 0.25 ps, and
        0.3 ns refused by the rule); the hold second simulations of dfxtp_1 and dfrtp_4
        (``test_written_hold_rise_against_twice_the_lead``). Open at tt_n40C_1v40,
        where 5 of 28 points still miss (run ``20261221T100056Z-7eef119f``):
-       ``terse:miss:deck_timing_tt_n40C_1v40``. Open for edfxtp_1 at tt, where 14 of
-       24 points miss with the lead doubled and no longer lead ends it (R38):
+       ``terse:miss:deck_timing_tt_n40C_1v40``. Open for edfxtp_1 at tt, where 9 of
+       24 points miss with the lead doubled, the clocked history's value drifting
+       with the time since the state-setting pulse (R38):
        ``terse:miss:deck_timing_edfxtp_1_tt_025C_1v80``.
    * - R33
      - Anchors at 1.40, 1.60 and 1.95 V only. Every basis passes exactly through the
@@ -570,16 +571,37 @@ problem.
        ps, setup fall 117.76 against 123.19, hold rise -30.45 against -29.98, hold
        fall -19.51 against -16.95).
      - high
-     - Not decided. A flop's setup and hold would be searched under two histories,
-       as dfrtp_4's recovery and removal are: clocked (the state-setting pulse, then
-       the lead) and idle (the DC point with the levels before the measured edge and
-       the stored state set by a ``.nodeset`` of the storage node the description
-       names), each entry keeping the larger value. Holds fall with a longer lead, so
-       where the clocked history is the larger the kept value still moves with it;
-       whether the deck-timing rule can then hold for the kept value, or must only
-       forbid a longer lead from giving a larger value than the one kept, is decided
-       with the data of both histories.
-     - Open: ``terse:review:R38``. The figures come from scans in which the product's
-       search (``characterize.search_points``) was run at leads of 2, 4 and 8 ns and
-       a script rewrote the sources of decks written by its runner for the DC start
-       and added a ``.nodeset``; neither is kept as a report.
+     - A flop's setup and hold are searched under two histories where the cell's
+       description lists both, as dfrtp_4's recovery and removal are: clocked (the
+       state-setting pulse, then the lead) and idle (``constraint_flop_idle.sp``: the
+       DC point with every pin at its level before the measured edge and Q stored by
+       a ``.nodeset`` of the ``state_node`` the description names, nothing moving
+       before the measured edge). Each entry keeps the larger value. edfxtp_1 lists
+       both. ``terse deck-timing`` searches the idle start at every checked point of
+       every flop, and a flop that keeps the clocked history alone holds the rule only
+       where the idle start is not larger by more than 0.25 ps. Still undecided: how
+       to bound a value that moves with the time since the state-setting pulse in
+       both directions.
+     - Covered in part. Built: ``tests/test_idle_history.py`` (a missing, garbled or
+       unknown state node and one of the wrong level fail; the idle deck has no pulse
+       and no early move; a second simulation, on a deck written from the clocked
+       deck's text in another way, puts edfxtp_1's committed idle start of falling
+       DE's setup under ``"D&!Q"`` at the first point between a standing Q 0.5 ps
+       before it and a 10 % excursion 0.5 ps after it) and ``tests/test_deck_timing.py``
+       (an idle start just past 0.25 ps, a missing or repeated row, a histories
+       column other than the description's, garbled lines). In run
+       ``20261221T201253Z-6f170f92`` the idle start of dfxtp_1 and dfrtp_4 is smaller
+       at all 16 checked points (by 0.058 to 21.293 ps), and edfxtp_1's value is the
+       idle start at 8 of its 24 points, by up to 9.40 ps over the clocked history
+       (falling DE's setup under ``"D&!Q"`` at (1.5, 1.5) ns, 548.971 against 539.575
+       ps). Open: ``terse:review:R38``. 9 of edfxtp_1's 24 points still miss with the
+       lead doubled, all where the clocked history is the larger. Seven are holds
+       whose value falls with a longer lead (by 0.27 to 1.44 ps), so the written value
+       is the one of the shortest time in the state, larger than every longer lead
+       tried up to 8 ns and than the idle start. Two are the setup of rising DE under
+       ``"!D&Q"`` (+0.408 and +0.260 ps), whose clocked value rises with the lead while
+       its idle start is 5.5 and 8.9 ps lower: at the first point, CLK->Q at the 1 ns
+       lead's value (364.720 ps) is 341.672, 342.466, 342.929 and 343.235 ps with
+       leads of 1, 8, 64 and 512 ns, the nominal staying 325.401 ps. The lead scans
+       of 2, 4 and 8 ns (``characterize.search_points``) and this CLK->Q probe are
+       scans, not kept as reports.

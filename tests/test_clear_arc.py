@@ -202,9 +202,12 @@ def test_garbled_histories_fail(histories, says):
         from_text(text)
 
 
-def test_idle_history_only_for_an_asynchronous_pin():
+def test_idle_history_for_a_flop_or_an_asynchronous_pin_not_a_latch():
     with pytest.raises(ch.MeasurementError, match="no history 'idle'"):
-        ch.ConstraintCase("setup_rising", "rise_constraint", 1e-11, 1e-11, history="idle")
+        ch.ConstraintCase("setup_falling", "rise_constraint", 1e-11, 1e-11, history="idle")
     case = ch.ConstraintCase("removal_rising", "rise_constraint", 1e-11, 1e-11,
                              criterion="glitch", history="idle")
-    assert case.template == "constraint_async.sp"
+    assert case.template == case.deck_file == "constraint_async.sp"
+    case = ch.ConstraintCase("setup_rising", "rise_constraint", 1e-11, 1e-11, history="idle")
+    assert case.template == "constraint_flop.sp"
+    assert case.deck_file == "constraint_flop_idle.sp"

@@ -28,10 +28,28 @@ def rows_for(cell, moves=None):
     return out
 
 
-def write(tmp_path, rows, name="deck-timing-tt_025C_1v80.md"):
+def idle_rows_for(cell, rows, excess=None):
+    """An idle-start row for each flop setup and hold point of cell, the idle start 3 ps
+    under the row's value unless excess says otherwise ({(table, i, j): idle less value})."""
+    value = {(r.table, r.index_1, r.index_2): r.value_ps for r in rows}
+    out = []
+    for con, table, i, j in D.idle_points(cell):
+        xs, ys = cell.table_index(con, table)
+        key = cells.table_key(con, table)
+        v = value[(key, xs[i], ys[j])]
+        out.append(D.IdleRow(cell.name, key, xs[i], ys[j], v,
+                             v + (excess or {}).get((key, i, j), -3.0),
+                             ", ".join(con.histories)))
+    return out
+
+
+def write(tmp_path, rows, name="deck-timing-tt_025C_1v80.md", idle=None):
+    """A report of rows; idle: its idle-start rows (default: every one, 3 ps under)."""
     path = tmp_path / name
+    cell = cells.load(rows[0].cell)
+    idle = idle_rows_for(cell, rows_for(cell)) if idle is None else idle
     path.write_text(D.render("20261221T000000Z-00000000", "tt_025C_1v80", "extracted", rows,
-                             100, 60.0))
+                             100, 60.0, idle_rows=idle))
     return path
 
 
@@ -172,3 +190,80 @@ def test_a_report_of_another_corner_fails(tmp_path):
     cell = cells.load(CELL)
     problems = D.check(write(tmp_path, rows_for(cell)), [cell], "tt_n40C_1v40")
     assert any("made at tt_025C_1v80, not tt_n40C_1v40" in p for p in problems)
+
+
+# ---- the idle start (design review, R38)
+
+def test_idle_points_are_a_flops_setup_and_hold():
+    cell = cells.load("sky130_fd_sc_hd__dfrtp_4")
+    pts = D.idle_points(cell)
+    assert pts and {con.timing_type for con, *_ in pts} == {"setup_rising", "hold_rising"}
+    assert D.idle_points(cells.load("sky130_fd_sc_hd__dlxtp_1")) == []
+
+
+@pytest.mark.parametrize("excess, ok", [(0.25, True), (0.26, False), (-9.5, True)])
+def test_an_idle_start_just_past_the_bracket_fails(tmp_path, excess, ok):
+    cell = cells.load(CELL)
+    rows = rows_for(cell)
+    con = cell.constraints[0]
+    key = (cells.table_key(con, "fall_constraint"), 0, 0)
+    path = write(tmp_path, rows, idle=idle_rows_for(cell, rows, {key: excess}))
+    problems = D.check(path, [cell], CORNER)
+    if ok:
+        assert problems == []
+    else:
+        [p] = problems
+        assert f"idle start gives {excess:+.3f} ps more" in p and key[0] in p
+
+
+def test_a_cell_keeping_both_histories_holds_with_a_larger_idle_start(tmp_path):
+    """edfxtp_1 keeps the larger of its two histories: its value is the idle start's
+    where that is larger, and the report says which histories it ran."""
+    cell = cells.load("sky130_fd_sc_hd__edfxtp_1")
+    assert all(c.histories == ["clocked", "idle"] for c in cell.constraints)
+    rows = rows_for(cell)
+    idle = idle_rows_for(cell, rows, {(r.table, 0, 0): 0.0 for r in rows})
+    assert D.check(write(tmp_path, rows, idle=idle), [cell], CORNER) == []
+    for r in idle:
+        r.histories = "clocked"
+    problems = D.check(write(tmp_path, rows, idle=idle), [cell], CORNER)
+    assert len(problems) == len(idle) and all("the description lists clocked, idle" in p
+                                              for p in problems)
+
+
+def test_an_idle_start_missing_fails(tmp_path):
+    cell = cells.load(CELL)
+    rows = rows_for(cell)
+    idle = idle_rows_for(cell, rows)
+    [p] = D.check(write(tmp_path, rows, idle=idle[1:]), [cell], CORNER)
+    assert "no idle-start row for" in p
+    problems = D.check(write(tmp_path, rows, idle=[]), [cell], CORNER)
+    assert len(problems) == len(idle)
+
+
+def test_an_idle_start_standing_twice_or_with_another_value_fails(tmp_path):
+    cell = cells.load(CELL)
+    rows = rows_for(cell)
+    idle = idle_rows_for(cell, rows)
+    [p] = D.check(write(tmp_path, rows, idle=idle + idle[:1]), [cell], CORNER)
+    assert "stands twice" in p
+    idle[2].value_ps += 1.0
+    idle[2].idle_ps += 1.0
+    [p] = D.check(write(tmp_path, rows, idle=idle), [cell], CORNER)
+    assert "the idle-start table gives the value" in p
+
+
+@pytest.mark.parametrize("old, new", [
+    ("| -3.000 |", "| 3.000 |"),          # a difference its values contradict
+    ("| clocked | yes |", "| clocked | no |"),   # a verdict its values contradict
+    ("| clocked | yes |", "| idle | yes |"),     # histories that are no list of ours
+    ("| -3.000 |", "| -3 ps |"),           # a word in a number's place
+])
+def test_a_garbled_idle_start_line_fails(tmp_path, old, new):
+    cell = cells.load(CELL)
+    path = write(tmp_path, rows_for(cell))
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(D.DeckTimingError, match=r":\d+: "):
+        D.check(path, [cell], CORNER)

@@ -44,7 +44,8 @@ def nominals(request):
         [con] = [c for c in cell.constraints if c.pin == "D" and c.timing_type == timing_type]
         for table in ("rise_constraint", "fall_constraint"):
             e = ch.constraint_entry(ctx, con, table, s0, d0)
-            cases += e.cases
+            # the clocked history, the one with a lead
+            cases += [c for c in e.cases if c.history == "clocked"]
             names.append((timing_type, table))
     found = ch.constraint_runner(ctx).nominal(cases, [str(n) for n in names])
     return cell, dict(zip(names, found, strict=True))

@@ -8,6 +8,7 @@ units (ns, pF): converted at the edges of this module.
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass, field, replace
 
 import numpy as np
@@ -407,9 +408,21 @@ LATCH_TEMPLATE = "constraint_latch.sp"
 # measured edge must store follow from the cell's next_state (flop_case), so that a
 # pin other than D (an enable, a scan enable) is cased by the same rule as D.
 FLOP_TEMPLATE = "constraint_flop.sp"
+# Its idle history starts from the DC point with every pin at its level before the
+# measured edge and Q stored by a .nodeset of the cell's state_node.  Floating stack
+# nodes of an enable flop still relax nanoseconds after the state-setting pulse, so the
+# clocked deck alone can give a value shorter than a flop that has held its state for
+# long (design review, R38); a cell whose description lists both histories keeps the
+# larger.  Both decks share the flop deck's timing (DECK_TIMING).
+FLOP_IDLE_TEMPLATE = "constraint_flop_idle.sp"
 TEMPLATES = {"recovery_rising": ASYNC_TEMPLATE, "removal_rising": ASYNC_TEMPLATE,
              "setup_falling": LATCH_TEMPLATE, "hold_falling": LATCH_TEMPLATE}
 HISTORIES = {"clocked": 1, "idle": 0}       # history -> CLK pulse before the measured edge
+
+
+def history_note(template: str, history: str) -> str:
+    """A history as a case's name in messages says it, e.g. " (idle in reset)"."""
+    return f" ({history} in reset)" if template == ASYNC_TEMPLATE else f" ({history})"
 
 
 @dataclass(frozen=True)
@@ -483,11 +496,12 @@ class ConstraintCase:
     def __post_init__(self):
         if (self.timing_type, self.table) not in CASES:
             raise MeasurementError(f"no stimulus for {self.timing_type} {self.table}")
-        if self.history not in HISTORIES or \
-                (self.history != "clocked" and self.template != ASYNC_TEMPLATE):
+        if self.history not in HISTORIES or (self.history != "clocked" and
+                                             self.template == LATCH_TEMPLATE):
             raise MeasurementError(f"{self.timing_type} {self.table}: no history "
-                                   f"{self.history!r} (an asynchronous pin's constraints "
-                                   f"take {' or '.join(HISTORIES)})")
+                                   f"{self.history!r} (a flop's and an asynchronous pin's "
+                                   f"constraints take {' or '.join(HISTORIES)}; a latch "
+                                   "starts from the DC point)")
         toggles = self.q_before != self.q_after
         if self.criterion not in ("pushout", "glitch") or \
                 (self.criterion == "pushout") != toggles:
@@ -526,6 +540,14 @@ class ConstraintCase:
     @property
     def template(self) -> str:
         return TEMPLATES.get(self.timing_type, FLOP_TEMPLATE)
+
+    @property
+    def deck_file(self) -> str:
+        """The deck template file: the template's own, the idle one for a flop's idle
+        history."""
+        if self.template == FLOP_TEMPLATE and self.history == "idle":
+            return FLOP_IDLE_TEMPLATE
+        return self.template
 
     @property
     def latch(self) -> bool:
@@ -589,13 +611,31 @@ class ConstraintRunner:
 
     def circuit_for(self, case: ConstraintCase) -> Circuit:
         pin, side = self.held(case)
-        key = (case.template, pin, tuple(sorted(side.items())), case.first)
+        idle = case.deck_file == FLOP_IDLE_TEMPLATE
+        key = (case.deck_file, pin, tuple(sorted(side.items())), case.first,
+               case.q_before if idle else None)
         if key not in self._circuits:
-            self._circuits[key] = Circuit.render(case.template, self.ctx.fields(
-                data=pin, side_sources=self.ctx.side_sources(side, dict(case.first)),
+            extra = {"nodeset": self.nodeset(case.q_before)} if idle else {}
+            self._circuits[key] = Circuit.render(case.deck_file, self.ctx.fields(
+                data=pin,
+                side_sources=self.ctx.side_sources(side, {} if idle else dict(case.first)),
                 sclk0=num(TFAST),
-                sdat0=num(TFAST), cl=num(self.load), t2=num(T1 + 1e-9)))
+                sdat0=num(TFAST), cl=num(self.load), t2=num(T1 + 1e-9), **extra))
         return self._circuits[key]
+
+    def nodeset(self, q: int) -> str:
+        """The .nodeset line that stores Q = q at the DC point, through the cell's
+        state_node, which must be a node of the netlist the decks simulate."""
+        c = self.ctx.cell
+        if c.state_node is None:
+            raise MeasurementError(f"{c.name}: an idle history needs the cell's state_node")
+        name = c.state_node["name"]
+        text = netlist.subckt(c.name, self.ctx.flavour)
+        if not re.search(rf"(?<![\w.]){re.escape(name)}(?![\w.])", text):
+            raise MeasurementError(f"{c.name}: state_node {name} is no node of its "
+                                   f"{self.ctx.flavour} netlist")
+        level = c.state_node["q_high"] if q == 1 else 1 - c.state_node["q_high"]
+        return f".nodeset v(xdut.{name.lower()})={num(level * self.ctx.vdd)}"
 
     def analysis(self, case: ConstraintCase, offset: float):
         t2, td, tstop = case.timing(offset)
@@ -606,6 +646,9 @@ class ConstraintRunner:
         probes = (f"v({c.clock.lower()})", f"v({c.output.lower()})")
         if case.template == ASYNC_TEMPLATE:
             params["pulse"] = HISTORIES[case.history]
+        if case.deck_file == FLOP_IDLE_TEMPLATE:
+            # from the DC point the data pin stands at its level before its one edge
+            del params["dinit"]
         if case.latch:
             # the latch holds D at dinit until its one edge: no level before it
             del params["dbefore"]
@@ -625,9 +668,11 @@ class ConstraintRunner:
         try:
             before = outcome.settled_level(t, q, ctx.vdd, start, pin)
             if before != case.q_before:
+                how = ("the DC point with the state node set did not store"
+                       if case.deck_file == FLOP_IDLE_TEMPLATE else
+                       "the state-setting edge did not leave it at")
                 raise MeasurementError(f"{pin} is {before} before the measured edge; "
-                                       f"the state-setting edge did not leave it at "
-                                       f"{case.q_before}")
+                                       f"{how} {case.q_before}")
             if case.criterion == "glitch":
                 peak = glitch.peak_excursion(t, q, case.q_before * ctx.vdd, start, tstop)
                 try:
@@ -855,12 +900,13 @@ def constraint_entry(ctx: Context, con, table: str, sc: float, sd: float,
     elif con.first or con.when:
         raise MeasurementError(f"{ctx.cell.name} {constraint_key(con)}: first and when are "
                                f"cased for a flop's setup and hold only")
-    deck = deck_timing(TEMPLATES.get(con.timing_type, FLOP_TEMPLATE), ctx.corner.name)
+    template = TEMPLATES.get(con.timing_type, FLOP_TEMPLATE)
+    deck = deck_timing(template, ctx.corner.name)
     if doubled:
         deck = deck.doubled(doubled)
     cases = [ConstraintCase(con.timing_type, table, ctx.ramp(sc, ref_edge), ctx.ramp(sd, dat_edge),
-                            ctx.where(arc + ("" if h == "clocked" else f" ({h} in reset)"),
-                                      point),
+                            ctx.where(arc + ("" if h == "clocked" else
+                                             history_note(template, h)), point),
                             con.pin, tuple(sorted(side.items())), con.criteria[table], h,
                             deck=deck, **logic_case)
              for h in con.histories]
@@ -900,7 +946,8 @@ def run_searches(ctx: Context, runner: "ConstraintRunner", entries: dict, waves:
             for case in e.cases:
                 nom = nominal[(key, case.history)]
                 limit = case.bracket_limit(nom)
-                name = e.name if len(e.cases) == 1 else f"{e.name} ({case.history} in reset)"
+                name = e.name if len(e.cases) == 1 else \
+                    f"{e.name}{history_note(case.template, case.history)}"
                 if case.criterion == "glitch":
                     s = S.Search(name, math.nan, limit, guess, start=offsets,
                                  criterion=S.Glitch(glitch.limit(ctx.vdd)))

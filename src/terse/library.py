@@ -191,6 +191,24 @@ def deck_timing_line(corner: str) -> str:
                "some values by more than the bracket (terse deck-timing)."))
 
 
+def flop_history_lines(names: list[str]) -> list[str]:
+    """The header line naming the cells whose setup and hold keep two histories; none
+    where every flop keeps the clocked history alone."""
+    from terse import cells as descriptions
+    both = []
+    for name in names:
+        c = descriptions.load(name)
+        if any(con.timing_type in descriptions.FLOP_EDGES and "idle" in con.histories
+               for con in c.constraints):
+            both.append(name)
+    if not both:
+        return []
+    return [f"Setup and hold of {', '.join(both)} keep, entry by entry, the larger value "
+            "of two histories: clocked (a CLK pulse stores the state before the measured "
+            "edge) and idle (from the DC point, the state held by a .nodeset of the "
+            "slave's storage node)."]
+
+
 def header_comment(corner: kit.Corner, run_id: str, constraint_load: float,
                    cells: list[str], flavour: str = netlist.DEFAULT) -> list[str]:
     return [
@@ -216,6 +234,7 @@ def header_comment(corner: kit.Corner, run_id: str, constraint_load: float,
         "Recovery and removal keep, entry by entry, the larger value of the cell's two "
         "histories in reset: clocked (a CLK pulse while in reset) and idle (CLK low since "
         "the DC point).",
+        *flop_history_lines(cells),
         "Arcs without a when (clear) keep, entry by entry, the slowest of the side states "
         "the cell description lists, for delay and transition alike.",
         f"Constraint searches load Q with the grid's first load index, "

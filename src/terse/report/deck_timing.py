@@ -3,9 +3,10 @@
 Each constraint table of each cell is searched at two points of its own axes (the first,
 and the slowest related and constrained pin), once with the deck's timing and once with
 each of its free times doubled, the doubled searches started from the first value.  The
-rule holds where no doubling moves a value by more than the search's bracket; the check
-reads a committed report back and fails on a move past it, a table or point missing, a
-deck timing that is not the product's, or a line that does not parse.
+rule holds where no doubling moves a value by more than the search's bracket, and where
+a flop that keeps the clocked history alone gets no larger value from the idle start.
+The check reads a committed report back and fails on a move past the bracket, a table or
+point missing, a deck timing that is not the product's, or a line that does not parse.
 """
 
 from __future__ import annotations
@@ -24,6 +25,8 @@ LIMIT_PS = round(BRACKET_END * 1e12, 9)
 HEAD = ("| cell | table | index_1 (ns) | index_2 (ns) | value (ps) | lead x2 (ps) "
         "| margin x2 (ps) | settle x2 (ps) | holds |")
 TIMES_HEAD = "| deck template | lead (ns) | margin (ns) | settle (ns) |"
+IDLE_HEAD = ("| cell | table | index_1 (ns) | index_2 (ns) | value (ps) | idle start (ps) "
+             "| idle less value (ps) | histories | holds |")
 
 
 class DeckTimingError(Exception):
@@ -61,10 +64,42 @@ class Row:
         return all(abs(m) <= LIMIT_PS for m in self.moves_ps.values())
 
 
+@dataclass
+class IdleRow:
+    """A flop's setup or hold at a checked point: the entry's value and the idle start's
+    (from the DC point), under the histories the cell keeps."""
+
+    cell: str
+    table: str
+    index_1: float
+    index_2: float
+    value_ps: float
+    idle_ps: float
+    histories: str               # "clocked" or "clocked, idle"
+
+    @property
+    def excess_ps(self) -> float:
+        """The idle start less the value, as the report's rounded figures give it."""
+        return round(round(self.idle_ps, 3) - round(self.value_ps, 3), 6)
+
+    @property
+    def holds(self) -> bool:
+        return self.excess_ps <= LIMIT_PS
+
+
+def idle_points(cell) -> list[tuple[object, str, int, int]]:
+    """The checked points of a flop's setup and hold tables (the flop deck's)."""
+    from terse.cells import FLOP_EDGES
+    if cell.family != "flop":
+        return []
+    return [p for p in points(cell) if p[0].timing_type in FLOP_EDGES]
+
+
 # ---------------------------------------------------------------- the run
 
-def run_cell(ctx, progress=None) -> tuple[list[Row], int]:
-    """Rows of one cell and the transients behind them."""
+def run_cell(ctx, progress=None) -> tuple[list[Row], list[IdleRow], int]:
+    """Rows and idle-start rows of one cell and the transients behind them."""
+    import dataclasses
     from terse import characterize as ch
     from terse.cells import table_key
     cell = ctx.cell
@@ -85,8 +120,30 @@ def run_cell(ctx, progress=None) -> tuple[list[Row], int]:
             moves[name] = (found[k].value() - s.value()) * 1e12
             k += 1
         rows.append(Row(cell.name, table_key(con, table), sc, sd, s.value() * 1e12, moves))
-    spent = sum(ch.transients(s) for s in base) + sum(ch.transients(s) for s in found)
-    return rows, spent
+    # the idle start of every flop setup and hold: the entry's own idle search where the
+    # cell keeps both histories, else one search of its own from the entry's value
+    at = {(table_key(con, table), sc, sd): (con, s) for (con, table, sc, sd, _), s
+          in zip(asked, base, strict=True)}
+    idle_asked, idle_keys = [], []
+    for con, table, i, j in idle_points(cell):
+        xs, ys = cell.table_index(con, table)
+        key = (table_key(con, table), xs[i], ys[j])
+        if "idle" not in con.histories:
+            idle_asked.append((dataclasses.replace(con, histories=["idle"]), table, xs[i],
+                               ys[j], at[key][1].value()))
+            idle_keys.append(key)
+    own = dict(zip(idle_keys, ch.search_points(ctx, idle_asked, " (deck timing, idle start)",
+                                               progress), strict=True))
+    idle_rows = []
+    for con, table, i, j in idle_points(cell):
+        xs, ys = cell.table_index(con, table)
+        key = (table_key(con, table), xs[i], ys[j])
+        s = at[key][1]
+        idle = own[key] if key in own else s.searches["idle"]
+        idle_rows.append(IdleRow(cell.name, key[0], xs[i], ys[j], s.value() * 1e12,
+                                 idle.value() * 1e12, ", ".join(con.histories)))
+    spent = sum(ch.transients(s) for s in [*base, *found, *own.values()])
+    return rows, idle_rows, spent
 
 
 def times_table(corner: str) -> list[str]:
@@ -101,7 +158,8 @@ def times_table(corner: str) -> list[str]:
 
 
 def render(rid: str, corner: str, flavour: str, rows: list[Row], spent: int,
-           cpu_s: float, stopped: list[tuple[str, str]] = ()) -> str:
+           cpu_s: float, stopped: list[tuple[str, str]] = (),
+           idle_rows: list[IdleRow] = ()) -> str:
     bad = [r for r in rows if not r.holds]
     lines = [FIRST_LINE, "", f"# Constraint deck timing at {corner}", "",
              f"Run `{rid}` of `terse deck-timing` searched every constraint table of "
@@ -125,6 +183,36 @@ def render(rid: str, corner: str, flavour: str, rows: list[Row], spent: int,
                       f"{worst.table} at ({worst.index_1:g}, {worst.index_2:g})); "
                       + (f"{len(bad)} point(s) miss the rule." if bad
                          else "every point holds the rule."))
+    if idle_rows:
+        lines += ["", "## Idle start", "",
+                  "A flop's setup and hold are also searched from the idle start: the DC "
+                  "point with every pin at its level before the measured edge and Q stored "
+                  "by a .nodeset of the cell's state node, nothing moving before the "
+                  "measured edge, as in a flop that has held its state for long (design "
+                  "review, R38).  Where the cell keeps both histories the value is the "
+                  "larger of the two; where it keeps the clocked history alone the rule "
+                  f"holds where the idle start is not larger by more than {LIMIT_PS:g} ps.",
+                  "", IDLE_HEAD, "|---|---|---:|---:|---:|---:|---:|---|---|"]
+        for r in idle_rows:
+            lines.append(f"| {r.cell} | {r.table} | {r.index_1:g} | {r.index_2:g} | "
+                         f"{r.value_ps:.3f} | {r.idle_ps:.3f} | {r.excess_ps:+.3f} | "
+                         f"{r.histories} | {'yes' if r.holds else 'no'} |")
+        alone = [r for r in idle_rows if r.histories == "clocked"]
+        both = [r for r in idle_rows if r.histories != "clocked"]
+        said = [f"{len(idle_rows)} points."]
+        if alone:
+            w = max(alone, key=lambda r: r.excess_ps)
+            said.append(f"Where the clocked history stands alone, the idle start comes "
+                        f"closest to the value at {w.excess_ps:+.3f} ps ({w.cell} {w.table} "
+                        f"at ({w.index_1:g}, {w.index_2:g})).")
+        if both:
+            n = sum(abs(r.excess_ps) < 0.0005 for r in both)
+            said.append(f"Where both histories are kept, the idle start is the value at {n} "
+                        f"of {len(both)} points.")
+        bad_idle = sum(not r.holds for r in idle_rows)
+        said.append(f"{bad_idle} point(s) miss the rule." if bad_idle
+                    else "Every point holds the rule.")
+        lines += ["", " ".join(said)]
     for name, why in stopped:
         lines += ["", f"The searches of {name} stopped, so it has no rows: {why}"]
     return "\n".join(lines) + "\n"
@@ -135,8 +223,9 @@ def render(rid: str, corner: str, flavour: str, rows: list[Row], spent: int,
 _NUMBER = r"[+-]?\d+(?:\.\d+)?(?:e[+-]?\d+)?"
 
 
-def read(path) -> tuple[str, str, list[str], list[Row]]:
-    """(run id, corner, deck-timing table lines, rows) of a report; garbled text fails."""
+def read(path) -> tuple[str, str, list[str], list[Row], list[IdleRow]]:
+    """(run id, corner, deck-timing table lines, rows, idle-start rows) of a report;
+    garbled text fails."""
     path = Path(path)
     if not path.is_file():
         raise DeckTimingError(f"{path}: no such report")
@@ -144,7 +233,7 @@ def read(path) -> tuple[str, str, list[str], list[Row]]:
     if not text or text[0] != FIRST_LINE:
         raise DeckTimingError(f"{path}: the first line is not {FIRST_LINE!r}")
     rid = corner = None
-    times, rows = [], []
+    times, rows, idle_rows = [], [], []
     section = None
     for n, line in enumerate(text, 1):
         m = re.search(r"Run `([^`]+)` of `terse deck-timing`", line)
@@ -160,17 +249,33 @@ def read(path) -> tuple[str, str, list[str], list[Row]]:
         if line == HEAD:
             section = "rows"
             continue
+        if line == IDLE_HEAD:
+            section = "idle"
+            continue
         if not line.startswith("|"):
             section = None if not line.strip() else section
             continue
         if section == "times":
             times.append(line)
             continue
-        if section != "rows" or line.startswith("|---"):
+        if section not in ("rows", "idle") or line.startswith("|---"):
             if section is None:
                 raise DeckTimingError(f"{path}:{n}: a table row outside a table: {line!r}")
             continue
         cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if section == "idle":
+            if len(cells) != 9 or cells[8] not in ("yes", "no") or \
+                    cells[7] not in ("clocked", "clocked, idle") or \
+                    not all(re.fullmatch(_NUMBER, c) for c in cells[2:7]):
+                raise DeckTimingError(f"{path}:{n}: not an idle-start row: {line!r}")
+            row = IdleRow(cells[0], cells[1], float(cells[2]), float(cells[3]),
+                          float(cells[4]), float(cells[5]), cells[7])
+            if abs(row.excess_ps - float(cells[6])) > 0.0015 or \
+                    row.holds != (cells[8] == "yes"):
+                raise DeckTimingError(f"{path}:{n}: its difference or verdict does not "
+                                      f"follow from its values: {line!r}")
+            idle_rows.append(row)
+            continue
         if len(cells) != 9 or cells[8] not in ("yes", "no") or \
                 not all(re.fullmatch(_NUMBER, c) for c in cells[2:8]):
             raise DeckTimingError(f"{path}:{n}: not a deck-timing row: {line!r}")
@@ -184,7 +289,7 @@ def read(path) -> tuple[str, str, list[str], list[Row]]:
         raise DeckTimingError(f"{path}: the report names no run or no corner")
     if not rows:
         raise DeckTimingError(f"{path}: the report holds no rows")
-    return rid, corner, times, rows
+    return rid, corner, times, rows, idle_rows
 
 
 def check(path, cells, corner: str) -> list[str]:
@@ -192,7 +297,7 @@ def check(path, cells, corner: str) -> list[str]:
     table of `cells` (Cell descriptions) with the product's deck timing; empty if it
     does.  A report that cannot be read fails with DeckTimingError."""
     from terse.cells import table_key
-    rid, at, times, rows = read(path)
+    rid, at, times, rows, idle_rows = read(path)
     problems = []
     if at != corner:
         problems.append(f"{path}: run {rid} was made at {at}, not {corner}")
@@ -218,6 +323,34 @@ def check(path, cells, corner: str) -> list[str]:
                 name, move = max(r.moves_ps.items(), key=lambda kv: abs(kv[1]))
                 problems.append(f"{path}: {cell.name} {key[1]} at ({xs[i]:g}, {ys[j]:g}) "
                                 f"moves {move:+.3f} ps with the {name} doubled, over "
+                                f"{LIMIT_PS:g} ps")
+    idle = {}
+    for r in idle_rows:
+        key = (r.cell, r.table, r.index_1, r.index_2)
+        if key in idle:
+            problems.append(f"{path}: the idle start of {r.cell} {r.table} at "
+                            f"({r.index_1:g}, {r.index_2:g}) stands twice")
+        idle[key] = r
+    for cell in cells:
+        for con, table, i, j in idle_points(cell):
+            xs, ys = cell.table_index(con, table)
+            key = (cell.name, table_key(con, table), xs[i], ys[j])
+            where = f"{cell.name} {key[1]} at ({xs[i]:g}, {ys[j]:g})"
+            r = idle.get(key)
+            if r is None:
+                problems.append(f"{path}: no idle-start row for {where}")
+                continue
+            if r.histories != ", ".join(con.histories):
+                problems.append(f"{path}: {where} was run with the histories "
+                                f"{r.histories}, the description lists "
+                                f"{', '.join(con.histories)}")
+            if key in seen and r.value_ps != seen[key].value_ps:
+                problems.append(f"{path}: {where}: the idle-start table gives the value "
+                                f"{r.value_ps:.3f} ps, the doubling table "
+                                f"{seen[key].value_ps:.3f} ps")
+            if not r.holds:
+                problems.append(f"{path}: {where}: the idle start gives {r.excess_ps:+.3f} "
+                                f"ps more than the value of the clocked history, over "
                                 f"{LIMIT_PS:g} ps")
     return problems
 
@@ -250,26 +383,33 @@ def cmd_deck_timing(a) -> int:
         try:
             return run_cell(ch.Context(d, corner, header, runner, flavour))
         except (ch.CharacterizationError, ch.MeasurementError) as e:
-            return e, 0
+            return e, [], 0
 
     # the cells share the runner's workers, so their rounds fill each other's gaps
     with ThreadPoolExecutor(max_workers=len(descs)) as ex:
         done = list(ex.map(one, descs))
-    rows = [r for found, _ in done if not isinstance(found, Exception) for r in found]
-    stopped = [(d.name, " ".join(str(found).split())) for d, (found, _) in zip(descs, done)
-               if isinstance(found, Exception)]
-    spent = sum(n for _, n in done)
-    text = render(rid, corner.name, flavour, rows, spent, ch._child_cpu() - cpu0, stopped)
+    ok = [x for x in done if not isinstance(x[0], Exception)]
+    rows = [r for found, _, _ in ok for r in found]
+    idle_rows = [r for _, found, _ in ok for r in found]
+    stopped = [(d.name, " ".join(str(x[0]).split())) for d, x in zip(descs, done)
+               if isinstance(x[0], Exception)]
+    spent = sum(x[-1] for x in done)
+    text = render(rid, corner.name, flavour, rows, spent, ch._child_cpu() - cpu0, stopped,
+                  idle_rows)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     for r in rows:
         print(f"{r.cell} {r.table} ({r.index_1:g}, {r.index_2:g}) {r.value_ps:.3f} ps: "
               + ", ".join(f"{k} x2 {v:+.3f}" for k, v in r.moves_ps.items())
               + ("" if r.holds else "  MISSES"))
+    for r in idle_rows:
+        print(f"{r.cell} {r.table} ({r.index_1:g}, {r.index_2:g}) idle start "
+              f"{r.idle_ps:.3f} ps, {r.excess_ps:+.3f} over the value ({r.histories})"
+              + ("" if r.holds else "  MISSES"))
     for name, why in stopped:
         print(f"terse deck-timing: {name}: the searches stopped: {why}", file=sys.stderr)
     print(f"wrote {path} (wall {time.time() - t0:.0f} s)")
-    return 0 if rows and not stopped and all(r.holds for r in rows) else 1
+    return 0 if rows and not stopped and all(r.holds for r in [*rows, *idle_rows]) else 1
 
 
 def add_deck_timing_parser(sub) -> None:

@@ -117,8 +117,8 @@ report back against the cells of the tt library and the timing the decks use.
 A slower corner needs longer times, so a corner without a report of its own takes the
 times checked at tt_n40C_1v40.  At tt every point of the library's cells holds the rule,
 and the largest move is +0.209 ps, dfxtp_1's setup of rising D at the first point with
-the lead doubled (run `20261221T150719Z-e66eab77`, whose rows of those cells are read
-back from the cache of run `20261221T092706Z-dc18962c`).  The latch starts from the DC point, and the asynchronous
+the lead doubled (run `20261221T201253Z-6f170f92`, whose clocked searches of those cells
+are read back from the cache of run `20261221T092706Z-dc18962c`).  The latch starts from the DC point, and the asynchronous
 deck's pulse in reset ends 0.5 ns before its lead starts, so at tt both keep the 0.3 ns
 lead they were built with.
 
@@ -133,18 +133,29 @@ nanoseconds to resolve, and doubling the settle time from 6 ns still moves its h
 rising D by +0.66 ps.  `signoff/pending` lists these figures
 (`terse:miss:deck_timing_tt_n40C_1v40`).
 
-The enable flop edfxtp_1, described but not yet in the library, misses the rule at tt:
-14 of its 24 points move by more than 0.25 ps with the lead doubled, up to -1.44 ps (run
-`20261221T150719Z-e66eab77`), and longer leads keep moving them by up to 0.7 ps a
-doubling. Stack nodes of its latches are still relaxing after the state-setting pulse
-and the data move when the measured edge comes. Started from the DC point in the state
-before the edge, its setup of falling DE under `"D&!Q"` at the first point is 236.09 ps,
-7.8 ps more than the deck's 228.34 ps (a scan in which a script rewrote the sources of
-decks written by the product's runner for the DC start and added a `.nodeset`; it is not
-kept as a report). Over its 24 checked points the DC start gives a value larger by more
-than 0.25 ps at 7, by up to 9.38 ps, six of them cases where Q must stand, and a smaller
-one at 16. A second history that starts from the DC point is the candidate fix
-(`terse:review:R38` in `signoff/pending`), and edfxtp_1's tables wait for it.
+A flop's setup and hold can be searched under two histories, as dfrtp_4's recovery and
+removal are: clocked, the deck above, and idle (`constraint_flop_idle.sp`), which
+starts from the DC point with every pin at its level before the measured edge and Q
+stored by a `.nodeset` of the slave's storage node (`state_node` in the cell
+description), and moves nothing before the measured edge.  A cell whose description
+lists both keeps, entry by entry, the larger value.  Stack nodes of edfxtp_1's latches
+are still relaxing after the state-setting pulse when the measured edge comes, and its
+idle start is up to 9.40 ps larger than the clocked value (falling DE's setup under
+`"D&!Q"` at (1.5, 1.5) ns), so edfxtp_1 lists both.  `terse deck-timing` searches the
+idle start at the checked points of every flop and writes them in the report's "Idle
+start" table; a flop that keeps the clocked history alone holds the rule where its idle
+start is not larger by more than 0.25 ps.  In run `20261221T201253Z-6f170f92` the idle
+start of dfxtp_1 and dfrtp_4 is smaller at all 16 of their points, and edfxtp_1's value
+is the idle start at 8 of its 24.
+
+The enable flop edfxtp_1, described but not yet in the library, still misses the rule
+at tt: 9 of its 24 points move by more than 0.25 ps with the lead doubled, all where the
+clocked history is the larger (run `20261221T201253Z-6f170f92`).  Seven are holds whose
+value falls with a longer lead, by up to 1.44 ps, so the value searched is the larger
+one.  The other two are the setup of rising DE under `"!D&Q"`, whose clocked value keeps
+rising with the lead (+0.408 ps at the first point) while its idle start is 5.5 ps
+lower.  How to bound that value is open (`terse:review:R38` in `signoff/pending`), and
+edfxtp_1's tables wait for it.
 
 ## Grids between points
 
