@@ -579,9 +579,13 @@ problem.
        before the measured edge). Each entry keeps the larger value. edfxtp_1 lists
        both. ``terse deck-timing`` searches the idle start at every checked point of
        every flop, and a flop that keeps the clocked history alone holds the rule only
-       where the idle start is not larger by more than 0.25 ps. Still undecided: how
-       to bound a value that moves with the time since the state-setting pulse in
-       both directions.
+       where the idle start is not larger by more than 0.25 ps. Still to build: a
+       value can rise with the time in the state and come back down at the idle
+       start, so the states between are searched too. The candidate carries the
+       clocked deck's state forward (every node of the clocked deck after its moves
+       set by ``.ic`` in a transient of a coarse step, and the nodes at its end set by
+       ``.ic`` in the idle deck), one history a decade of time from the lead to where
+       the value has come back to the idle start, each entry keeping the largest.
      - Covered in part. Built: ``tests/test_idle_history.py`` (a missing, garbled or
        unknown state node and one of the wrong level fail; the idle deck has no pulse
        and no early move; a second simulation, on a deck written from the clocked
@@ -602,6 +606,12 @@ problem.
        ``"!D&Q"`` (+0.408 and +0.260 ps), whose clocked value rises with the lead while
        its idle start is 5.5 and 8.9 ps lower: at the first point, CLK->Q at the 1 ns
        lead's value (364.720 ps) is 341.672, 342.466, 342.929 and 343.235 ps with
-       leads of 1, 8, 64 and 512 ns, the nominal staying 325.401 ps. The lead scans
-       of 2, 4 and 8 ns (``characterize.search_points``) and this CLK->Q probe are
-       scans, not kept as reports.
+       leads of 1, 8, 64 and 512 ns, the nominal staying 325.401 ps, and the
+       product's search with a 64 ns lead gives 366.276 ps. Carried forward as in the
+       candidate fix, the value is 365.33 ps with no time added to the 1.5 ns of the
+       clocked deck, and 365.86, 366.39, 366.74, 366.74, 364.45, 359.36 and 359.36 ps
+       with 10 ns, 100 ns, 1 µs, 10 µs, 100 µs, 1 ms and 10 ms added, against the idle
+       start's 359.21 ps: it peaks 2.02 ps over the written value between 1 and 10 µs
+       and is back at the idle start by 1 ms. The lead scans of 2, 4, 8 and 64 ns
+       (``characterize.search_points``), the CLK->Q probe and the carried-forward
+       probe (bisection to 0.18 ps) are scans, not kept as reports.
