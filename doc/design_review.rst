@@ -579,13 +579,13 @@ problem.
        before the measured edge). Each entry keeps the larger value. edfxtp_1 lists
        both. ``terse deck-timing`` searches the idle start at every checked point of
        every flop, and a flop that keeps the clocked history alone holds the rule only
-       where the idle start is not larger by more than 0.25 ps. Still to build: a
+       where the idle start is not larger by more than 0.25 ps. Still to find: a
        value can rise with the time in the state and come back down at the idle
-       start, so the states between are searched too. The candidate carries the
-       clocked deck's state forward (every node of the clocked deck after its moves
-       set by ``.ic`` in a transient of a coarse step, and the nodes at its end set by
-       ``.ic`` in the idle deck), one history a decade of time from the lead to where
-       the value has come back to the idle start, each entry keeping the largest.
+       start, so the states between must be covered too. Carrying the clocked deck's
+       state forward (every node of the clocked deck after its moves set by ``.ic``
+       in a transient of a coarse step, and the nodes at its end set by ``.ic`` in the
+       idle deck) was tried and is not a method yet: its coarse step moves the value
+       (see the last column).
      - Covered in part. Built: ``tests/test_idle_history.py`` (a missing, garbled or
        unknown state node and one of the wrong level fail; the idle deck has no pulse
        and no early move; a second simulation, on a deck written from the clocked
@@ -600,18 +600,26 @@ problem.
        (falling DE's setup under ``"D&!Q"`` at (1.5, 1.5) ns, 548.971 against 539.575
        ps). Open: ``terse:review:R38``. 9 of edfxtp_1's 24 points still miss with the
        lead doubled, all where the clocked history is the larger. Seven are holds
-       whose value falls with a longer lead (by 0.27 to 1.44 ps), so the written value
+       whose value falls with a longer lead (by 0.27 to 1.44 ps), so the value searched
        is the one of the shortest time in the state, larger than every longer lead
        tried up to 8 ns and than the idle start. Two are the setup of rising DE under
        ``"!D&Q"`` (+0.408 and +0.260 ps), whose clocked value rises with the lead while
        its idle start is 5.5 and 8.9 ps lower: at the first point, CLK->Q at the 1 ns
        lead's value (364.720 ps) is 341.672, 342.466, 342.929 and 343.235 ps with
        leads of 1, 8, 64 and 512 ns, the nominal staying 325.401 ps, and the
-       product's search with a 64 ns lead gives 366.276 ps. Carried forward as in the
-       candidate fix, the value is 365.33 ps with no time added to the 1.5 ns of the
-       clocked deck, and 365.86, 366.39, 366.74, 366.74, 364.45, 359.36 and 359.36 ps
-       with 10 ns, 100 ns, 1 µs, 10 µs, 100 µs, 1 ms and 10 ms added, against the idle
-       start's 359.21 ps: it peaks 2.02 ps over the written value between 1 and 10 µs
-       and is back at the idle start by 1 ms. The lead scans of 2, 4, 8 and 64 ns
-       (``characterize.search_points``), the CLK->Q probe and the carried-forward
-       probe (bisection to 0.18 ps) are scans, not kept as reports.
+       product's search with a 64 ns lead gives 366.276 ps, 1.56 ps over the 1 ns
+       lead's value. Carried forward by ``.ic`` through a coarse-step transient (200 steps a
+       carry), the value is 365.33 ps with no time added to the 1.5 ns of
+       the clocked deck, and 365.86, 366.39, 366.74, 366.74, 364.45, 359.36 and 359.36
+       ps with 10 ns, 100 ns, 1 µs, 10 µs, 100 µs, 1 ms and 10 ms added, against the
+       idle start's 359.21 ps. That carry is not shown right: on falling DE's setup
+       under ``"D&!Q"`` at the first point, a 7 ns carry at a 1 ps step gives the
+       same boundary as the clocked deck with an 8 ns lead (between 229.3 and 229.5
+       ps; that deck's search ends at 229.600 ps, on its 0.25 ps bracket, at max steps of
+       0.5, 1 and 2 ps), while the
+       same carry at a 35 ps step puts it above 229.7 ps, and carries of 200 steps
+       give 228.983 ps at every time from 10 ns to 1 ms. A carry at
+       the fine step costs in proportion to its time, so times of microseconds are
+       out of reach that way. The lead scans of 2, 4, 8 and 64 ns
+       (``characterize.search_points``), the CLK->Q probe, the step probes and the
+       carried-forward probe (bisection to 0.18 ps) are scans, not kept as reports.

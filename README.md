@@ -154,11 +154,11 @@ clocked history is the larger (run `20261221T201253Z-6f170f92`).  Seven are hold
 value falls with a longer lead, by up to 1.44 ps, so the value searched is the larger
 one.  The other two are the setup of rising DE under `"!D&Q"`, whose clocked value keeps
 rising with the lead (+0.408 ps at the first point) while its idle start is 5.5 ps
-lower.  Carrying the clocked deck's state forward by `.ic` through a coarse-step
-transient (a scan, not kept as a report), that value peaks 2.02 ps over the one
-searched after 1 to 10 µs in the state and is back at the idle start after 1 ms.  The
-states between are not searched yet (`terse:review:R38` in `signoff/pending`), and
-edfxtp_1's tables wait for them.
+lower.  With a 64 ns lead the product's search gives it 1.56 ps more than with 1 ns.
+How to cover every time in the state between the lead and the idle start at a cost a
+table can bear is open: carrying the clocked state forward by `.ic` through a
+coarse-step transient was tried, and its step moves the value (`terse:review:R38` in
+`signoff/pending`).  edfxtp_1's tables wait for it.
 
 ## Grids between points
 
