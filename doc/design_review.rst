@@ -490,7 +490,7 @@ problem.
      - Covered at tt_025C_1v80: ``tests/test_deck_timing.py`` (a move just past
        0.25 ps in both signs, a table or point missing, a garbled line, another
        corner's or another timing's report, and the committed tt report against the
-       cells of the tt library, run ``20261221T201253Z-6f170f92``, whose searches
+       cells of the tt library, run ``20261221T220117Z-6f170f92``, whose searches
        of dfxtp_1, dfrtp_4 and dlxtp_1 with the flop deck's clocked history are
        those of run ``20261221T092706Z-dc18962c``, read back from its cache);
        ``tests/test_lead.py`` (dfxtp_1's hold rise at 1 and 2 ns within 0.25 ps, and
@@ -571,55 +571,61 @@ problem.
        ps, setup fall 117.76 against 123.19, hold rise -30.45 against -29.98, hold
        fall -19.51 against -16.95).
      - high
-     - A flop's setup and hold are searched under two histories where the cell's
-       description lists both, as dfrtp_4's recovery and removal are: clocked (the
-       state-setting pulse, then the lead) and idle (``constraint_flop_idle.sp``: the
-       DC point with every pin at its level before the measured edge and Q stored by
-       a ``.nodeset`` of the ``state_node`` the description names, nothing moving
-       before the measured edge). Each entry keeps the larger value. edfxtp_1 lists
-       both. ``terse deck-timing`` searches the idle start at every checked point of
-       every flop, and a flop that keeps the clocked history alone holds the rule only
-       where the idle start is not larger by more than 0.25 ps. Still to find: a
-       value can rise with the time in the state and come back down at the idle
-       start, so the states between must be covered too. Carrying the clocked deck's
-       state forward (every node of the clocked deck after its moves set by ``.ic``
-       in a transient of a coarse step, and the nodes at its end set by ``.ic`` in the
-       idle deck) was tried and is not a method yet: its coarse step moves the value
-       (see the last column).
+     - A flop's setup and hold are searched under the histories the cell's
+       description lists, as dfrtp_4's recovery and removal are, and each entry keeps
+       the largest value: clocked (the state-setting pulse, then the lead), idle
+       (``constraint_flop_idle.sp``: the DC point with every pin at its level before
+       the measured edge and Q stored by a ``.nodeset`` of the ``state_node`` the
+       description names, nothing moving before the measured edge) and held (the
+       clocked deck's state 1 ns after its start carried forward 10 ns to 1 ms, a
+       decade at a time, by ``.ic`` through a transient at a coarse step and at
+       reltol 1e-5 and chgtol 1e-18, then the idle deck from the state at its end).
+       edfxtp_1 lists clocked and idle. ``terse deck-timing`` searches the idle start
+       and every held history at every checked point of every flop. A flop holds the
+       rule where no history it does not keep gives more than its value by 0.25 ps
+       and where the 1 ms carry gives the idle start within 0.25 ps. Still open: what
+       bounds a value between the decades where it rises with the time held and comes
+       back down.
      - Covered in part. Built: ``tests/test_idle_history.py`` (a missing, garbled or
        unknown state node and one of the wrong level fail; the idle deck has no pulse
-       and no early move; a second simulation, on a deck written from the clocked
-       deck's text in another way, puts edfxtp_1's committed idle start of falling
-       DE's setup under ``"D&!Q"`` at the first point between a standing Q 0.5 ps
-       before it and a 10 % excursion 0.5 ps after it) and ``tests/test_deck_timing.py``
-       (an idle start just past 0.25 ps, a missing or repeated row, a histories
-       column other than the description's, garbled lines). In run
-       ``20261221T201253Z-6f170f92`` the idle start of dfxtp_1 and dfrtp_4 is smaller
-       at all 16 checked points (by 0.058 to 21.293 ps), and edfxtp_1's value is the
-       idle start at 8 of its 24 points, by up to 9.40 ps over the clocked history
-       (falling DE's setup under ``"D&!Q"`` at (1.5, 1.5) ns, 548.971 against 539.575
-       ps). Open: ``terse:review:R38``. 9 of edfxtp_1's 24 points still miss with the
-       lead doubled, all where the clocked history is the larger. Seven are holds
-       whose value falls with a longer lead (by 0.27 to 1.44 ps), so the value searched
-       is the one of the shortest time in the state, larger than every longer lead
-       tried up to 8 ns and than the idle start. Two are the setup of rising DE under
-       ``"!D&Q"`` (+0.408 and +0.260 ps), whose clocked value rises with the lead while
-       its idle start is 5.5 and 8.9 ps lower: at the first point, CLK->Q at the 1 ns
-       lead's value (364.720 ps) is 341.672, 342.466, 342.929 and 343.235 ps with
-       leads of 1, 8, 64 and 512 ns, the nominal staying 325.401 ps, and the
-       product's search with a 64 ns lead gives 366.276 ps, 1.56 ps over the 1 ns
-       lead's value. Carried forward by ``.ic`` through a coarse-step transient (200 steps a
-       carry), the value is 365.33 ps with no time added to the 1.5 ns of
-       the clocked deck, and 365.86, 366.39, 366.74, 366.74, 364.45, 359.36 and 359.36
-       ps with 10 ns, 100 ns, 1 µs, 10 µs, 100 µs, 1 ms and 10 ms added, against the
-       idle start's 359.21 ps. That carry is not shown right: on falling DE's setup
-       under ``"D&!Q"`` at the first point, a 7 ns carry at a 1 ps step gives the
-       same boundary as the clocked deck with an 8 ns lead (between 229.3 and 229.5
-       ps; that deck's search ends at 229.600 ps, on its 0.25 ps bracket, at max steps of
-       0.5, 1 and 2 ps), while the
-       same carry at a 35 ps step puts it above 229.7 ps, and carries of 200 steps
-       give 228.983 ps at every time from 10 ns to 1 ms. A carry at
-       the fine step costs in proportion to its time, so times of microseconds are
-       out of reach that way. The lead scans of 2, 4, 8 and 64 ns
-       (``characterize.search_points``), the CLK->Q probe, the step probes and the
-       carried-forward probe (bisection to 0.18 ps) are scans, not kept as reports.
+       and no early move; held names and times, garbled ones failing; held only on a
+       flop's setup and hold; the carry at its tolerances, nearer the DC point after
+       1 ms than at its start, and a carry of its own at other levels of the same pin;
+       a second simulation of the committed idle start of falling DE's setup under
+       ``"D&!Q"`` on a deck written from the clocked deck's text another way, Q
+       standing 0.5 ps before it and moving 10 % of the supply 0.5 ps after it; a
+       second simulation of the committed held-10 ns value of rising DE's setup under
+       ``"!D&Q"`` on decks written here at the 1 ps step throughout, CLK->Q within 1.05
+       x its nominal 0.5 ps before it and over it 0.5 ps after) and
+       ``tests/test_deck_timing.py`` (an idle start or a held value just past 0.25 ps,
+       the largest held value first or late, a 1 ms carry 0.26 ps from the idle start
+       in both signs, missing, repeated or disagreeing rows, histories other than the
+       description's, garbled lines). In run ``20261221T220117Z-6f170f92`` (its
+       clocked and idle searches read back from the cache of run
+       ``20261221T201253Z-6f170f92``) the idle start of dfxtp_1 and dfrtp_4 is
+       smaller at all 16 checked points, by 0.058 to 21.293 ps, and edfxtp_1's value
+       is the idle start at 8 of its 24 points, by up to 9.40 ps over the clocked
+       history (falling DE's setup under ``"D&!Q"`` at (1.5, 1.5) ns, 548.971 against
+       539.575 ps). D's holds in all three flops and edfxtp_1's holds of falling DE fall
+       with the time held towards the idle start, which all but one reach within 0.25
+       ps by 1 ms (dfrtp_4's hold of falling D at (1.5, 1.5) ns is 0.492 ps above it).
+       Open: ``terse:review:R38``, with the misses in
+       ``terse:miss:deck_timing_held_tt_025C_1v80`` and
+       ``terse:miss:deck_timing_edfxtp_1_tt_025C_1v80``. dfxtp_1's setup of rising D at
+       the first point is 92.962 ps held 10 ns against 92.611 ps clocked, and three
+       of dfrtp_4's values still fall at 1 ms, up to 3.323 ps above the idle start.
+       edfxtp_1's setup of rising DE under ``"!D&Q"`` at the first point is 364.720 ps
+       clocked, 365.840, 366.362, 366.719, 366.659, 364.351 and 359.300 ps held 10 ns
+       to 1 ms, and 359.213 ps idle; the product's search with a 64 ns lead gives
+       366.276 ps, between the held 10 ns and 100 ns values. 9 of edfxtp_1's 24 points
+       still miss with the lead doubled, all where the clocked history is the larger:
+       seven holds, whose value falls with the time in the state (by 0.27 to 1.44 ps a
+       doubling), so the clocked value is the largest of any time held but still moves
+       with the lead, and the setup of rising DE under ``"!D&Q"`` (+0.408 and +0.260
+       ps). The carry's tolerances come from a scan: a 7 ns carry at a 1 ps step and
+       the clocked deck with an 8 ns lead put falling DE's setup under ``"D&!Q"``
+       between 229.3 and 229.5 ps, while the same carry at a 35 ps step and the
+       default tolerances put it above 229.7 ps, and at reltol 1e-5 and chgtol 1e-18
+       its nodes come within 0.03 mV of the 1 ps carry at a 35 ps step and 0.43 mV at
+       350 ps. The lead scans of 2, 4, 8 and 64 ns (``characterize.search_points``),
+       the CLK->Q probe and the step probes are scans, not kept as reports.

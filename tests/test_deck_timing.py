@@ -43,13 +43,36 @@ def idle_rows_for(cell, rows, excess=None):
     return out
 
 
-def write(tmp_path, rows, name="deck-timing-tt_025C_1v80.md", idle=None):
-    """A report of rows; idle: its idle-start rows (default: every one, 3 ps under)."""
+def held_rows_for(idle, held=None):
+    """A held row for each idle-start row, every held value 1 ps under the row's value
+    and the last one at the idle start, unless held says otherwise ({(table, index_1):
+    {held history: value less the row's}})."""
+    out = []
+    names = D.held_names()
+    for r in idle:
+        vals = {n: r.value_ps - 1.0 for n in names}
+        vals[names[-1]] = r.idle_ps
+        for n, dv in (held or {}).get((r.table, r.index_1), {}).items():
+            vals[n] = r.value_ps + dv
+        out.append(D.HeldRow(r.cell, r.table, r.index_1, r.index_2, r.value_ps, vals,
+                             r.idle_ps, r.histories))
+    return out
+
+
+def idle_problems(problems):
+    """The problems of the idle-start table alone (the held table repeats its figures)."""
+    return [p for p in problems if "held" not in p]
+
+
+def write(tmp_path, rows, name="deck-timing-tt_025C_1v80.md", idle=None, held=None):
+    """A report of rows; idle: its idle-start rows (default: every one, 3 ps under);
+    held: its held rows (default: held_rows_for the idle-start rows)."""
     path = tmp_path / name
     cell = cells.load(rows[0].cell)
     idle = idle_rows_for(cell, rows_for(cell)) if idle is None else idle
+    held = held_rows_for(idle) if held is None else held
     path.write_text(D.render("20261221T000000Z-00000000", "tt_025C_1v80", "extracted", rows,
-                             100, 60.0, idle_rows=idle))
+                             100, 60.0, idle_rows=idle, held_rows=held))
     return path
 
 
@@ -162,10 +185,15 @@ def library_cells():
 
 
 def test_committed_tt_report_holds_for_every_cell_of_the_library():
+    """The doubling and idle-start rules hold for every cell of the library; where a
+    held history misses, the miss is listed (the held histories came after the cells)."""
     descs = [cells.load(c) for c in library_cells()]
     assert len(descs) >= 3
-    assert D.check(ROOT / "reports" / "deck-timing-tt_025C_1v80.md", descs,
-                   "tt_025C_1v80") == []
+    problems = D.check(ROOT / "reports" / "deck-timing-tt_025C_1v80.md", descs,
+                       "tt_025C_1v80")
+    assert [p for p in problems if "held" not in p] == []
+    held = [p for p in problems if "held" in p]
+    listed_miss(not held, "terse:miss:deck_timing_held_tt_025C_1v80", "; ".join(held))
 
 
 def test_committed_tt_report_for_the_described_cells_outside_the_library():
@@ -208,7 +236,7 @@ def test_an_idle_start_just_past_the_bracket_fails(tmp_path, excess, ok):
     con = cell.constraints[0]
     key = (cells.table_key(con, "fall_constraint"), 0, 0)
     path = write(tmp_path, rows, idle=idle_rows_for(cell, rows, {key: excess}))
-    problems = D.check(path, [cell], CORNER)
+    problems = idle_problems(D.check(path, [cell], CORNER))
     if ok:
         assert problems == []
     else:
@@ -224,9 +252,10 @@ def test_a_cell_keeping_both_histories_holds_with_a_larger_idle_start(tmp_path):
     rows = rows_for(cell)
     idle = idle_rows_for(cell, rows, {(r.table, 0, 0): 0.0 for r in rows})
     assert D.check(write(tmp_path, rows, idle=idle), [cell], CORNER) == []
+    held = held_rows_for(idle)
     for r in idle:
         r.histories = "clocked"
-    problems = D.check(write(tmp_path, rows, idle=idle), [cell], CORNER)
+    problems = D.check(write(tmp_path, rows, idle=idle, held=held), [cell], CORNER)
     assert len(problems) == len(idle) and all("the description lists clocked, idle" in p
                                               for p in problems)
 
@@ -235,9 +264,9 @@ def test_an_idle_start_missing_fails(tmp_path):
     cell = cells.load(CELL)
     rows = rows_for(cell)
     idle = idle_rows_for(cell, rows)
-    [p] = D.check(write(tmp_path, rows, idle=idle[1:]), [cell], CORNER)
+    [p] = idle_problems(D.check(write(tmp_path, rows, idle=idle[1:]), [cell], CORNER))
     assert "no idle-start row for" in p
-    problems = D.check(write(tmp_path, rows, idle=[]), [cell], CORNER)
+    problems = idle_problems(D.check(write(tmp_path, rows, idle=[]), [cell], CORNER))
     assert len(problems) == len(idle)
 
 
@@ -245,11 +274,11 @@ def test_an_idle_start_standing_twice_or_with_another_value_fails(tmp_path):
     cell = cells.load(CELL)
     rows = rows_for(cell)
     idle = idle_rows_for(cell, rows)
-    [p] = D.check(write(tmp_path, rows, idle=idle + idle[:1]), [cell], CORNER)
+    [p] = idle_problems(D.check(write(tmp_path, rows, idle=idle + idle[:1]), [cell], CORNER))
     assert "stands twice" in p
     idle[2].value_ps += 1.0
     idle[2].idle_ps += 1.0
-    [p] = D.check(write(tmp_path, rows, idle=idle), [cell], CORNER)
+    [p] = idle_problems(D.check(write(tmp_path, rows, idle=idle), [cell], CORNER))
     assert "the idle-start table gives the value" in p
 
 
@@ -265,5 +294,105 @@ def test_a_garbled_idle_start_line_fails(tmp_path, old, new):
     text = path.read_text()
     assert old in text
     path.write_text(text.replace(old, new, 1))
+    with pytest.raises(D.DeckTimingError, match=r":\d+: "):
+        D.check(path, [cell], CORNER)
+
+
+# ---- the held histories (design review, R38)
+
+def first_fall(cell):
+    con = cell.constraints[0]
+    xs, _ = cell.table_index(con, "fall_constraint")
+    return cells.table_key(con, "fall_constraint"), xs[0]
+
+
+@pytest.mark.parametrize("at", [0, -2])            # the largest first, or late
+@pytest.mark.parametrize("excess, ok", [(0.25, True), (0.26, False)])
+def test_a_held_value_just_past_the_bracket_fails(tmp_path, at, excess, ok):
+    cell = cells.load(CELL)
+    rows = rows_for(cell)
+    idle = idle_rows_for(cell, rows)
+    name = D.held_names()[at]
+    held = held_rows_for(idle, {first_fall(cell): {name: excess}})
+    problems = D.check(write(tmp_path, rows, idle=idle, held=held), [cell], CORNER)
+    if ok:
+        assert problems == []
+    else:
+        [p] = problems
+        assert f"{name} gives {excess:+.3f} ps more" in p and first_fall(cell)[0] in p
+
+
+@pytest.mark.parametrize("tail, ok", [(0.25, True), (-0.25, True), (0.26, False),
+                                      (-0.26, False)])
+def test_a_longest_held_time_away_from_the_idle_start_fails(tmp_path, tail, ok):
+    """The last held value against the idle start, 3 ps under the value, so that only the
+    tail can fail."""
+    cell = cells.load(CELL)
+    rows = rows_for(cell)
+    idle = idle_rows_for(cell, rows)
+    last = D.held_names()[-1]
+    held = held_rows_for(idle, {first_fall(cell): {last: -3.0 + tail}})
+    problems = D.check(write(tmp_path, rows, idle=idle, held=held), [cell], CORNER)
+    if ok:
+        assert problems == []
+    else:
+        [p] = problems
+        assert f"longest held time is {tail:+.3f} ps from the idle start" in p
+
+
+def test_a_cell_keeping_the_held_histories_may_have_a_larger_one(tmp_path):
+    text = cells.description_path("sky130_fd_sc_hd__edfxtp_1").read_text()
+    cell = cells.from_text(text.replace('histories = ["clocked", "idle"]',
+                                        'histories = ["clocked", "held", "idle"]'))
+    rows = rows_for(cell)
+    idle = idle_rows_for(cell, rows)
+    key = (cells.table_key(cell.constraints[0], "rise_constraint"), 0.01)
+    held = held_rows_for(idle, {key: {D.held_names()[2]: 0.0}})
+    assert D.check(write(tmp_path, rows, idle=idle, held=held), [cell], CORNER) == []
+    held = held_rows_for(idle, {key: {D.held_names()[2]: 2.0}})
+    for r in held:
+        r.histories = "clocked, idle"
+    problems = D.check(write(tmp_path, rows, idle=idle, held=held), [cell], CORNER)
+    assert len(problems) == len(held) + 1
+    assert sum("gives +2.000 ps more" in p for p in problems) == 1
+
+
+def test_a_held_row_missing_twice_or_disagreeing_fails(tmp_path):
+    cell = cells.load(CELL)
+    rows = rows_for(cell)
+    idle = idle_rows_for(cell, rows)
+    held = held_rows_for(idle)
+    [p] = D.check(write(tmp_path, rows, idle=idle, held=held[1:]), [cell], CORNER)
+    assert "no held row for" in p
+    [p] = D.check(write(tmp_path, rows, idle=idle, held=held + held[:1]), [cell], CORNER)
+    assert "stands twice" in p
+    other = held_rows_for(idle)
+    other[3].idle_ps += 1.0
+    other[3].held_ps[D.held_names()[-1]] += 1.0
+    [p] = D.check(write(tmp_path, rows, idle=idle, held=other), [cell], CORNER)
+    assert "the held table gives the idle start" in p
+    other = held_rows_for(idle)
+    other[2].value_ps += 1.0
+    [p] = D.check(write(tmp_path, rows, idle=idle, held=other), [cell], CORNER)
+    assert "the held table gives the value" in p
+
+
+@pytest.mark.parametrize("damage", ["word", "short", "verdict", "histories"])
+def test_a_garbled_held_line_fails(tmp_path, damage):
+    cell = cells.load(CELL)
+    path = write(tmp_path, rows_for(cell))
+    lines = path.read_text().splitlines()
+    k = lines.index(D.HELD_HEAD) + 2
+    cols = lines[k].split(" | ")
+    if damage == "word":
+        cols[5] = "-18 ps"
+    elif damage == "short":
+        del cols[5]
+    elif damage == "verdict":
+        cols[-1] = "no |"
+    else:
+        cols[-2] = "held"
+    lines[k] = " | ".join(cols)
+    path.write_text("\n".join(lines) + "\n")
     with pytest.raises(D.DeckTimingError, match=r":\d+: "):
         D.check(path, [cell], CORNER)

@@ -148,7 +148,7 @@ def test_second_simulation_of_edfxtp_1s_idle_start(tmp_path):
     on a deck written another way: Q stands with DE's edge 0.5 ps earlier and moves by
     10 % of the supply 0.5 ps later.  The idle start is the entry's value there (the
     larger history)."""
-    rid, corner, times, rows, idle_rows = D.read(ROOT / "reports" / f"deck-timing-{CORNER}.md")
+    rid, corner, times, rows, idle_rows, _ = D.read(ROOT / "reports" / f"deck-timing-{CORNER}.md")
     table = "DE setup_rising when D&!Q fall_constraint"
     [r] = [r for r in idle_rows if r.cell == EDFX and r.table == table and r.index_1 == 0.01]
     assert abs(r.idle_ps - r.value_ps) < 0.001 and r.histories == "clocked, idle"
@@ -176,3 +176,182 @@ def test_the_library_header_names_the_cells_that_keep_two_histories():
     assert library.flop_history_lines([DFX, "sky130_fd_sc_hd__dfrtp_4"]) == []
     [line] = library.flop_history_lines([DFX, EDFX])
     assert line.startswith(f"Setup and hold of {EDFX} keep") and DFX not in line
+    assert "2 histories: clocked (" in line and "idle (from the DC point" in line
+
+
+# ---- held histories: the clocked state carried forward in time
+
+@pytest.mark.parametrize("seconds, name", [(1e-8, "held 10ns"), (1e-6, "held 1us"),
+                                           (1e-3, "held 1ms"), (3.16227766e-9, "held 3.16ns"),
+                                           (3.16227766e-4, "held 316us")])
+def test_held_names_and_times(seconds, name):
+    assert ch.held_name(seconds) == name
+    assert ch.held_time(name) == pytest.approx(seconds, rel=2e-3)
+
+
+@pytest.mark.parametrize("name", ["held 10 us", "held", "held -1ns", "kept 1us", "held 1s"])
+def test_a_garbled_held_name_fails(name):
+    with pytest.raises(ch.MeasurementError, match="no history"):
+        ch.held_time(name)
+
+
+def test_held_times_start_at_a_nanosecond():
+    with pytest.raises(ValueError, match="start at 1 ns"):
+        ch.held_name(1e-10)
+
+
+def test_held_is_a_flops_setup_and_hold_history():
+    case = ch.ConstraintCase("hold_rising", "fall_constraint", 1e-11, 1e-11, history="held 1us")
+    assert case.held == 1e-6 and case.deck_file == "constraint_flop_idle.sp"
+    for timing_type, criterion in (("setup_falling", "pushout"), ("removal_rising", "glitch")):
+        with pytest.raises(ch.MeasurementError, match="no history 'held 1us'"):
+            ch.ConstraintCase(timing_type, "rise_constraint", 1e-11, 1e-11,
+                              criterion=criterion, history="held 1us")
+    assert ch.expand_histories(["clocked", "held", "idle"]) == \
+        ["clocked"] + [ch.held_name(t) for t in ch.HELD_DECADES] + ["idle"]
+
+
+def test_a_description_lists_held_only_on_a_flops_setup_and_hold():
+    text = text_of("sky130_fd_sc_hd__dfrtp_4")
+    assert 'histories = ["clocked", "idle"]' in text
+    with pytest.raises(CellError, match="and held, for a flop's setup and hold"):
+        from_text(text.replace('histories = ["clocked", "idle"]',
+                               'histories = ["clocked", "held", "idle"]', 1))
+    cell = from_text(text_of(EDFX).replace('histories = ["clocked", "idle"]',
+                                           'histories = ["clocked", "held", "idle"]'))
+    assert all("held" in c.histories for c in cell.constraints)
+
+
+def test_a_carry_moves_the_clocked_state_towards_the_dc_point():
+    """dfxtp_1 with Q stored 0: the nodes at the end of the longest carry lie nearer the
+    idle deck's DC point than the clocked deck's state it starts from, node by node in
+    the largest difference, and a 10 ns carry keeps Q and moves the state."""
+    from terse.spice.deck import Analysis
+    from terse.spice.ngspice import Job
+    ctx = context(DFX)
+    con = dfx_idle(ctx)
+    clocked, idle = ch.constraint_entry(ctx, con, "rise_constraint", 0.01, 0.01).cases
+    runner = ch.constraint_runner(ctx)
+    long = replace_history(clocked, ch.held_name(ch.HELD_DECADES[-1]))
+    short = replace_history(clocked, ch.held_name(ch.HELD_DECADES[0]))
+    runner.prepare_held([long, short])
+    start = runner._start[runner._held_key(long)[:4]]
+    carried = runner.held_state(long)
+    a = Analysis.make({"sclk": ch.TFAST, "sdat": ch.TFAST, "t2": 1.0, "td": 1.0,
+                       "dbefore": 0, "dafter": 1}, 10e-12, 1e-12, ())
+    [[v]] = ctx.runner.run([Job(runner.circuit_for(idle), [a], ctx.corner.process)])
+    dc = {k[2:-1]: float(x[0]) for k, x in v.items() if k.startswith("v(xdut.")}
+    assert set(dc) == set(carried) == set(start)
+
+    def gap(nodes):
+        return max(abs(nodes[n] - dc[n]) for n in dc)
+    assert gap(carried) < gap(start), (gap(carried), gap(start))
+    print(f"largest difference from the DC point: {gap(start):.4f} V at the start, "
+          f"{gap(carried):.4f} V after the carry")
+    assert runner.held_state(short) != start
+
+
+def replace_history(case, history):
+    import dataclasses
+    return dataclasses.replace(case, history=history)
+
+
+def _carried_deck(ctx, clocked, held, offset, tmp_path, tag):
+    """The held history written here from the clocked deck's text, at the 1 ps step
+    throughout: the clocked deck run to 1 ns, its nodes set by .ic in a transient of
+    the held time with the pins at their levels before the edge, and those nodes set by
+    .ic in the clocked deck's text with the pulse and the early moves taken out."""
+    runner = ch.constraint_runner(ctx)
+
+    def run(text, name):
+        sp = tmp_path / f"{tag}_{name}.sp"
+        raw = tmp_path / f"{tag}_{name}.raw"
+        sp.write_text(text.replace("@RAW@", str(raw)))
+        subprocess.run(["ngspice", "-b", str(sp)], capture_output=True, check=True)
+        return read_raw(str(raw))
+
+    def nodes(v):
+        return "\n".join(f".ic {k}={float(x[-1]):.9g}" for k, x in v.items()
+                         if k.startswith("v(xdut."))
+
+    base = runner.circuit_for(clocked).deck([runner.analysis(clocked, offset)], ["@RAW@"])
+    first = re.sub(r"tran \S+ \S+ 0 \S+", "tran 1e-13 1e-9 0 1e-12", base)
+    first = re.sub(r"write (\S+) .*", r"write \1", first)
+    quiet = re.sub(r"VCLK CLK 0 pwl\(.*\n\+.*\n", "VCLK CLK 0 0\n", base)
+    quiet = re.sub(r"VDE DE 0 pwl\(.*\n\+.*\n", "VDE DE 0 0\n", quiet)
+    quiet = re.sub(r"VD D 0 pwl\(.*\n", "VD D 0 0\n", quiet)
+    start = nodes(run(first, "a"))
+    carry = re.sub(r"tran \S+ \S+ 0 \S+", f"tran 1e-13 {held:g} 0 1e-12",
+                   quiet.replace(".options", start + "\n.options", 1))
+    carry = re.sub(r"write (\S+) .*", r"write \1", carry)
+    end = nodes(run(carry, "b"))
+    last = re.sub(r"VCLK CLK 0 pwl\(.*\n\+.*\n", "VCLK CLK 0 pwl(0 0 {t2} 0 {t2+sclk} {vdd})\n",
+                  base)
+    last = re.sub(r"VDE DE 0 pwl\(.*\n\+.*\n",
+                  "VDE DE 0 pwl(0 {dbefore*vdd} {td-sdat/2} {dbefore*vdd} {td+sdat/2} "
+                  "{dafter*vdd})\n", last)
+    last = re.sub(r"VD D 0 pwl\(.*\n", "VD D 0 0\n", last)
+    return run(last.replace(".options", end + "\n.options", 1), "c")
+
+
+def test_second_simulation_of_a_held_value(tmp_path):
+    """edfxtp_1's DE setup_rising when !D&Q rise_constraint at (0.01, 0.01): the committed
+    tt report's value held 10 ns (the product carries at a coarse step with tight
+    tolerances), simulated again on decks written here at the 1 ps step throughout.
+    CLK->Q against the nominal of the same carried state: within 1.05 x with DE's edge
+    0.5 ps before the held value, over it 0.5 ps after."""
+    from terse.measure.delay import propagation_delay
+    *_, held_rows = D.read(ROOT / "reports" / f"deck-timing-{CORNER}.md")
+    table = "DE setup_rising when !D&Q rise_constraint"
+    [r] = [r for r in held_rows if r.cell == EDFX and r.table == table and r.index_1 == 0.01]
+    value = r.held_ps["held 10ns"] * 1e-12
+    ctx = context(EDFX)
+    con = [c for c in ctx.cell.constraints if c.pin == "DE" and
+           c.timing_type == "setup_rising" and c.when == "!D&Q"][0]
+    clocked = ch.constraint_entry(ctx, con, "rise_constraint", 0.01, 0.01).cases[0]
+    delays = {}
+    for name, offset in (("nominal", clocked.nominal_offset()), ("safe", value + 0.5e-12),
+                         ("short", value - 0.5e-12)):
+        v = _carried_deck(ctx, clocked, 10e-9, offset, tmp_path, name)
+        t2, _, tstop = clocked.timing(offset)
+        delays[name] = propagation_delay(v["time"], v["v(clk)"], v["v(q)"], 1.8, "rise",
+                                         "fall", ctx.th, after=t2, before=tstop)
+    limit = 1.05 * delays["nominal"]
+    assert delays["safe"] <= limit < delays["short"], delays
+
+
+def test_a_carry_runs_at_tight_tolerances():
+    """The carry's deck holds the tolerances that keep floating nodes' charge at a
+    coarse step, and the measured decks do not."""
+    ctx = context(EDFX)
+    con = [c for c in ctx.cell.constraints if c.pin == "DE" and c.when == "!D&Q"][0]
+    clocked = ch.constraint_entry(ctx, con, "rise_constraint", 0.01, 0.01).cases[0]
+    held = replace_history(clocked, "held 10ns")
+    runner = ch.constraint_runner(ctx)
+    text = runner._carry_circuit(held, ch.ic_lines({"xdut.a_1_1": 0.5}) + "\n"
+                                 + ch.HELD_OPTIONS).text
+    assert ch.HELD_OPTIONS in text and ".ic v(xdut.a_1_1)=0.5" in text
+    runner.prepare_held([held])
+    assert ch.HELD_OPTIONS not in runner.circuit_for(held).text
+    assert ".ic v(xdut." in runner.circuit_for(held).text
+
+
+def test_held_cases_of_one_pin_at_other_levels_carry_their_own_state():
+    """DE's setup of falling DE and hold of rising DE under "D&!Q" hold the same pins
+    and store the same Q, but DE stands at other levels before the measured edge: each
+    carries its own state, in its own circuit."""
+    ctx = context(EDFX)
+    runner = ch.constraint_runner(ctx)
+    cases = []
+    for timing_type, table in (("setup_rising", "fall_constraint"),
+                               ("hold_rising", "rise_constraint")):
+        con = [c for c in ctx.cell.constraints if c.pin == "DE" and c.when == "D&!Q" and
+               c.timing_type == timing_type][0]
+        clocked = ch.constraint_entry(ctx, con, table, 0.01, 0.01).cases[0]
+        cases.append(replace_history(clocked, "held 10ns"))
+    a, b = cases
+    assert a.q_before == b.q_before and a.first == b.first and a.levels != b.levels
+    runner.prepare_held(cases)
+    assert runner.held_state(a) != runner.held_state(b)
+    assert runner.circuit_for(a) is not runner.circuit_for(b)
+    assert runner.circuit_for(a).text != runner.circuit_for(b).text

@@ -420,6 +420,43 @@ TEMPLATES = {"recovery_rising": ASYNC_TEMPLATE, "removal_rising": ASYNC_TEMPLATE
 HISTORIES = {"clocked": 1, "idle": 0}       # history -> CLK pulse before the measured edge
 
 
+# A held history carries the clocked deck's state forward in time: every node of the
+# clocked deck HELD_FROM after its start (the state-setting pulse and the moves done) is
+# set by .ic in a transient of the held time at a coarse step (HELD_STEPS steps at
+# least), and every node at that one's end is set by .ic in the idle deck, which then
+# makes the measured edges.  The clocked history is the state after the lead, the idle
+# one after forever; a value may rise between them and come back (design review, R38),
+# so a description that lists "held" searches each of HELD_DECADES, and terse
+# deck-timing searches them at every checked point of every flop.  Nothing yet bounds
+# a value between two decades.
+HELD_FROM = 1.0e-9
+HELD_STEPS = 200
+# The carry's tolerances: at ngspice's default reltol (1e-3) a 35 ps step leaves a
+# floating node of edfxtp_1 42 mV from a 1 ps carry over 7 ns; at these, 0.03 mV at a
+# 35 ps step and 0.43 mV at 350 ps (design review, R38).
+HELD_OPTIONS = ".options reltol=1e-5 chgtol=1e-18"
+HELD_DECADES = (1e-8, 1e-7, 1e-6, 1e-5, 1e-4, 1e-3)
+
+
+def held_name(seconds: float) -> str:
+    """A held history's name, e.g. "held 10us"."""
+    for unit, scale in (("ms", 1e-3), ("us", 1e-6), ("ns", 1e-9)):
+        if seconds >= scale * 0.999:
+            return f"held {seconds / scale:.3g}{unit}"
+    raise ValueError(f"no held time {seconds!r} s: held times start at 1 ns")
+
+
+def held_time(history: str) -> float | None:
+    """The held time of a held history's name, None for clocked and idle; another name
+    fails."""
+    if history in HISTORIES:
+        return None
+    m = re.fullmatch(r"held (\d+(?:\.\d+)?)(ns|us|ms)", history)
+    if not m:
+        raise MeasurementError(f"no history {history!r}: clocked, idle or held <time>")
+    return float(m.group(1)) * {"ns": 1e-9, "us": 1e-6, "ms": 1e-3}[m.group(2)]
+
+
 def history_note(template: str, history: str) -> str:
     """A history as a case's name in messages says it, e.g. " (idle in reset)"."""
     return f" ({history} in reset)" if template == ASYNC_TEMPLATE else f" ({history})"
@@ -496,8 +533,10 @@ class ConstraintCase:
     def __post_init__(self):
         if (self.timing_type, self.table) not in CASES:
             raise MeasurementError(f"no stimulus for {self.timing_type} {self.table}")
-        if self.history not in HISTORIES or (self.history != "clocked" and
-                                             self.template == LATCH_TEMPLATE):
+        held = held_time(self.history) if self.history.startswith("held") else None
+        if (self.history not in HISTORIES and held is None) or \
+                (self.history != "clocked" and self.template == LATCH_TEMPLATE) or \
+                (held is not None and self.template != FLOP_TEMPLATE):
             raise MeasurementError(f"{self.timing_type} {self.table}: no history "
                                    f"{self.history!r} (a flop's and an asynchronous pin's "
                                    f"constraints take {' or '.join(HISTORIES)}; a latch "
@@ -545,9 +584,14 @@ class ConstraintCase:
     def deck_file(self) -> str:
         """The deck template file: the template's own, the idle one for a flop's idle
         history."""
-        if self.template == FLOP_TEMPLATE and self.history == "idle":
+        if self.template == FLOP_TEMPLATE and self.history != "clocked":
             return FLOP_IDLE_TEMPLATE
         return self.template
+
+    @property
+    def held(self) -> float | None:
+        """The time a held history carries the clocked state forward (s), else None."""
+        return held_time(self.history)
 
     @property
     def latch(self) -> bool:
@@ -590,6 +634,24 @@ class ConstraintCase:
         return self.sclk + self.sdat + 3 * nominal_delay
 
 
+def ic_lines(nodes: dict[str, float]) -> str:
+    """.ic lines setting every node of the cell (xdut.*) to the given volts."""
+    return "\n".join(f".ic v({n})={v:.9g}" for n, v in sorted(nodes.items()))
+
+
+def cell_nodes(v: dict, case: ConstraintCase, what: str, vdd: float,
+               output: str) -> dict[str, float]:
+    """The cell's internal nodes (xdut.*) at the last point of an analysis that wrote
+    every vector; Q must be where the case starts."""
+    nodes = {k[2:-1]: float(a[-1]) for k, a in v.items() if k.startswith("v(xdut.")}
+    if not nodes:
+        raise case.error(what, f"{what} wrote no node of the cell")
+    q = v.get(f"v({output.lower()})")
+    if q is None or abs(float(q[-1]) - case.q_before * vdd) > 0.1 * vdd:
+        raise case.error(what, f"{output} is not at {case.q_before} at the end of {what}")
+    return nodes
+
+
 class ConstraintRunner:
     """Simulates constraint analyses of one cell at one corner, in batches: one circuit
     a constrained pin and held state."""
@@ -613,15 +675,89 @@ class ConstraintRunner:
         pin, side = self.held(case)
         idle = case.deck_file == FLOP_IDLE_TEMPLATE
         key = (case.deck_file, pin, tuple(sorted(side.items())), case.first,
-               case.q_before if idle else None)
+               case.q_before if idle else None,
+               self._held_key(case) if case.held is not None else None)
         if key not in self._circuits:
-            extra = {"nodeset": self.nodeset(case.q_before)} if idle else {}
+            extra = {}
+            if idle:
+                extra["nodeset"] = (self.nodeset(case.q_before) if case.held is None else
+                                    ic_lines(self.held_state(case)))
             self._circuits[key] = Circuit.render(case.deck_file, self.ctx.fields(
                 data=pin,
                 side_sources=self.ctx.side_sources(side, {} if idle else dict(case.first)),
                 sclk0=num(TFAST),
                 sdat0=num(TFAST), cl=num(self.load), t2=num(T1 + 1e-9), **extra))
         return self._circuits[key]
+
+    def clocked_twin(self, case: ConstraintCase) -> ConstraintCase:
+        return replace(case, history="clocked")
+
+    def held_state(self, case: ConstraintCase) -> dict[str, float]:
+        """Every node of the cell at the end of a held history's carry (volts)."""
+        self.prepare_held([case])
+        return self._held[self._held_key(case)]
+
+    def _held_key(self, case: ConstraintCase) -> tuple:
+        pin, side = self.held(case)
+        return (pin, tuple(sorted(side.items())), case.first, case.levels, case.held)
+
+    def prepare_held(self, cases: list[ConstraintCase]) -> None:
+        """Carry the clocked state forward for every held case not carried yet: the
+        clocked decks to HELD_FROM in one batch, then the carries in another."""
+        if not hasattr(self, "_held"):
+            self._held: dict[tuple, dict[str, float]] = {}
+            self._start: dict[tuple, dict[str, float]] = {}
+        todo = {}
+        for c in cases:
+            if c.held is not None and self._held_key(c) not in self._held:
+                todo.setdefault(self._held_key(c), c)
+        if not todo:
+            return
+        starts = {}
+        for key, c in todo.items():
+            starts.setdefault(key[:4], c)
+        need = {k: c for k, c in starts.items() if k not in self._start}
+        if need:
+            jobs, order = [], list(need)
+            for k in order:
+                twin = self.clocked_twin(need[k])
+                jobs.append(Job(self.circuit_for(twin), [self._carry_start(twin)],
+                                self.ctx.corner.process))
+            where = [[need[k].where] for k in order]
+            for k, [v] in zip(order, simulate(self.ctx, jobs, where), strict=True):
+                self._start[k] = cell_nodes(v, need[k], "the clocked deck's start",
+                                            self.ctx.vdd, self.ctx.cell.output)
+        jobs, order = [], list(todo)
+        for key in order:
+            c = todo[key]
+            text = ic_lines(self._start[key[:4]]) + "\n" + HELD_OPTIONS
+            circuit = self._carry_circuit(c, text)
+            jobs.append(Job(circuit, [self._carry(c)], self.ctx.corner.process))
+        where = [[todo[k].where] for k in order]
+        for key, [v] in zip(order, simulate(self.ctx, jobs, where), strict=True):
+            self._held[key] = cell_nodes(v, todo[key], f"the carry of {todo[key].history}",
+                                         self.ctx.vdd, self.ctx.cell.output)
+
+    def _carry_start(self, twin: ConstraintCase) -> Analysis:
+        """The clocked deck up to HELD_FROM, its edges far beyond, every vector written."""
+        dinit, dbefore, dafter = twin.levels
+        params = {"sclk": TFAST, "sdat": TFAST, "t2": 1.0, "td": 1.0, "dinit": dinit,
+                  "dbefore": dbefore, "dafter": dafter}
+        return Analysis.make(params, HELD_FROM, TMAX, ())
+
+    def _carry_circuit(self, case: ConstraintCase, ic: str) -> Circuit:
+        pin, side = self.held(case)
+        return Circuit.render(FLOP_IDLE_TEMPLATE, self.ctx.fields(
+            data=pin, side_sources=self.ctx.side_sources(side, {}), sclk0=num(TFAST),
+            sdat0=num(TFAST), cl=num(self.load), t2=num(1.0), nodeset=ic))
+
+    def _carry(self, case: ConstraintCase) -> Analysis:
+        """The held time at a coarse step, pins at their levels before the measured
+        edge, which lies far beyond."""
+        _, dbefore, dafter = case.levels
+        params = {"sclk": TFAST, "sdat": TFAST, "t2": 1.0, "td": 1.0,
+                  "dbefore": dbefore, "dafter": dafter}
+        return Analysis.make(params, case.held, case.held / HELD_STEPS, ())
 
     def nodeset(self, q: int) -> str:
         """The .nodeset line that stores Q = q at the DC point, through the cell's
@@ -647,7 +783,8 @@ class ConstraintRunner:
         if case.template == ASYNC_TEMPLATE:
             params["pulse"] = HISTORIES[case.history]
         if case.deck_file == FLOP_IDLE_TEMPLATE:
-            # from the DC point the data pin stands at its level before its one edge
+            # from the DC point (or the carried state) the data pin stands at its level
+            # before its one edge
             del params["dinit"]
         if case.latch:
             # the latch holds D at dinit until its one edge: no level before it
@@ -668,7 +805,8 @@ class ConstraintRunner:
         try:
             before = outcome.settled_level(t, q, ctx.vdd, start, pin)
             if before != case.q_before:
-                how = ("the DC point with the state node set did not store"
+                how = ("the carried state did not keep" if case.held is not None else
+                       "the DC point with the state node set did not store"
                        if case.deck_file == FLOP_IDLE_TEMPLATE else
                        "the state-setting edge did not leave it at")
                 raise MeasurementError(f"{pin} is {before} before the measured edge; "
@@ -828,7 +966,7 @@ def history_summary(con, searches: list) -> list[str]:
         found = [s for (t, _, _), s in searches if t == table and isinstance(s, Worst)]
         if not found:
             continue
-        wins = {h: sum(s.history == h for s in found) for h in con.histories}
+        wins = {h: sum(s.history == h for s in found) for h in found[0].searches}
         spread = max(abs(s.searches[a].value() - s.searches[b].value())
                      for s in found for a in s.searches for b in s.searches) * 1e12
         lines.append(f"{con.pin} {con.timing_type} {table} histories: the larger value "
@@ -880,6 +1018,14 @@ def flop_case(cell: Cell, con, table: str) -> tuple[dict[str, int], int, int, in
     return first, dinit, q_before, q_after
 
 
+def expand_histories(histories: list[str]) -> list[str]:
+    """A description's histories with "held" as one held history a decade."""
+    out = []
+    for h in histories:
+        out += [held_name(t) for t in HELD_DECADES] if h == "held" else [h]
+    return out
+
+
 def constraint_entry(ctx: Context, con, table: str, sc: float, sd: float,
                      arc_note: str = "", doubled: str | None = None) -> Entry:
     """The search of one constraint table at (related-pin transition sc, constrained-pin
@@ -909,7 +1055,7 @@ def constraint_entry(ctx: Context, con, table: str, sc: float, sd: float,
                                              history_note(template, h)), point),
                             con.pin, tuple(sorted(side.items())), con.criteria[table], h,
                             deck=deck, **logic_case)
-             for h in con.histories]
+             for h in expand_histories(con.histories)]
     name = (f"{ctx.cell.name} {constraint_key(con)} {table}{arc_note} at "
             f"{ctx.corner.name}, {con.related_pin} transition {sc:g}, "
             f"{con.pin} transition {sd:g}")
@@ -934,6 +1080,7 @@ def run_searches(ctx: Context, runner: "ConstraintRunner", entries: dict, waves:
     if sorted(map(repr, keys)) != sorted(map(repr, entries)):
         raise ValueError("the waves must hold every entry once")
     runs = [(k, case) for k in keys for case in entries[k].cases]
+    runner.prepare_held([case for _, case in runs])
     nominals = runner.nominal([case for _, case in runs], [entries[k].name for k, _ in runs])
     nominal = {(k, case.history): n for (k, case), n in zip(runs, nominals, strict=True)}
     done: dict = {}

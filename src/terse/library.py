@@ -191,22 +191,30 @@ def deck_timing_line(corner: str) -> str:
                "some values by more than the bracket (terse deck-timing)."))
 
 
+HISTORY_WORDS = {
+    "clocked": "clocked (a CLK pulse stores the state before the measured edge)",
+    "held": "held (that state carried forward 10 ns to 1 ms, a decade at a time)",
+    "idle": "idle (from the DC point, the state held by a .nodeset of the slave's "
+            "storage node)",
+}
+
+
 def flop_history_lines(names: list[str]) -> list[str]:
-    """The header line naming the cells whose setup and hold keep two histories; none
-    where every flop keeps the clocked history alone."""
+    """The header lines naming the cells whose setup and hold keep more than the clocked
+    history, one line a list of histories; none where every flop keeps the clocked
+    history alone."""
     from terse import cells as descriptions
-    both = []
+    by_list: dict[tuple[str, ...], list[str]] = {}
     for name in names:
         c = descriptions.load(name)
-        if any(con.timing_type in descriptions.FLOP_EDGES and "idle" in con.histories
-               for con in c.constraints):
-            both.append(name)
-    if not both:
-        return []
-    return [f"Setup and hold of {', '.join(both)} keep, entry by entry, the larger value "
-            "of two histories: clocked (a CLK pulse stores the state before the measured "
-            "edge) and idle (from the DC point, the state held by a .nodeset of the "
-            "slave's storage node)."]
+        lists = {tuple(con.histories) for con in c.constraints
+                 if con.timing_type in descriptions.FLOP_EDGES}
+        for hs in sorted(lists):
+            if hs != ("clocked",):
+                by_list.setdefault(hs, []).append(name)
+    return [f"Setup and hold of {', '.join(cells)} keep, entry by entry, the largest value "
+            f"of {len(hs)} histories: " + ", ".join(HISTORY_WORDS[h] for h in hs) + "."
+            for hs, cells in sorted(by_list.items())]
 
 
 def header_comment(corner: kit.Corner, run_id: str, constraint_load: float,

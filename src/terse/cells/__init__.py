@@ -41,8 +41,9 @@ class Constraint:
     when: str | None = None
     side: dict[str, int] = field(default_factory=dict)   # held pins, over the cell's side
     # how the cell came into the case: "clocked" (a CLK pulse stored its state a lead
-    # before the measured edge; in reset, for an asynchronous pin) or "idle" (from the
-    # DC point); each is searched and the entry keeps the larger value
+    # before the measured edge; in reset, for an asynchronous pin), "idle" (from the
+    # DC point) or "held" (the clocked state carried forward a decade of time at a
+    # time, a flop's setup and hold); each is searched and the entry keeps the largest
     histories: list[str] = field(default_factory=lambda: ["clocked"])
     sdf_cond: str | None = None
     # levels of pins at the state-setting edge where they differ from the measured
@@ -130,10 +131,12 @@ def from_text(text: str, path: Path | str = "<description>") -> Cell:
                 raise CellError(f"{path}: {c['pin']} {c['timing_type']} {k}: unknown "
                                 f"criterion {v!r}")
         histories = list(c.get("histories", ["clocked"]))
-        if not histories or set(histories) - {"clocked", "idle"} or \
-                len(set(histories)) != len(histories):
+        if not histories or set(histories) - {"clocked", "held", "idle"} or \
+                len(set(histories)) != len(histories) or \
+                ("held" in histories and c.get("timing_type") not in FLOP_EDGES):
             raise CellError(f"{path}: constraint {c.get('pin')} {c.get('timing_type')}: "
-                            f"histories {histories} are not a list of clocked and idle")
+                            f"histories {histories} are not a list of clocked and idle "
+                            "(and held, for a flop's setup and hold)")
         if ("when" in c) != ("sdf_cond" in c):
             raise CellError(f"{path}: constraint {c.get('pin')} {c.get('timing_type')}: a "
                             "when needs its sdf_cond, and an sdf_cond its when")

@@ -25,6 +25,7 @@ LIMIT_PS = round(BRACKET_END * 1e12, 9)
 HEAD = ("| cell | table | index_1 (ns) | index_2 (ns) | value (ps) | lead x2 (ps) "
         "| margin x2 (ps) | settle x2 (ps) | holds |")
 TIMES_HEAD = "| deck template | lead (ns) | margin (ns) | settle (ns) |"
+HISTORY_LISTS = ("clocked", "clocked, idle", "clocked, held, idle")
 IDLE_HEAD = ("| cell | table | index_1 (ns) | index_2 (ns) | value (ps) | idle start (ps) "
              "| idle less value (ps) | histories | holds |")
 
@@ -87,6 +88,50 @@ class IdleRow:
         return self.excess_ps <= LIMIT_PS
 
 
+def held_names() -> list[str]:
+    from terse import characterize as ch
+    return [ch.held_name(t) for t in ch.HELD_DECADES]
+
+
+HELD_HEAD = ("| cell | table | index_1 (ns) | index_2 (ns) | value (ps) | "
+             + " | ".join(f"{n} (ps)" for n in held_names())
+             + " | idle start (ps) | histories | holds |")
+
+
+@dataclass
+class HeldRow:
+    """A flop's setup or hold at a checked point: the entry's value, the value of each
+    held history (the clocked state carried forward a decade of time at a time) and the
+    idle start's."""
+
+    cell: str
+    table: str
+    index_1: float
+    index_2: float
+    value_ps: float
+    held_ps: dict[str, float]    # held history -> value
+    idle_ps: float
+    histories: str               # as the description lists them, e.g. "clocked, idle"
+
+    @property
+    def excess_ps(self) -> float:
+        """The largest held value less the entry's value, as the report rounds them."""
+        return round(max(round(v, 3) for v in self.held_ps.values())
+                     - round(self.value_ps, 3), 6)
+
+    @property
+    def tail_ps(self) -> float:
+        """The last held value less the idle start: how far the carry is from the DC
+        point after the longest held time."""
+        last = self.held_ps[held_names()[-1]]
+        return round(round(last, 3) - round(self.idle_ps, 3), 6)
+
+    @property
+    def holds(self) -> bool:
+        kept = "held" in self.histories.split(", ")
+        return (kept or self.excess_ps <= LIMIT_PS) and abs(self.tail_ps) <= LIMIT_PS
+
+
 def idle_points(cell) -> list[tuple[object, str, int, int]]:
     """The checked points of a flop's setup and hold tables (the flop deck's)."""
     from terse.cells import FLOP_EDGES
@@ -97,8 +142,9 @@ def idle_points(cell) -> list[tuple[object, str, int, int]]:
 
 # ---------------------------------------------------------------- the run
 
-def run_cell(ctx, progress=None) -> tuple[list[Row], list[IdleRow], int]:
-    """Rows and idle-start rows of one cell and the transients behind them."""
+def run_cell(ctx, progress=None) -> tuple[list[Row], list[IdleRow], list[HeldRow], int]:
+    """Rows, idle-start rows and held rows of one cell and the transients behind
+    them."""
     import dataclasses
     from terse import characterize as ch
     from terse.cells import table_key
@@ -142,8 +188,29 @@ def run_cell(ctx, progress=None) -> tuple[list[Row], list[IdleRow], int]:
         idle = own[key] if key in own else s.searches["idle"]
         idle_rows.append(IdleRow(cell.name, key[0], xs[i], ys[j], s.value() * 1e12,
                                  idle.value() * 1e12, ", ".join(con.histories)))
-    spent = sum(ch.transients(s) for s in [*base, *found, *own.values()])
-    return rows, idle_rows, spent
+    # the held histories of every flop setup and hold, the same way
+    held_asked, held_keys = [], []
+    for con, table, i, j in idle_points(cell):
+        xs, ys = cell.table_index(con, table)
+        key = (table_key(con, table), xs[i], ys[j])
+        if "held" not in con.histories:
+            held_asked.append((dataclasses.replace(con, histories=["held"]), table, xs[i],
+                               ys[j], at[key][1].value()))
+            held_keys.append(key)
+    held_own = dict(zip(held_keys, ch.search_points(ctx, held_asked,
+                                                    " (deck timing, held)", progress),
+                        strict=True))
+    held_rows = []
+    for row in idle_rows:
+        key = (row.table, row.index_1, row.index_2)
+        hist = held_own[key] if key in held_own else at[key][1]
+        held_rows.append(HeldRow(cell.name, row.table, row.index_1, row.index_2,
+                                 row.value_ps, {n: hist.searches[n].value() * 1e12
+                                                for n in held_names()},
+                                 row.idle_ps, row.histories))
+    spent = sum(ch.transients(s) for s in [*base, *found, *own.values(),
+                                           *held_own.values()])
+    return rows, idle_rows, held_rows, spent
 
 
 def times_table(corner: str) -> list[str]:
@@ -159,7 +226,7 @@ def times_table(corner: str) -> list[str]:
 
 def render(rid: str, corner: str, flavour: str, rows: list[Row], spent: int,
            cpu_s: float, stopped: list[tuple[str, str]] = (),
-           idle_rows: list[IdleRow] = ()) -> str:
+           idle_rows: list[IdleRow] = (), held_rows: list[HeldRow] = ()) -> str:
     bad = [r for r in rows if not r.holds]
     lines = [FIRST_LINE, "", f"# Constraint deck timing at {corner}", "",
              f"Run `{rid}` of `terse deck-timing` searched every constraint table of "
@@ -213,6 +280,33 @@ def render(rid: str, corner: str, flavour: str, rows: list[Row], spent: int,
         said.append(f"{bad_idle} point(s) miss the rule." if bad_idle
                     else "Every point holds the rule.")
         lines += ["", " ".join(said)]
+    if held_rows:
+        lines += ["", "## Held in the state", "",
+                  "A flop's setup and hold are also searched with the clocked deck's state "
+                  "carried forward in time: every node of the clocked deck 1 ns after its "
+                  "start set by .ic in a transient of the held time at a coarse step, and "
+                  "every node at that one's end set by .ic in the idle deck, which makes the "
+                  "measured edges (design review, R38).  Where the cell does not keep the "
+                  "held histories, the rule holds where none is larger than the value by "
+                  f"more than {LIMIT_PS:g} ps; for every cell, the longest held time must "
+                  f"give the idle start within {LIMIT_PS:g} ps, so that longer ones add "
+                  "nothing.", "", HELD_HEAD,
+                  "|---|---|---:|---:|---:|" + "---:|" * (len(held_names()) + 1) + "---|---|"]
+        for r in held_rows:
+            lines.append(f"| {r.cell} | {r.table} | {r.index_1:g} | {r.index_2:g} | "
+                         f"{r.value_ps:.3f} | "
+                         + " | ".join(f"{r.held_ps[n]:.3f}" for n in held_names())
+                         + f" | {r.idle_ps:.3f} | {r.histories} | "
+                         f"{'yes' if r.holds else 'no'} |")
+        w = max(held_rows, key=lambda r: r.excess_ps)
+        t = max(held_rows, key=lambda r: abs(r.tail_ps))
+        bad = sum(not r.holds for r in held_rows)
+        lines += ["", f"{len(held_rows)} points.  The largest held value exceeds the value "
+                  f"by at most {w.excess_ps:+.3f} ps ({w.cell} {w.table} at ({w.index_1:g}, "
+                  f"{w.index_2:g}), histories {w.histories}); the longest held time is at "
+                  f"most {t.tail_ps:+.3f} ps from the idle start ({t.cell} {t.table} at "
+                  f"({t.index_1:g}, {t.index_2:g})).  "
+                  + (f"{bad} point(s) miss the rule." if bad else "Every point holds the rule.")]
     for name, why in stopped:
         lines += ["", f"The searches of {name} stopped, so it has no rows: {why}"]
     return "\n".join(lines) + "\n"
@@ -223,9 +317,9 @@ def render(rid: str, corner: str, flavour: str, rows: list[Row], spent: int,
 _NUMBER = r"[+-]?\d+(?:\.\d+)?(?:e[+-]?\d+)?"
 
 
-def read(path) -> tuple[str, str, list[str], list[Row], list[IdleRow]]:
-    """(run id, corner, deck-timing table lines, rows, idle-start rows) of a report;
-    garbled text fails."""
+def read(path) -> tuple[str, str, list[str], list[Row], list[IdleRow], list[HeldRow]]:
+    """(run id, corner, deck-timing table lines, rows, idle-start rows, held rows) of a
+    report; garbled text fails."""
     path = Path(path)
     if not path.is_file():
         raise DeckTimingError(f"{path}: no such report")
@@ -233,7 +327,7 @@ def read(path) -> tuple[str, str, list[str], list[Row], list[IdleRow]]:
     if not text or text[0] != FIRST_LINE:
         raise DeckTimingError(f"{path}: the first line is not {FIRST_LINE!r}")
     rid = corner = None
-    times, rows, idle_rows = [], [], []
+    times, rows, idle_rows, held_rows = [], [], [], []
     section = None
     for n, line in enumerate(text, 1):
         m = re.search(r"Run `([^`]+)` of `terse deck-timing`", line)
@@ -252,20 +346,37 @@ def read(path) -> tuple[str, str, list[str], list[Row], list[IdleRow]]:
         if line == IDLE_HEAD:
             section = "idle"
             continue
+        if line == HELD_HEAD:
+            section = "held"
+            continue
         if not line.startswith("|"):
             section = None if not line.strip() else section
             continue
         if section == "times":
             times.append(line)
             continue
-        if section not in ("rows", "idle") or line.startswith("|---"):
+        if section not in ("rows", "idle", "held") or line.startswith("|---"):
             if section is None:
                 raise DeckTimingError(f"{path}:{n}: a table row outside a table: {line!r}")
             continue
         cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if section == "held":
+            k = len(held_names())
+            if len(cells) != 8 + k or cells[-1] not in ("yes", "no") or \
+                    cells[-2] not in HISTORY_LISTS or \
+                    not all(re.fullmatch(_NUMBER, c) for c in cells[2:5 + k + 1]):
+                raise DeckTimingError(f"{path}:{n}: not a held row: {line!r}")
+            row = HeldRow(cells[0], cells[1], float(cells[2]), float(cells[3]),
+                          float(cells[4]), dict(zip(held_names(), map(float, cells[5:5 + k]))),
+                          float(cells[5 + k]), cells[-2])
+            if row.holds != (cells[-1] == "yes"):
+                raise DeckTimingError(f"{path}:{n}: says {cells[-1]!r} where its values "
+                                      f"{'hold' if row.holds else 'miss'} the rule: {line!r}")
+            held_rows.append(row)
+            continue
         if section == "idle":
             if len(cells) != 9 or cells[8] not in ("yes", "no") or \
-                    cells[7] not in ("clocked", "clocked, idle") or \
+                    cells[7] not in HISTORY_LISTS or \
                     not all(re.fullmatch(_NUMBER, c) for c in cells[2:7]):
                 raise DeckTimingError(f"{path}:{n}: not an idle-start row: {line!r}")
             row = IdleRow(cells[0], cells[1], float(cells[2]), float(cells[3]),
@@ -289,7 +400,7 @@ def read(path) -> tuple[str, str, list[str], list[Row], list[IdleRow]]:
         raise DeckTimingError(f"{path}: the report names no run or no corner")
     if not rows:
         raise DeckTimingError(f"{path}: the report holds no rows")
-    return rid, corner, times, rows, idle_rows
+    return rid, corner, times, rows, idle_rows, held_rows
 
 
 def check(path, cells, corner: str) -> list[str]:
@@ -297,7 +408,7 @@ def check(path, cells, corner: str) -> list[str]:
     table of `cells` (Cell descriptions) with the product's deck timing; empty if it
     does.  A report that cannot be read fails with DeckTimingError."""
     from terse.cells import table_key
-    rid, at, times, rows, idle_rows = read(path)
+    rid, at, times, rows, idle_rows, held_rows = read(path)
     problems = []
     if at != corner:
         problems.append(f"{path}: run {rid} was made at {at}, not {corner}")
@@ -352,6 +463,43 @@ def check(path, cells, corner: str) -> list[str]:
                 problems.append(f"{path}: {where}: the idle start gives {r.excess_ps:+.3f} "
                                 f"ps more than the value of the clocked history, over "
                                 f"{LIMIT_PS:g} ps")
+    held = {}
+    for r in held_rows:
+        key = (r.cell, r.table, r.index_1, r.index_2)
+        if key in held:
+            problems.append(f"{path}: the held row of {r.cell} {r.table} at "
+                            f"({r.index_1:g}, {r.index_2:g}) stands twice")
+        held[key] = r
+    for cell in cells:
+        for con, table, i, j in idle_points(cell):
+            xs, ys = cell.table_index(con, table)
+            key = (cell.name, table_key(con, table), xs[i], ys[j])
+            where = f"{cell.name} {key[1]} at ({xs[i]:g}, {ys[j]:g})"
+            r = held.get(key)
+            if r is None:
+                problems.append(f"{path}: no held row for {where}")
+                continue
+            if r.histories != ", ".join(con.histories):
+                problems.append(f"{path}: {where} was held with the histories "
+                                f"{r.histories}, the description lists "
+                                f"{', '.join(con.histories)}")
+            if key in seen and r.value_ps != seen[key].value_ps:
+                problems.append(f"{path}: {where}: the held table gives the value "
+                                f"{r.value_ps:.3f} ps, the doubling table "
+                                f"{seen[key].value_ps:.3f} ps")
+            if key in idle and r.idle_ps != idle[key].idle_ps:
+                problems.append(f"{path}: {where}: the held table gives the idle start "
+                                f"{r.idle_ps:.3f} ps, the idle-start table "
+                                f"{idle[key].idle_ps:.3f} ps")
+            kept = "held" in r.histories.split(", ")
+            if not kept and r.excess_ps > LIMIT_PS:
+                at = max(r.held_ps, key=r.held_ps.get)
+                problems.append(f"{path}: {where}: {at} gives {r.excess_ps:+.3f} ps more "
+                                f"than the value of the histories kept, over {LIMIT_PS:g} ps")
+            if abs(r.tail_ps) > LIMIT_PS:
+                problems.append(f"{path}: {where}: the longest held time is "
+                                f"{r.tail_ps:+.3f} ps from the idle start, over "
+                                f"{LIMIT_PS:g} ps")
     return problems
 
 
@@ -383,19 +531,20 @@ def cmd_deck_timing(a) -> int:
         try:
             return run_cell(ch.Context(d, corner, header, runner, flavour))
         except (ch.CharacterizationError, ch.MeasurementError) as e:
-            return e, [], 0
+            return e, [], [], 0
 
     # the cells share the runner's workers, so their rounds fill each other's gaps
     with ThreadPoolExecutor(max_workers=len(descs)) as ex:
         done = list(ex.map(one, descs))
     ok = [x for x in done if not isinstance(x[0], Exception)]
-    rows = [r for found, _, _ in ok for r in found]
-    idle_rows = [r for _, found, _ in ok for r in found]
+    rows = [r for found, *_ in ok for r in found]
+    idle_rows = [r for _, found, _, _ in ok for r in found]
+    held_rows = [r for _, _, found, _ in ok for r in found]
     stopped = [(d.name, " ".join(str(x[0]).split())) for d, x in zip(descs, done)
                if isinstance(x[0], Exception)]
     spent = sum(x[-1] for x in done)
     text = render(rid, corner.name, flavour, rows, spent, ch._child_cpu() - cpu0, stopped,
-                  idle_rows)
+                  idle_rows, held_rows)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     for r in rows:
@@ -409,7 +558,13 @@ def cmd_deck_timing(a) -> int:
     for name, why in stopped:
         print(f"terse deck-timing: {name}: the searches stopped: {why}", file=sys.stderr)
     print(f"wrote {path} (wall {time.time() - t0:.0f} s)")
-    return 0 if rows and not stopped and all(r.holds for r in [*rows, *idle_rows]) else 1
+    for r in held_rows:
+        print(f"{r.cell} {r.table} ({r.index_1:g}, {r.index_2:g}) held "
+              + ", ".join(f"{n[5:]} {v:.3f}" for n, v in r.held_ps.items())
+              + f" ps; largest {r.excess_ps:+.3f} over the value, last {r.tail_ps:+.3f} "
+              f"from the idle start ({r.histories})" + ("" if r.holds else "  MISSES"))
+    return 0 if rows and not stopped and \
+        all(r.holds for r in [*rows, *idle_rows, *held_rows]) else 1
 
 
 def add_deck_timing_parser(sub) -> None:

@@ -117,7 +117,7 @@ report back against the cells of the tt library and the timing the decks use.
 A slower corner needs longer times, so a corner without a report of its own takes the
 times checked at tt_n40C_1v40.  At tt every point of the library's cells holds the rule,
 and the largest move is +0.209 ps, dfxtp_1's setup of rising D at the first point with
-the lead doubled (run `20261221T201253Z-6f170f92`, whose clocked searches of those cells
+the lead doubled (run `20261221T220117Z-6f170f92`, whose clocked searches of those cells
 are read back from the cache of run `20261221T092706Z-dc18962c`).  The latch starts from the DC point, and the asynchronous
 deck's pulse in reset ends 0.5 ns before its lead starts, so at tt both keep the 0.3 ns
 lead they were built with.
@@ -144,21 +144,36 @@ idle start is up to 9.40 ps larger than the clocked value (falling DE's setup un
 `"D&!Q"` at (1.5, 1.5) ns), so edfxtp_1 lists both.  `terse deck-timing` searches the
 idle start at the checked points of every flop and writes them in the report's "Idle
 start" table; a flop that keeps the clocked history alone holds the rule where its idle
-start is not larger by more than 0.25 ps.  In run `20261221T201253Z-6f170f92` the idle
+start is not larger by more than 0.25 ps.  In run `20261221T220117Z-6f170f92` the idle
 start of dfxtp_1 and dfrtp_4 is smaller at all 16 of their points, and edfxtp_1's value
 is the idle start at 8 of its 24.
 
+A value can also move with the time a flop has held its state, between the lead and
+idle.  `terse deck-timing` therefore also searches each flop's setup and hold at its
+checked points under held histories: the clocked deck's state 1 ns after its start is
+carried forward 10 ns, 100 ns, 1 µs, 10 µs, 100 µs and 1 ms by `.ic` through a
+transient at a coarse step, and the idle deck makes the measured edges from the state
+at its end (the report's "Held in the state" table).  The carry runs at reltol 1e-5 and
+chgtol 1e-18: at ngspice's defaults a 35 ps step left a floating node of edfxtp_1 42 mV
+from a 1 ps carry over 7 ns.  A cell that does not keep the held histories holds the
+rule where none is larger than its value by more than 0.25 ps, and the 1 ms carry must
+give the idle start within 0.25 ps.  In run `20261221T220117Z-6f170f92` D's holds in
+all three flops fall with the time held towards the idle start, so for them the clocked
+value is the largest.  Four points of the library's cells miss (listed as
+`terse:miss:deck_timing_held_tt_025C_1v80`): dfxtp_1's setup of rising D at the first
+point is 92.962 ps held 10 ns against 92.611 ps clocked, and three of dfrtp_4's values
+are still falling at 1 ms, up to 3.32 ps above the idle start.
+
 The enable flop edfxtp_1, described but not yet in the library, still misses the rule
-at tt: 9 of its 24 points move by more than 0.25 ps with the lead doubled, all where the
-clocked history is the larger (run `20261221T201253Z-6f170f92`).  Seven are holds whose
-value falls with a longer lead, by up to 1.44 ps, so the value searched is the larger
-one.  The other two are the setup of rising DE under `"!D&Q"`, whose clocked value keeps
-rising with the lead (+0.408 ps at the first point) while its idle start is 5.5 ps
-lower.  With a 64 ns lead the product's search gives it 1.56 ps more than with 1 ns.
-How to cover every time in the state between the lead and the idle start at a cost a
-table can bear is open: carrying the clocked state forward by `.ic` through a
-coarse-step transient was tried, and its step moves the value (`terse:review:R38` in
-`signoff/pending`).  edfxtp_1's tables wait for it.
+at tt (run `20261221T220117Z-6f170f92`).  9 of its 24 points move by more than 0.25 ps
+with the lead doubled, all where the clocked history is the larger.  Seven are holds
+of D and of falling DE, whose value falls with the time in the state, so the value
+searched is the larger one, but it still moves with the lead.  The other two are the setup of rising DE under
+`"!D&Q"`, whose value rises with the time held, to 366.72 ps after 1 µs against 364.72
+ps clocked, and comes back to the idle start's 359.21 ps by 1 ms.  Four points have a
+held value over the kept one, by up to 2.40 ps.  Nothing yet bounds the value between
+the decades, and edfxtp_1 does not keep the held histories yet (`terse:review:R38` in
+`signoff/pending`).  Its tables wait for both.
 
 ## Grids between points
 
