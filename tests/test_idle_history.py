@@ -124,6 +124,17 @@ def test_a_state_node_of_the_wrong_level_fails_on_q(q_high, stores):
 
 # ---- a second simulation of a reported idle start
 
+def _idle_sources(text, d_volts):
+    """A clocked deck's text with the state-setting pulse and the early moves taken out:
+    CLK low until the measured edge, DE at its level before its one edge, D held."""
+    text = re.sub(r"VCLK CLK 0 pwl\(.*\n\+.*\n", "VCLK CLK 0 pwl(0 0 {t2} 0 {t2+sclk} {vdd})\n",
+                  text)
+    text = re.sub(r"VDE DE 0 pwl\(.*\n\+.*\n",
+                  "VDE DE 0 pwl(0 {dbefore*vdd} {td-sdat/2} {dbefore*vdd} {td+sdat/2} "
+                  "{dafter*vdd})\n", text)
+    return re.sub(r"VD D 0 pwl\(.*\n", f"VD D 0 {d_volts:g}\n", text)
+
+
 def _second_deck(ctx, case_clocked, offset, raw):
     """The idle start written from the clocked deck's text, apart from the product's idle
     template: the CLK pulse, the held pins' first levels and the data pin's first level
@@ -131,13 +142,7 @@ def _second_deck(ctx, case_clocked, offset, raw):
     runner = ch.constraint_runner(ctx)
     text = runner.circuit_for(case_clocked).deck([runner.analysis(case_clocked, offset)],
                                                  [raw])
-    _, dbefore, _ = case_clocked.levels
-    text = re.sub(r"VCLK CLK 0 pwl\(.*\n\+.*\n", "VCLK CLK 0 pwl(0 0 {t2} 0 {t2+sclk} {vdd})\n",
-                  text)
-    text = re.sub(r"VDE DE 0 pwl\(.*\n\+.*\n",
-                  "VDE DE 0 pwl(0 {dbefore*vdd} {td-sdat/2} {dbefore*vdd} {td+sdat/2} "
-                  "{dafter*vdd})\n", text)
-    text = re.sub(r"VD D 0 pwl\(.*\n", "VD D 0 1.8\n", text)
+    text = _idle_sources(text, 1.8)
     node = 1.8 * (1 - case_clocked.q_before)
     return text.replace(".options", f".nodeset v(xdut.a_1591_413)={node:g}\n.options", 1)
 
@@ -285,12 +290,7 @@ def _carried_deck(ctx, clocked, held, offset, tmp_path, tag):
                    quiet.replace(".options", start + "\n.options", 1))
     carry = re.sub(r"write (\S+) .*", r"write \1", carry)
     end = nodes(run(carry, "b"))
-    last = re.sub(r"VCLK CLK 0 pwl\(.*\n\+.*\n", "VCLK CLK 0 pwl(0 0 {t2} 0 {t2+sclk} {vdd})\n",
-                  base)
-    last = re.sub(r"VDE DE 0 pwl\(.*\n\+.*\n",
-                  "VDE DE 0 pwl(0 {dbefore*vdd} {td-sdat/2} {dbefore*vdd} {td+sdat/2} "
-                  "{dafter*vdd})\n", last)
-    last = re.sub(r"VD D 0 pwl\(.*\n", "VD D 0 0\n", last)
+    last = _idle_sources(base, 0)
     return run(last.replace(".options", end + "\n.options", 1), "c")
 
 

@@ -660,6 +660,8 @@ class ConstraintRunner:
         self.ctx = ctx
         self.load = load           # farads on Q
         self._circuits: dict[tuple, Circuit] = {}
+        self._start: dict[tuple, dict[str, float]] = {}    # clocked deck at HELD_FROM
+        self._held: dict[tuple, dict[str, float]] = {}     # end of a held carry
         self.circuit = self.circuit_for(ConstraintCase("setup_rising", "rise_constraint",
                                                        TFAST, TFAST))
 
@@ -689,9 +691,6 @@ class ConstraintRunner:
                 sdat0=num(TFAST), cl=num(self.load), t2=num(T1 + 1e-9), **extra))
         return self._circuits[key]
 
-    def clocked_twin(self, case: ConstraintCase) -> ConstraintCase:
-        return replace(case, history="clocked")
-
     def held_state(self, case: ConstraintCase) -> dict[str, float]:
         """Every node of the cell at the end of a held history's carry (volts)."""
         self.prepare_held([case])
@@ -704,9 +703,6 @@ class ConstraintRunner:
     def prepare_held(self, cases: list[ConstraintCase]) -> None:
         """Carry the clocked state forward for every held case not carried yet: the
         clocked decks to HELD_FROM in one batch, then the carries in another."""
-        if not hasattr(self, "_held"):
-            self._held: dict[tuple, dict[str, float]] = {}
-            self._start: dict[tuple, dict[str, float]] = {}
         todo = {}
         for c in cases:
             if c.held is not None and self._held_key(c) not in self._held:
@@ -720,7 +716,7 @@ class ConstraintRunner:
         if need:
             jobs, order = [], list(need)
             for k in order:
-                twin = self.clocked_twin(need[k])
+                twin = replace(need[k], history="clocked")
                 jobs.append(Job(self.circuit_for(twin), [self._carry_start(twin)],
                                 self.ctx.corner.process))
             where = [[need[k].where] for k in order]
@@ -738,12 +734,17 @@ class ConstraintRunner:
             self._held[key] = cell_nodes(v, todo[key], f"the carry of {todo[key].history}",
                                          self.ctx.vdd, self.ctx.cell.output)
 
+    @staticmethod
+    def _far(case: ConstraintCase) -> dict[str, float]:
+        """A case's levels with the measured edges 1 s away, beyond any carry."""
+        _, dbefore, dafter = case.levels
+        return {"sclk": TFAST, "sdat": TFAST, "t2": 1.0, "td": 1.0, "dbefore": dbefore,
+                "dafter": dafter}
+
     def _carry_start(self, twin: ConstraintCase) -> Analysis:
-        """The clocked deck up to HELD_FROM, its edges far beyond, every vector written."""
-        dinit, dbefore, dafter = twin.levels
-        params = {"sclk": TFAST, "sdat": TFAST, "t2": 1.0, "td": 1.0, "dinit": dinit,
-                  "dbefore": dbefore, "dafter": dafter}
-        return Analysis.make(params, HELD_FROM, TMAX, ())
+        """The clocked deck up to HELD_FROM, every vector written."""
+        return Analysis.make({**self._far(twin), "dinit": twin.levels[0]}, HELD_FROM,
+                             TMAX, ())
 
     def _carry_circuit(self, case: ConstraintCase, ic: str) -> Circuit:
         pin, side = self.held(case)
@@ -754,10 +755,7 @@ class ConstraintRunner:
     def _carry(self, case: ConstraintCase) -> Analysis:
         """The held time at a coarse step, pins at their levels before the measured
         edge, which lies far beyond."""
-        _, dbefore, dafter = case.levels
-        params = {"sclk": TFAST, "sdat": TFAST, "t2": 1.0, "td": 1.0,
-                  "dbefore": dbefore, "dafter": dafter}
-        return Analysis.make(params, case.held, case.held / HELD_STEPS, ())
+        return Analysis.make(self._far(case), case.held, case.held / HELD_STEPS, ())
 
     def nodeset(self, q: int) -> str:
         """The .nodeset line that stores Q = q at the DC point, through the cell's

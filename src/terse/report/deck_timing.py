@@ -142,6 +142,16 @@ def idle_points(cell) -> list[tuple[object, str, int, int]]:
 
 # ---------------------------------------------------------------- the run
 
+def by_history(search, histories: list[str]) -> dict[str, float]:
+    """{history: value in ps} of an entry's searches: a Worst over its histories, or the
+    one Search of an entry with one history."""
+    from terse import characterize as ch
+    if hasattr(search, "searches"):
+        return {h: s.value() * 1e12 for h, s in search.searches.items()}
+    [h] = ch.expand_histories(histories)
+    return {h: search.value() * 1e12}
+
+
 def run_cell(ctx, progress=None) -> tuple[list[Row], list[IdleRow], list[HeldRow], int]:
     """Rows, idle-start rows and held rows of one cell and the transients behind
     them."""
@@ -166,50 +176,31 @@ def run_cell(ctx, progress=None) -> tuple[list[Row], list[IdleRow], list[HeldRow
             moves[name] = (found[k].value() - s.value()) * 1e12
             k += 1
         rows.append(Row(cell.name, table_key(con, table), sc, sd, s.value() * 1e12, moves))
-    # the idle start of every flop setup and hold: the entry's own idle search where the
-    # cell keeps both histories, else one search of its own from the entry's value
-    at = {(table_key(con, table), sc, sd): (con, s) for (con, table, sc, sd, _), s
+    # the idle start and the held histories of every flop setup and hold: the entry's
+    # own searches where the cell keeps them, else searches of their own, in one batch,
+    # started from the entry's value
+    at = {(table_key(con, table), sc, sd): s for (con, table, sc, sd, _), s
           in zip(asked, base, strict=True)}
-    idle_asked, idle_keys = [], []
+    flop = []
     for con, table, i, j in idle_points(cell):
         xs, ys = cell.table_index(con, table)
-        key = (table_key(con, table), xs[i], ys[j])
-        if "idle" not in con.histories:
-            idle_asked.append((dataclasses.replace(con, histories=["idle"]), table, xs[i],
-                               ys[j], at[key][1].value()))
-            idle_keys.append(key)
-    own = dict(zip(idle_keys, ch.search_points(ctx, idle_asked, " (deck timing, idle start)",
-                                               progress), strict=True))
-    idle_rows = []
-    for con, table, i, j in idle_points(cell):
-        xs, ys = cell.table_index(con, table)
-        key = (table_key(con, table), xs[i], ys[j])
-        s = at[key][1]
-        idle = own[key] if key in own else s.searches["idle"]
-        idle_rows.append(IdleRow(cell.name, key[0], xs[i], ys[j], s.value() * 1e12,
-                                 idle.value() * 1e12, ", ".join(con.histories)))
-    # the held histories of every flop setup and hold, the same way
-    held_asked, held_keys = [], []
-    for con, table, i, j in idle_points(cell):
-        xs, ys = cell.table_index(con, table)
-        key = (table_key(con, table), xs[i], ys[j])
-        if "held" not in con.histories:
-            held_asked.append((dataclasses.replace(con, histories=["held"]), table, xs[i],
-                               ys[j], at[key][1].value()))
-            held_keys.append(key)
-    held_own = dict(zip(held_keys, ch.search_points(ctx, held_asked,
-                                                    " (deck timing, held)", progress),
-                        strict=True))
-    held_rows = []
-    for row in idle_rows:
-        key = (row.table, row.index_1, row.index_2)
-        hist = held_own[key] if key in held_own else at[key][1]
-        held_rows.append(HeldRow(cell.name, row.table, row.index_1, row.index_2,
-                                 row.value_ps, {n: hist.searches[n].value() * 1e12
-                                                for n in held_names()},
-                                 row.idle_ps, row.histories))
-    spent = sum(ch.transients(s) for s in [*base, *found, *own.values(),
-                                           *held_own.values()])
+        flop.append((con, table, (table_key(con, table), xs[i], ys[j])))
+    extra = [(dataclasses.replace(con, histories=hs), table, key) for con, table, key in flop
+             if (hs := [h for h in ("held", "idle") if h not in con.histories])]
+    own = dict(zip([key for *_, key in extra], ch.search_points(
+        ctx, [(con, table, key[1], key[2], at[key].value()) for con, table, key in extra],
+        " (deck timing, idle and held)", progress), strict=True))
+    theirs = {key: con.histories for con, _, key in extra}
+    idle_rows, held_rows = [], []
+    for con, table, key in flop:
+        ps = by_history(at[key], con.histories)
+        if key in own:
+            ps.update(by_history(own[key], theirs[key]))
+        kept, value = ", ".join(con.histories), at[key].value() * 1e12
+        idle_rows.append(IdleRow(cell.name, key[0], key[1], key[2], value, ps["idle"], kept))
+        held_rows.append(HeldRow(cell.name, key[0], key[1], key[2], value,
+                                 {n: ps[n] for n in held_names()}, ps["idle"], kept))
+    spent = sum(ch.transients(s) for s in [*base, *found, *own.values()])
     return rows, idle_rows, held_rows, spent
 
 
