@@ -8,8 +8,10 @@ LIB     = terse_sky130_fd_sc_hd_seq__$(CORNER)
 SPEC_CELLS = $(addprefix sky130_fd_sc_hd__,dfxtp_1 dfrtp_4 sdfxtp_1 edfxtp_1 dlxtp_1)
 NETLISTS ?= src/terse/netlists
 
-# The corners whose constraint-deck timing is checked: tt and the slowest we run.
-DECK_TIMING_CORNERS ?= tt_025C_1v80 tt_n40C_1v40
+# The corners whose constraint-deck timing and histories are checked: tt, the slowest
+# anchor and the leakiest, for every described cell.
+DECK_TIMING_CORNERS ?= tt_025C_1v80 tt_n40C_1v40 tt_125C_1v95
+DESCRIBED_CELLS ?= $(addprefix sky130_fd_sc_hd__,dfxtp_1 dfrtp_4 dlxtp_1 edfxtp_1)
 
 .PHONY: venv lib ci-sample deck-timing test test-full bench signoff pending grid grid-refine cliffs print-cells print-ci-cells pushout netlists plain-study
 
@@ -35,12 +37,13 @@ lib: venv
 ci-sample: venv
 	$(TERSE) characterize $(addprefix --cell ,$(CI_CELLS)) --corner $(CORNER) --out build/lib --quiet
 
-# The constraint decks' timing rule at each corner: every constraint table at two points
-# with each free time doubled (reports/deck-timing-CORNER.md).
+# The constraint decks' timing and history rules at each corner: every constraint table
+# at two points (reports/deck-timing-CORNER.md).  Every corner is run, and the target
+# fails after them where a rule misses at any.
 deck-timing: venv
-	for k in $(DECK_TIMING_CORNERS); do \
-	  $(TERSE) deck-timing --corner $$k $(addprefix --cell ,$(CELLS)) || exit 1; \
-	done
+	rc=0; for k in $(DECK_TIMING_CORNERS); do \
+	  $(TERSE) deck-timing --corner $$k $(addprefix --cell ,$(DESCRIBED_CELLS)) || rc=1; \
+	done; exit $$rc
 
 # The extracted subcircuits the libraries are characterised on, as signoff simulates them.
 # CI makes them again into build/netlists/ and signoff's [[rebuilt]] compares.

@@ -12,7 +12,8 @@ corner, the enable and scan flops) found R26 to R30. R31 was found while edfxtp_
 was built, and R32 by a second simulation with its own decks, which took the lead R31
 had set for one cell to every flop. A fifth round (release 2's anchors and the
 deck-timing rule) found R33 to R37. R38 was found when the deck-timing check was run on
-edfxtp_1 at tt_025C_1v80.
+edfxtp_1 at tt_025C_1v80, and a sixth round read the plan's answer to it (the envelope
+over the cell's histories) and found R39 to R43.
 
 For each finding the table below gives the failing case, its severity, the fix and
 what covers it. A finding is covered when the named test or run exists and covers the
@@ -495,12 +496,11 @@ problem.
        those of run ``20261221T092706Z-dc18962c``, read back from its cache);
        ``tests/test_lead.py`` (dfxtp_1's hold rise at 1 and 2 ns within 0.25 ps, and
        0.3 ns refused by the rule); the hold second simulations of dfxtp_1 and dfrtp_4
-       (``test_written_hold_rise_against_twice_the_lead``). Open at tt_n40C_1v40,
-       where 5 of 28 points still miss (run ``20261221T100056Z-7eef119f``):
-       ``terse:miss:deck_timing_tt_n40C_1v40``. Open for edfxtp_1 at tt, where 9 of
-       24 points miss with the lead doubled, the clocked history's value drifting
-       with the time since the state-setting pulse (R38):
-       ``terse:miss:deck_timing_edfxtp_1_tt_025C_1v80``.
+       (``test_written_hold_rise_against_twice_the_lead``). The doubling rule on
+       the lead became R39's rule on two doublings. Open at tt_n40C_1v40, where the
+       old rule missed at 5 of 28 points (run ``20261221T100056Z-7eef119f``) and the
+       report under R39 to R43 is not made yet: ``terse:miss:deck_timing_tt_n40C_1v40``.
+       Open for edfxtp_1 at tt (R39): ``terse:miss:deck_timing_edfxtp_1_tt_025C_1v80``.
    * - R33
      - Anchors at 1.40, 1.60 and 1.95 V only. Every basis passes exactly through the
        three supplies at each temperature, so leave-one-out at the anchors cannot
@@ -571,61 +571,109 @@ problem.
        ps, setup fall 117.76 against 123.19, hold rise -30.45 against -29.98, hold
        fall -19.51 against -16.95).
      - high
-     - A flop's setup and hold are searched under the histories the cell's
-       description lists, as dfrtp_4's recovery and removal are, and each entry keeps
-       the largest value: clocked (the state-setting pulse, then the lead), idle
-       (``constraint_flop_idle.sp``: the DC point with every pin at its level before
-       the measured edge and Q stored by a ``.nodeset`` of the ``state_node`` the
-       description names, nothing moving before the measured edge) and held (the
-       clocked deck's state 1 ns after its start carried forward 10 ns to 1 ms, a
-       decade at a time, by ``.ic`` through a transient at a coarse step and at
-       reltol 1e-5 and chgtol 1e-18, then the idle deck from the state at its end).
-       edfxtp_1 lists clocked and idle. ``terse deck-timing`` searches the idle start
-       and every held history at every checked point of every flop. A flop holds the
-       rule where no history it does not keep gives more than its value by 0.25 ps
-       and where the 1 ms carry gives the idle start within 0.25 ps. Still open: what
-       bounds a value between the decades where it rises with the time held and comes
-       back down.
+     - A flop's setup and hold are written as the envelope, the largest value over
+       the histories their table keeps: clocked (the state-setting pulse, then the
+       lead), held (the clocked state 1 ns after its start carried forward by ``.ic``
+       through a transient at a coarse step, at reltol 1e-5 and chgtol 1e-18, then the
+       idle deck from the state at its end) and idle (``constraint_flop_idle.sp``: the
+       DC point with every pin at its level before the measured edge and Q stored by a
+       ``.nodeset`` of the description's ``state_node``). The lead, gmin and held ages
+       are set by the three rules of the plan's section 5 (R39 to R43).
      - Covered in part. Built: ``tests/test_idle_history.py`` (a missing, garbled or
        unknown state node and one of the wrong level fail; the idle deck has no pulse
        and no early move; held names and times, garbled ones failing; held only on a
-       flop's setup and hold; the carry at its tolerances, nearer the DC point after
-       1 ms than at its start, and a carry of its own at other levels of the same pin;
-       a second simulation of the committed idle start of falling DE's setup under
-       ``"D&!Q"`` on a deck written from the clocked deck's text another way, Q
-       standing 0.5 ps before it and moving 10 % of the supply 0.5 ps after it; a
-       second simulation of the committed held-10 ns value of rising DE's setup under
-       ``"!D&Q"`` on decks written here at the 1 ps step throughout, CLK->Q within 1.05
-       x its nominal 0.5 ps before it and over it 0.5 ps after) and
-       ``tests/test_deck_timing.py`` (an idle start or a held value just past 0.25 ps,
-       the largest held value first or late, a 1 ms carry 0.26 ps from the idle start
-       in both signs, missing, repeated or disagreeing rows, histories other than the
-       description's, garbled lines). In run ``20261221T220117Z-6f170f92`` (its
-       clocked and idle searches read back from the cache of run
-       ``20261221T201253Z-6f170f92``) the idle start of dfxtp_1 and dfrtp_4 is
-       smaller at all 16 checked points, by 0.058 to 21.293 ps, and edfxtp_1's value
-       is the idle start at 8 of its 24 points, by up to 9.40 ps over the clocked
-       history (falling DE's setup under ``"D&!Q"`` at (1.5, 1.5) ns, 548.971 against
-       539.575 ps). D's holds in all three flops and edfxtp_1's holds of falling DE fall
-       with the time held towards the idle start, which all but one reach within 0.25
-       ps by 1 ms (dfrtp_4's hold of falling D at (1.5, 1.5) ns is 0.492 ps above it).
-       Open: ``terse:review:R38``, with the misses in
-       ``terse:miss:deck_timing_held_tt_025C_1v80`` and
-       ``terse:miss:deck_timing_edfxtp_1_tt_025C_1v80``. dfxtp_1's setup of rising D at
-       the first point is 92.962 ps held 10 ns against 92.611 ps clocked, and three
-       of dfrtp_4's values still fall at 1 ms, up to 3.323 ps above the idle start.
-       edfxtp_1's setup of rising DE under ``"!D&Q"`` at the first point is 364.720 ps
-       clocked, 365.840, 366.362, 366.719, 366.659, 364.351 and 359.300 ps held 10 ns
-       to 1 ms, and 359.213 ps idle; the product's search with a 64 ns lead gives
-       366.276 ps, between the held 10 ns and 100 ns values. 9 of edfxtp_1's 24 points
-       still miss with the lead doubled, all where the clocked history is the larger:
-       seven holds, whose value falls with the time in the state (by 0.27 to 1.44 ps a
-       doubling), so the clocked value is the largest of any time held but still moves
-       with the lead, and the setup of rising DE under ``"!D&Q"`` (+0.408 and +0.260
-       ps). The carry's tolerances come from a scan: a 7 ns carry at a 1 ps step and
-       the clocked deck with an 8 ns lead put falling DE's setup under ``"D&!Q"``
-       between 229.3 and 229.5 ps, while the same carry at a 35 ps step and the
-       default tolerances put it above 229.7 ps, and at reltol 1e-5 and chgtol 1e-18
-       its nodes come within 0.03 mV of the 1 ps carry at a 35 ps step and 0.43 mV at
-       350 ps. The lead scans of 2, 4, 8 and 64 ns (``characterize.search_points``),
-       the CLK->Q probe and the step probes are scans, not kept as reports.
+       flop's setup and hold; the carry at its tolerances and nearer the DC point after
+       1 ms than at its start; a carry of its own at other levels of the same pin;
+       second simulations of the committed idle start and held-10 ns value of
+       edfxtp_1 on decks written from the clocked deck's text at the same gmin) and
+       ``tests/test_deck_timing.py`` (the three rules, the join and the reports). In
+       run ``20261222T045935Z-6f170f92`` at tt_025C_1v80 the scan from 10 ns to 1 s
+       reaches the idle start within 0.25 ps at all 40 flop points; the idle start or a
+       held age joins 6 of the 20 flop tables. Open: ``terse:review:R38``, with the
+       misses in ``terse:miss:deck_timing_tt_025C_1v80`` and
+       ``terse:miss:deck_timing_edfxtp_1_tt_025C_1v80``: dfxtp_1's setup of rising D
+       joins held 21.8 ns (92.964 against 92.611 ps at the first point), which the
+       library does not keep yet, and edfxtp_1's tables wait for R39 to R43.
+   * - R39
+     - edfxtp_1 D hold_rising when DE fall_constraint at (1.5, 1.5) ns, tt_025C_1v80,
+       falls 0.56 ps with the lead doubled from 1 ns and 2.1 to 2.8 ps a decade held
+       from 10 ns to 1 ms, so a doubling rule on the value is met only near 1 ms.
+     - high
+     - L is the shortest lead of the doubling sequence at which one doubling moves the
+       clocked value by the same amount as the next, within 0.25 ps; the slow drift
+       past it is the envelope's.
+     - Built: ``terse deck-timing`` searches every table's two points at L/2, L, 2L
+       and 4L and the check refuses a lead whose two moves differ by more than 0.25 ps
+       and a lead at whose half the rule holds at every point of the template
+       (``tests/test_deck_timing.py``: moves differing by 0.24 and 0.26 ps in both
+       signs, L/2 holding everywhere or at all but one point). At tt_025C_1v80 (run
+       ``20261222T045935Z-6f170f92``) the flop deck's 1 ns and the asynchronous
+       deck's 0.3 ns hold and are the shortest for the library's cells. Open:
+       edfxtp_1 needs a lead of its own (three first points move -1.441 / -0.145,
+       +1.286 / +0.214 and -1.254 / -0.162 ps at the two doublings from 1 ns), and the
+       latch deck's 0.3 ns is longer than the rule's 0.15 ns
+       (``terse:miss:deck_timing_edfxtp_1_tt_025C_1v80``,
+       ``terse:miss:deck_timing_tt_025C_1v80``).
+   * - R40
+     - No deck set gmin, so ngspice's 1e-12 S sat across every junction of a floating
+       stack node, of the order of the node's own leakage at tt and more than it at
+       -40 C; rule 3's completeness test compared two values that share it.
+     - high
+     - gmin is set in the idle and carry decks and divided by ten in the check; it
+       moves no idle start or held value by more than 0.25 ps.
+     - Built: the flop's idle and carry decks set gmin (1e-15 S) and the check
+       searches every idle and held value again at a tenth of it
+       (``tests/test_deck_timing.py``: a move of 0.25 and 0.26 ps in both signs). The
+       value comes from a scan at three points (``characterize.search_points`` with
+       gmin from 1e-12 to 1e-16 S, not kept as a report): at tt_025C_1v80 edfxtp_1's
+       idle start of rising DE's setup under ``"!D&Q"`` at the first point moves
+       +0.391, +0.403 and +0.175 ps a decade from 1e-12 S, at tt_125C_1v95 by at most
+       0.02 ps, and at tt_n40C_1v40 by +0.79, +0.75, +0.71 and +0.59 ps down to 1e-16 S;
+       at 1e-17 S its DC point no longer stores Q there. Open
+       (``terse:review:R40``): at tt_025C_1v80 gmin / 10 moves the values held 100 ms by
+       1.16 to 2.66 ps at 10 of 40 flop points, and the asynchronous and latch decks,
+       which start from the DC point too, keep the default.
+   * - R41
+     - Read as "any held decade over the clocked value", dfxtp_1's setup of rising D
+       gains four held histories (+0.298 to +0.351 ps), which would nearly double the
+       CI sample.
+     - medium
+     - Histories join one at a time, the largest excess over the envelope first; each
+       added search starts from the entry's clocked value; the CI sum is restated.
+     - Built: the join (``deck_timing.join``; tests: a held value 0.26 ps over the
+       envelope joins and one 0.24 ps over does not, two unequal histories give the
+       same envelope in both orders, a larger history that leaves a smaller one out,
+       ties to the idle start) and the searches of an entry, clocked first and the
+       other histories started from its value (``characterize.run_searches``). At
+       tt_025C_1v80 dfxtp_1's setup of rising D gains one held age, 21.8 ns. Open: the
+       library does not keep it yet, and the CI sum with it is not measured
+       (``terse:miss:deck_timing_tt_025C_1v80``, ``terse:review:R9``).
+   * - R42
+     - At dfxtp_1's first point the held value is 0.351 ps over the clocked one, inside
+       a 0.5 ps tolerance, so a second simulation there cannot fail; edfxtp_1's 2 ps gap
+       needs a long transient at a fine step.
+     - medium
+     - The envelope's second simulation is a plain long-lead transient at a point where
+       the envelope exceeds the clocked value by more than 0.75 ps; it runs when the
+       value is made, and the report it writes is held against the library by a test.
+     - Built: ``terse deck-timing`` chooses the pushout point where a held age sets the
+       envelope furthest over the clocked value, runs the clocked deck with that age as
+       its lead 0.5 ps on either side of the envelope, and writes CLK->Q over nominal
+       and the deck's hash; the check fails where it is missing, at another envelope or
+       missing the pushout factor (``tests/test_deck_timing.py``). Open
+       (``terse:review:R42``): at tt_025C_1v80 the point is edfxtp_1's setup of rising
+       DE under ``"!D&Q"`` at (1.5, 1.5) ns, held 348 µs with gmin at 1e-15 S, which
+       needs 3.5e8 steps at the 1 ps step, over the run's limit of 2e6.
+   * - R43
+     - The kit's leakage of edfxtp_1 is 320 times larger at tt_100C_1v80 than at
+       tt_025C_1v80, so the relaxation slides by about two decades in time; a held age
+       fixed at 25 C samples the wrong side of the peak at other temperatures.
+     - high
+     - A table that keeps a held age takes it from each direct corner's own scan of its
+       two checked points; histories are checked at tt_n40C_1v40 and tt_125C_1v95 too,
+       and one that joins at any of them joins at every corner.
+     - Built: ``held_age`` per table and corner in the cell description, refused
+       where a table keeps a held history without an age at the corner, and the check
+       of the description against each report and against the union of the three
+       (``tests/test_deck_timing.py``). Open (``terse:review:R43``): the reports at
+       tt_n40C_1v40 and tt_125C_1v95 under these rules.

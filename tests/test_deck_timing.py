@@ -1,5 +1,7 @@
-"""The deck-timing rule's check, on reports drawn here and on the committed ones."""
+"""The deck-timing and history rules' check, on reports drawn here and on the committed
+ones."""
 
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -11,70 +13,70 @@ from terse.report import deck_timing as D
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "sky130_fd_sc_hd__dfxtp_1"
+EDFX = "sky130_fd_sc_hd__edfxtp_1"
 CORNER = "tt_025C_1v80"
+CORNERS = ("tt_025C_1v80", "tt_n40C_1v40", "tt_125C_1v95")
 TT_LIB = ROOT / "libraries/tt_025C_1v80/terse_sky130_fd_sc_hd_seq__tt_025C_1v80.lib"
+L = ch.deck_timing(ch.FLOP_TEMPLATE, CORNER).lead
 
 
-def rows_for(cell, moves=None):
-    """A row for each checked point of cell, every move 0.1 ps unless moves says
-    otherwise ({(table, i, j): {deck time: move}})."""
+def rows_for(cell, leads=None, moves=None):
+    """A row for each checked point of cell: the value -17 - i - j ps at L, each doubling
+    of the lead moving it 0.5, 0.1 and 0.1 ps, the margin and settle moves 0.1 and 0,
+    unless leads or moves say otherwise ({(table, i, j): {name: value or move}})."""
     out = []
     for con, table, i, j in D.points(cell):
         xs, ys = cell.table_index(con, table)
         key = cells.table_key(con, table)
-        m = {"lead": 0.1, "margin": -0.1, "settle": 0.0}
+        v = -17.0 - i - j
+        lv = {"L/2": v - 0.5, "L": v, "2L": v + 0.1, "4L": v + 0.2}
+        lv.update((leads or {}).get((key, i, j), {}))
+        m = {"margin": -0.1, "settle": 0.0}
         m.update((moves or {}).get((key, i, j), {}))
-        out.append(D.Row(cell.name, key, xs[i], ys[j], -17.0 - i - j, m))
+        out.append(D.Row(cell.name, key, xs[i], ys[j], lv, m))
     return out
 
 
-def idle_rows_for(cell, rows, excess=None):
-    """An idle-start row for each flop setup and hold point of cell, the idle start 3 ps
-    under the row's value unless excess says otherwise ({(table, i, j): idle less value})."""
+def scan_rows_for(cell, rows, held=None, idle=None, gmin=None):
+    """A scan row for each flop setup and hold point: the decades from 10 L to 1 ms
+    falling from 1 ps under the clocked value to the idle start, 3 ps under it, unless
+    held, idle or gmin say otherwise ({(table, index_1): {age: value less the clocked},
+    idle less the clocked, or the gmin move})."""
     value = {(r.table, r.index_1, r.index_2): r.value_ps for r in rows}
     out = []
-    for con, table, i, j in D.idle_points(cell):
+    for con, table, i, j in D.scan_points(cell):
         xs, ys = cell.table_index(con, table)
         key = cells.table_key(con, table)
         v = value[(key, xs[i], ys[j])]
-        out.append(D.IdleRow(cell.name, key, xs[i], ys[j], v,
-                             v + (excess or {}).get((key, i, j), -3.0),
-                             ", ".join(con.histories)))
+        at = (key, xs[i])
+        low = v + (idle or {}).get(at, -3.0)
+        ages = [D.rounded_age(L * 10 ** k) for k in range(1, 7)]
+        h = {a: v - 1.0 - (2.0 * k / 5) for k, a in enumerate(ages)}
+        h[ages[-1]] = low
+        for a, dv in (held or {}).get(at, {}).items():
+            h[D.rounded_age(a)] = v + dv
+        out.append(D.ScanRow(cell.name, key, xs[i], ys[j], v, dict(sorted(h.items())), None,
+                             {}, low, (gmin or {}).get(at, 0.01), "idle"))
     return out
 
 
-def held_rows_for(idle, held=None):
-    """A held row for each idle-start row, every held value 1 ps under the row's value
-    and the last one at the idle start, unless held says otherwise ({(table, index_1):
-    {held history: value less the row's}})."""
-    out = []
-    names = D.held_names()
-    for r in idle:
-        vals = {n: r.value_ps - 1.0 for n in names}
-        vals[names[-1]] = r.idle_ps
-        for n, dv in (held or {}).get((r.table, r.index_1), {}).items():
-            vals[n] = r.value_ps + dv
-        out.append(D.HeldRow(r.cell, r.table, r.index_1, r.index_2, r.value_ps, vals,
-                             r.idle_ps, r.histories))
-    return out
-
-
-def idle_problems(problems):
-    """The problems of the idle-start table alone (the held table repeats its figures)."""
-    return [p for p in problems if "held" not in p]
-
-
-def write(tmp_path, rows, name="deck-timing-tt_025C_1v80.md", idle=None, held=None):
-    """A report of rows; idle: its idle-start rows (default: every one, 3 ps under);
-    held: its held rows (default: held_rows_for the idle-start rows)."""
+def write(tmp_path, cell, rows=None, scan=None, kept=None, name=f"deck-timing-{CORNER}.md"):
+    rows = rows_for(cell) if rows is None else rows
+    scan = scan_rows_for(cell, rows) if scan is None else scan
+    kept = D.kept_rows(cell, CORNER, scan) if kept is None else kept
     path = tmp_path / name
-    cell = cells.load(rows[0].cell)
-    idle = idle_rows_for(cell, rows_for(cell)) if idle is None else idle
-    held = held_rows_for(idle) if held is None else held
-    path.write_text(D.render("20261221T000000Z-00000000", "tt_025C_1v80", "extracted", rows,
-                             100, 60.0, idle_rows=idle, held_rows=held))
+    path.write_text(D.render("20261222T000000Z-00000000", CORNER, "extracted", rows, 100,
+                             60.0, scan_rows=scan, kept=kept))
     return path
 
+
+def first_fall(cell):
+    con = cell.constraints[0]
+    xs, _ = cell.table_index(con, "fall_constraint")
+    return cells.table_key(con, "fall_constraint"), xs[0]
+
+
+# ---- the report as drawn
 
 def test_two_points_of_every_table():
     cell = cells.load(CELL)
@@ -85,12 +87,18 @@ def test_two_points_of_every_table():
         assert (i, j) in ((0, 0), (len(xs) - 1, len(ys) - 1))
 
 
+def test_scan_points_are_a_flops_setup_and_hold():
+    pts = D.scan_points(cells.load("sky130_fd_sc_hd__dfrtp_4"))
+    assert pts and {con.timing_type for con, *_ in pts} == {"setup_rising", "hold_rising"}
+    assert D.scan_points(cells.load("sky130_fd_sc_hd__dlxtp_1")) == []
+
+
 def test_a_report_that_holds_passes(tmp_path):
     cell = cells.load(CELL)
-    assert D.check(write(tmp_path, rows_for(cell)), [cell], CORNER) == []
+    assert D.check(write(tmp_path, cell), [cell], CORNER) == []
 
 
-@pytest.mark.parametrize("name", ch.DECK_TIMES)
+@pytest.mark.parametrize("name", ["margin", "settle"])
 @pytest.mark.parametrize("move, ok", [(0.25, True), (-0.25, True), (0.26, False),
                                       (-0.26, False)])
 def test_a_move_just_past_the_bracket_fails(tmp_path, name, move, ok):
@@ -98,7 +106,8 @@ def test_a_move_just_past_the_bracket_fails(tmp_path, name, move, ok):
     con = cell.constraints[1]
     xs, ys = cell.table_index(con, "rise_constraint")
     key = (cells.table_key(con, "rise_constraint"), len(xs) - 1, len(ys) - 1)
-    problems = D.check(write(tmp_path, rows_for(cell, {key: {name: move}})), [cell], CORNER)
+    path = write(tmp_path, cell, rows_for(cell, moves={key: {name: move}}))
+    problems = D.check(path, [cell], CORNER)
     if ok:
         assert problems == []
     else:
@@ -106,38 +115,227 @@ def test_a_move_just_past_the_bracket_fails(tmp_path, name, move, ok):
         assert f"{move:+.3f} ps with the {name} doubled" in p and key[0] in p
 
 
+# ---- the lead rule
+
+@pytest.mark.parametrize("second, ok", [(0.24, True), (0.26, False), (-0.24, True),
+                                        (-0.26, False)])
+def test_a_lead_whose_two_moves_differ_past_the_bracket_is_refused(tmp_path, second, ok):
+    """The value moves 0.1 ps from L to 2L; the move from 2L to 4L differs from it by
+    `second`."""
+    cell = cells.load(CELL)
+    con = cell.constraints[0]
+    key = (cells.table_key(con, "rise_constraint"), 0, 0)
+    v = -17.0
+    rows = rows_for(cell, leads={key: {"2L": v + 0.1, "4L": v + 0.2 + second}})
+    problems = D.check(write(tmp_path, cell, rows), [cell], CORNER)
+    if ok:
+        assert problems == []
+    else:
+        [p] = problems
+        assert "the lead's doublings move it +0.100 and" in p and key[0] in p
+
+
+def test_a_lead_that_is_not_the_shortest_is_refused(tmp_path):
+    """Where the rule also holds at L/2 at every point of the template, L is too long;
+    one point where it misses at L/2 is enough to keep L."""
+    cell = cells.load(CELL)
+    every = {(cells.table_key(con, t), i, j): {"L/2": -17.0 - i - j - 0.1}
+             for con, t, i, j in D.points(cell)}
+    [p] = D.check(write(tmp_path, cell, rows_for(cell, leads=every)), [cell], CORNER)
+    assert f"holds at every point at {L * 0.5e9:g} ns" in p
+    one = dict(list(every.items())[1:])
+    assert D.check(write(tmp_path, cell, rows_for(cell, leads=one)), [cell], CORNER) == []
+
+
+@pytest.mark.parametrize("values, ok", [([0.0, 0.5, 0.76], True), ([0.0, 0.5, 0.74], False),
+                                        ([0.0, 0.5, 1.24], True), ([0.0, 0.5, 1.26], False)])
+def test_the_lead_rule_on_three_values(values, ok):
+    """Moves of 0.5 then 0.26 or 0.74 ps differ by 0.24 ps; 0.24 or 0.76 by 0.26."""
+    assert D.lead_rule(values) == ok
+
+
+# ---- the held scan and the envelope
+
+@pytest.mark.parametrize("excess, joins", [(0.26, True), (0.24, False)])
+def test_a_held_value_over_the_envelope_joins_past_the_bracket(excess, joins):
+    pts = [{"clocked": 10.0, "idle": 7.0, "held 10ns": 10.0 + excess},
+           {"clocked": 20.0, "idle": 17.0, "held 10ns": 19.0}]
+    joined, left = D.join(pts)
+    assert joined == (["clocked", "held 10ns"] if joins else ["clocked"])
+    if not joins:
+        assert left["held 10ns"] == pytest.approx(excess)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_two_unequal_histories_give_the_same_envelope_in_both_orders(order):
+    """idle exceeds the clocked value by 2 ps at the first point and the held age by 1 ps
+    at the second; each joins, the idle start first, whichever is named first."""
+    a = {"clocked": 10.0, "idle": 12.0, "held 1us": 10.5}
+    b = {"clocked": 20.0, "idle": 19.0, "held 1us": 21.0}
+    names = ["idle", "held 1us"] if order else ["held 1us", "idle"]
+    pts = [{"clocked": p["clocked"], **{n: p[n] for n in names}} for p in (a, b)]
+    joined, _ = D.join(pts)
+    assert joined == ["clocked", "idle", "held 1us"]
+    joined, _ = D.join(list(reversed(pts)))
+    assert joined == ["clocked", "idle", "held 1us"]
+
+
+def test_a_larger_history_joins_first_and_may_leave_the_other_out():
+    """The held age is 2 ps over, the idle start 1.9: once the held age joins, the idle
+    start is within the bracket of the envelope and stays out."""
+    joined, left = D.join([{"clocked": 0.0, "held 1us": 2.0, "idle": 1.9}])
+    assert joined == ["clocked", "held 1us"] and left == {"idle": pytest.approx(-0.1)}
+
+
+@pytest.mark.parametrize("values, peak", [
+    ([364.72, 365.84, 366.36, 366.72, 366.66, 364.35, 359.30], "inside"),
+    ([92.61, 92.96, 92.95, 92.94, 92.90, 92.66, 92.14], "inside"),
+    ([-30.0, -30.1, -30.2, -30.3, -30.4, -30.5, -30.5], None),    # the clocked end
+    ([121.0, 121.1, 121.2, 121.3, 121.4, 121.5, 121.6], None),    # the longest end
+])
+def test_a_peak_inside_the_scan_and_at_its_ends(values, peak):
+    held = {D.rounded_age(1e-9 * 10 ** k): v for k, v in enumerate(values[1:], 1)}
+    age = D.peak_age(1e-9, values[0], held)
+    if peak is None:
+        assert age is None
+        return
+    ages = [1e-9] + sorted(held)
+    m = max(range(len(values)), key=lambda k: values[k])
+    assert ages[m - 1] < age < ages[m + 1]
+    assert age == D.rounded_age(age)
+
+
+def test_the_peak_of_a_parabola_where_it_is_known():
+    """y = -(x - log10(3e-7))^2 through 1e-7, 1e-6 and 1e-5: the peak is at 300 ns."""
+    import math
+    f = lambda a: -(math.log10(a) - math.log10(3e-7)) ** 2
+    held = {a: f(a) for a in (1e-8, 1e-7, 1e-6, 1e-5)}
+    assert D.peak_age(1e-9, f(1e-9), held) == pytest.approx(3e-7, rel=1e-3)
+
+
+@pytest.mark.parametrize("tail, ok", [(0.25, True), (-0.25, True), (0.26, False),
+                                      (-0.26, False)])
+def test_a_carry_that_never_reaches_the_idle_start_fails_by_name(tmp_path, tail, ok):
+    cell = cells.load(CELL)
+    rows = rows_for(cell)
+    key = first_fall(cell)
+    scan = scan_rows_for(cell, rows, held={key: {L * 1e6: -3.0 + tail}})
+    problems = D.check(write(tmp_path, cell, rows, scan), [cell], CORNER)
+    if ok:
+        assert problems == []
+    else:
+        [p] = problems
+        assert "never reaches the idle start" in p and f"is {tail:+.3f} ps from it" in p
+        assert key[0] in p and D.age_name(D.rounded_age(L * 1e6)) in p
+
+
+@pytest.mark.parametrize("move, ok", [(0.25, True), (0.26, False), (-0.26, False)])
+def test_gmin_divided_by_ten_moving_a_value_past_the_bracket_fails(tmp_path, move, ok):
+    cell = cells.load(CELL)
+    rows = rows_for(cell)
+    scan = scan_rows_for(cell, rows, gmin={first_fall(cell): move})
+    problems = D.check(write(tmp_path, cell, rows, scan), [cell], CORNER)
+    if ok:
+        assert problems == []
+    else:
+        [p] = problems
+        assert f"gmin / 10 moves the idle value {move:+.3f} ps" in p
+
+
+def test_a_description_that_lacks_a_joined_history_fails(tmp_path):
+    """A held age 0.5 ps over the clocked value joins dfxtp_1's table, which keeps the
+    clocked history alone."""
+    cell = cells.load(CELL)
+    rows = rows_for(cell)
+    key = first_fall(cell)
+    scan = scan_rows_for(cell, rows, held={key: {L * 100: 0.5}})
+    [p] = D.check(write(tmp_path, cell, rows, scan), [cell], CORNER)
+    assert f"the rule joins clocked, held (held {D.age_name(L * 100)})" in p
+    assert "the description keeps clocked" in p and key[0] in p
+
+
+def with_held(cell_name, table, ages):
+    """The description with a held history on its first constraint's table, at ages
+    {corner: age name}."""
+    text = cells.description_path(cell_name).read_text()
+    cell = cells.from_text(text)
+    con = cell.constraints[0]
+    hs = dict(con.table_histories)
+    hs[table] = ["clocked", "held"]
+    ages = {table: {k: D.age_of(v) for k, v in ages.items()}}
+    cell.constraints[0] = dataclasses.replace(con, table_histories=hs, held_age=ages)
+    return cell
+
+
+def test_a_description_that_keeps_the_joined_held_age_passes(tmp_path):
+    cell = with_held(CELL, "fall_constraint", {CORNER: D.age_name(L * 100)})
+    rows = rows_for(cell)
+    scan = scan_rows_for(cell, rows, held={first_fall(cell): {L * 100: 0.5}})
+    assert D.check(write(tmp_path, cell, rows, scan), [cell], CORNER) == []
+    other = with_held(CELL, "fall_constraint", {CORNER: D.age_name(L * 1000)})
+    [p] = D.check(write(tmp_path, cell, rows, scan), [other], CORNER)
+    assert "was run with" not in p and f"(held {D.age_name(L * 1000)})" in p
+
+
+def test_a_description_with_a_held_age_at_another_corner_only_fails(tmp_path):
+    cell = with_held(CELL, "fall_constraint", {"tt_n40C_1v40": "1us"})
+    rows = rows_for(cell)
+    scan = scan_rows_for(cell, rows, held={first_fall(cell): {L * 100: 0.5}})
+    [p] = D.check(write(tmp_path, cell, rows, scan), [cell], CORNER)
+    assert "the rule joins clocked, held" in p
+
+
+# ---- a report missing or garbled
+
 def test_a_table_missing_from_the_report_fails(tmp_path):
     cell = cells.load(CELL)
     key = cells.table_key(cell.constraints[0], "fall_constraint")
+    scan = scan_rows_for(cell, rows_for(cell))
     rows = [r for r in rows_for(cell) if r.table != key]
-    problems = D.check(write(tmp_path, rows), [cell], CORNER)
-    assert len(problems) == 2 and all(f"no row for {CELL} {key}" in p for p in problems)
+    problems = D.check(write(tmp_path, cell, rows, scan), [cell], CORNER)
+    assert sum(f"no row for {CELL} {key}" in p for p in problems) == 2
 
 
-def test_a_point_missing_from_the_report_fails(tmp_path):
+def test_a_point_missing_or_standing_twice_fails(tmp_path):
     cell = cells.load(CELL)
     rows = rows_for(cell)
-    [p] = D.check(write(tmp_path, rows[:3] + rows[4:]), [cell], CORNER)
+    scan = scan_rows_for(cell, rows)
+    [p] = D.check(write(tmp_path, cell, rows[:3] + rows[4:], scan), [cell], CORNER)
     assert p.startswith(f"{tmp_path}") and "no row for" in p
+    [p] = D.check(write(tmp_path, cell, rows + rows[:1], scan), [cell], CORNER)
+    assert "stands twice" in p
+    [p] = D.check(write(tmp_path, cell, rows, scan[1:]), [cell], CORNER)
+    assert "no scan row for" in p
+    kept = D.kept_rows(cell, CORNER, scan)
+    [p] = D.check(write(tmp_path, cell, rows, scan, kept[1:]), [cell], CORNER)
+    assert "no kept row for" in p
 
 
-def test_a_row_standing_twice_fails(tmp_path):
+def test_a_scan_row_with_another_clocked_value_fails(tmp_path):
     cell = cells.load(CELL)
     rows = rows_for(cell)
-    [p] = D.check(write(tmp_path, rows + rows[:1]), [cell], CORNER)
-    assert "stands twice" in p
+    scan = scan_rows_for(cell, rows)
+    scan[2].clocked_ps += 1.0
+    problems = D.check(write(tmp_path, cell, rows, scan), [cell], CORNER)
+    assert any("the scan gives the clocked value" in p for p in problems)
 
 
 @pytest.mark.parametrize("old, new", [
-    ("| +0.100 |", "| 0.1ps |"),          # a word in a number's place
-    ("| +0.100 |", "|"),                  # a cell short
-    ("| yes |", "| maybe |"),             # no verdict
-    ("| yes |", "| no |"),                # a verdict its moves contradict
+    ("| -0.100 |", "| 0.1ps |"),          # a word in a number's place
+    ("| -0.100 |", "|"),                  # a cell short
+    ("| no | yes |", "| no | maybe |"),   # no verdict
+    ("| -0.100 | +0.000 | no | yes |", "| -0.100 | +0.000 | yes | yes |"),  # contradicted
+    ("10ns: ", "10 ns: "),                # an age that does not parse
+    ("| +0.010 (idle) |", "| +0.010 |"),  # a gmin move without where
+    ("| clocked | 10ns |", "| clocked, dc | 10ns |"),    # no list of histories
+    ("| clocked | 10ns | clocked | yes |", "| clocked | 10ns | clocked | no |"),
 ])
 def test_a_garbled_line_fails(tmp_path, old, new):
     cell = cells.load(CELL)
-    path = write(tmp_path, rows_for(cell))
-    path.write_text(path.read_text().replace(old, new, 1))
+    path = write(tmp_path, cell)
+    text = path.read_text()
+    assert old in text, old
+    path.write_text(text.replace(old, new, 1))
     with pytest.raises(D.DeckTimingError, match=r":\d+: "):
         D.check(path, [cell], CORNER)
 
@@ -145,7 +343,7 @@ def test_a_garbled_line_fails(tmp_path, old, new):
 @pytest.mark.parametrize("damage", ["first line", "run", "rows", "file"])
 def test_a_report_without_its_parts_fails(tmp_path, damage):
     cell = cells.load(CELL)
-    path = write(tmp_path, rows_for(cell))
+    path = write(tmp_path, cell)
     text = path.read_text()
     if damage == "first line":
         path.write_text(text.split("\n", 1)[1])
@@ -162,237 +360,141 @@ def test_a_report_without_its_parts_fails(tmp_path, damage):
 
 def test_other_deck_timing_than_the_products_fails(tmp_path):
     cell = cells.load(CELL)
-    path = write(tmp_path, rows_for(cell))
-    lead = ch.deck_timing(ch.FLOP_TEMPLATE, CORNER).lead * 1e9
+    path = write(tmp_path, cell)
+    lead = L * 1e9
     path.write_text(path.read_text().replace(f"| constraint_flop.sp | {lead:g} |",
                                              f"| constraint_flop.sp | {lead / 2:g} |"))
     [p] = D.check(path, [cell], CORNER)
     assert "other deck timing" in p
 
 
-def test_doubling_a_deck_time():
-    t = ch.DeckTiming(1e-9, 1.5e-9, 2e-9)
-    assert t.doubled("lead") == ch.DeckTiming(2e-9, 1.5e-9, 2e-9)
-    assert t.doubled("margin") == ch.DeckTiming(1e-9, 3e-9, 2e-9)
-    assert t.doubled("settle") == ch.DeckTiming(1e-9, 1.5e-9, 4e-9)
-    with pytest.raises(ValueError, match="no deck time"):
-        t.doubled("step")
+def test_a_report_of_another_corner_fails(tmp_path):
+    cell = cells.load(CELL)
+    problems = D.check(write(tmp_path, cell), [cell], "tt_n40C_1v40")
+    assert any("made at tt_025C_1v80, not tt_n40C_1v40" in p for p in problems)
 
+
+def test_perturbing_a_deck_parameter():
+    t = ch.DeckTiming(1e-9, 1.5e-9, 2e-9)
+    assert t.gmin == ch.GMIN
+    assert t.perturbed("lead") == ch.DeckTiming(2e-9, 1.5e-9, 2e-9)
+    assert t.perturbed("margin") == ch.DeckTiming(1e-9, 3e-9, 2e-9)
+    assert t.perturbed("settle") == ch.DeckTiming(1e-9, 1.5e-9, 4e-9)
+    assert t.perturbed("gmin").gmin == pytest.approx(ch.GMIN / 10)
+    with pytest.raises(ValueError, match="no deck time"):
+        t.perturbed("step")
+
+
+# ---- the committed reports
 
 def library_cells():
     lib = parse(TT_LIB.read_text(), str(TT_LIB))
     return sorted(g.args[0].strip('"') for g in lib.groups("cell"))
 
 
-def test_committed_tt_report_holds_for_every_cell_of_the_library():
-    """The doubling and idle-start rules hold for every cell of the library; where a
-    held history misses, the miss is listed (the held histories came after the cells)."""
+def committed_problems(descs, corner):
+    """Why the committed report of a corner does not hold for descs; a report that is
+    missing or cannot be read is a problem too, never a pass."""
+    try:
+        return D.check(ROOT / "reports" / f"deck-timing-{corner}.md", descs, corner)
+    except D.DeckTimingError as e:
+        return [str(e)]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_report_for_every_cell_of_the_library(corner):
+    """Every rule holds at the corner for the library's cells, or the miss is listed."""
     descs = [cells.load(c) for c in library_cells()]
     assert len(descs) >= 3
-    problems = D.check(ROOT / "reports" / "deck-timing-tt_025C_1v80.md", descs,
-                       "tt_025C_1v80")
-    assert [p for p in problems if "held" not in p] == []
-    held = [p for p in problems if "held" in p]
-    listed_miss(not held, "terse:miss:deck_timing_held_tt_025C_1v80", "; ".join(held))
+    problems = committed_problems(descs, corner)
+    listed_miss(not problems, f"terse:miss:deck_timing_{corner}", "; ".join(problems))
 
 
-def test_committed_tt_report_for_the_described_cells_outside_the_library():
-    """A cell is described before it joins the library; the tt report covers it too, and
-    where the rule does not hold for it the miss is listed."""
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_report_for_the_described_cells_outside_the_library(corner):
+    """A cell is described before it joins the library; the reports cover it too, and
+    where a rule does not hold for it the miss is listed."""
     for name in sorted(set(cells.known_cells()) - set(library_cells())):
-        problems = D.check(ROOT / "reports" / "deck-timing-tt_025C_1v80.md",
-                           [cells.load(name)], "tt_025C_1v80")
+        problems = committed_problems([cells.load(name)], corner)
         short = name.removeprefix("sky130_fd_sc_hd__")
-        listed_miss(not problems, f"terse:miss:deck_timing_{short}_tt_025C_1v80",
+        listed_miss(not problems, f"terse:miss:deck_timing_{short}_{corner}",
                     "; ".join(problems))
 
 
-def test_committed_slowest_corner_report_for_every_cell_of_the_library():
-    corner = "tt_n40C_1v40"
-    descs = [cells.load(c) for c in library_cells()]
-    problems = D.check(ROOT / "reports" / f"deck-timing-{corner}.md", descs, corner)
-    listed_miss(not problems, "terse:miss:deck_timing_tt_n40C_1v40", "; ".join(problems))
+def test_a_history_that_joins_at_one_corner_is_kept_at_every_corner():
+    paths = [ROOT / "reports" / f"deck-timing-{c}.md" for c in CORNERS]
+    descs = [cells.load(c) for c in cells.known_cells()]
+    missing = [str(p.relative_to(ROOT)) for p in paths if not p.is_file()]
+    union = D.joined_union([p for p in paths if p.is_file()], descs)
+    assert union
+    wrong = [f"{', '.join(missing)} not made, so the union is not complete"] if missing else []
+    for d in descs:
+        for con in d.constraints:
+            for table in con.criteria:
+                key = (d.name, cells.table_key(con, table))
+                if key in union and set(con.histories_of(table)) != union[key]:
+                    wrong.append(f"{key[1]} of {d.name} keeps {con.histories_of(table)}, "
+                                 f"the three corners join {sorted(union[key])}")
+    listed_miss(not wrong, "terse:miss:deck_timing_histories_union", "; ".join(wrong))
 
 
-def test_a_report_of_another_corner_fails(tmp_path):
-    cell = cells.load(CELL)
-    problems = D.check(write(tmp_path, rows_for(cell)), [cell], "tt_n40C_1v40")
-    assert any("made at tt_025C_1v80, not tt_n40C_1v40" in p for p in problems)
+# ---- the envelope's second simulation
 
-
-# ---- the idle start (design review, R38)
-
-def test_idle_points_are_a_flops_setup_and_hold():
-    cell = cells.load("sky130_fd_sc_hd__dfrtp_4")
-    pts = D.idle_points(cell)
-    assert pts and {con.timing_type for con, *_ in pts} == {"setup_rising", "hold_rising"}
-    assert D.idle_points(cells.load("sky130_fd_sc_hd__dlxtp_1")) == []
-
-
-@pytest.mark.parametrize("excess, ok", [(0.25, True), (0.26, False), (-9.5, True)])
-def test_an_idle_start_just_past_the_bracket_fails(tmp_path, excess, ok):
-    cell = cells.load(CELL)
+def second_case(tmp_path, second="ok"):
+    """dfxtp_1 keeping a held age 100 L, 1 ps over the clocked value at its first fall
+    point, and the report's second simulation there: ok, None, or one whose envelope or
+    ratios are given."""
+    cell = with_held(CELL, "fall_constraint", {CORNER: D.age_name(L * 100)})
     rows = rows_for(cell)
-    con = cell.constraints[0]
-    key = (cells.table_key(con, "fall_constraint"), 0, 0)
-    path = write(tmp_path, rows, idle=idle_rows_for(cell, rows, {key: excess}))
-    problems = idle_problems(D.check(path, [cell], CORNER))
-    if ok:
-        assert problems == []
-    else:
-        [p] = problems
-        assert f"idle start gives {excess:+.3f} ps more" in p and key[0] in p
+    scan = scan_rows_for(cell, rows, held={first_fall(cell): {L * 100: 1.0}})
+    kept = D.kept_rows(cell, CORNER, scan)
+    r = scan[D.scan_points(cell).index(next(p for p in D.scan_points(cell)
+                                            if p[1] == "fall_constraint"))]
+    row = D.SecondRow(CELL, r.table, r.index_1, r.index_2, r.clocked_ps, r.clocked_ps + 1.0,
+                      D.rounded_age(L * 100), 1.049, 1.051, "0123456789abcdef")
+    if isinstance(second, dict):
+        row = dataclasses.replace(row, **second)
+    path = tmp_path / "r.md"
+    path.write_text(D.render("20261222T000000Z-00000000", CORNER, "extracted", rows, 100,
+                             60.0, scan_rows=scan, kept=kept,
+                             second=None if second is None else row))
+    return cell, path
 
 
-def test_a_cell_keeping_both_histories_holds_with_a_larger_idle_start(tmp_path):
-    """edfxtp_1 keeps the larger of its two histories: its value is the idle start's
-    where that is larger, and the report says which histories it ran."""
-    cell = cells.load("sky130_fd_sc_hd__edfxtp_1")
-    assert all(c.histories == ["clocked", "idle"] for c in cell.constraints)
-    rows = rows_for(cell)
-    idle = idle_rows_for(cell, rows, {(r.table, 0, 0): 0.0 for r in rows})
-    assert D.check(write(tmp_path, rows, idle=idle), [cell], CORNER) == []
-    held = held_rows_for(idle)
-    for r in idle:
-        r.histories = "clocked"
-    problems = D.check(write(tmp_path, rows, idle=idle, held=held), [cell], CORNER)
-    assert len(problems) == len(idle) and all("the description lists clocked, idle" in p
-                                              for p in problems)
+def test_the_second_simulation_at_the_envelope_passes(tmp_path):
+    cell, path = second_case(tmp_path)
+    assert D.check(path, [cell], CORNER) == []
+    assert D.read_second(path).envelope_ps == pytest.approx(-17.0 + 1.0)
 
 
-def test_an_idle_start_missing_fails(tmp_path):
-    cell = cells.load(CELL)
-    rows = rows_for(cell)
-    idle = idle_rows_for(cell, rows)
-    [p] = idle_problems(D.check(write(tmp_path, rows, idle=idle[1:]), [cell], CORNER))
-    assert "no idle-start row for" in p
-    problems = idle_problems(D.check(write(tmp_path, rows, idle=[]), [cell], CORNER))
-    assert len(problems) == len(idle)
+def test_a_second_simulation_missing_where_the_envelope_needs_one_fails(tmp_path):
+    cell, path = second_case(tmp_path, None)
+    [p] = D.check(path, [cell], CORNER)
+    assert "no second simulation of the envelope" in p
 
 
-def test_an_idle_start_standing_twice_or_with_another_value_fails(tmp_path):
-    cell = cells.load(CELL)
-    rows = rows_for(cell)
-    idle = idle_rows_for(cell, rows)
-    [p] = idle_problems(D.check(write(tmp_path, rows, idle=idle + idle[:1]), [cell], CORNER))
-    assert "stands twice" in p
-    idle[2].value_ps += 1.0
-    idle[2].idle_ps += 1.0
-    [p] = idle_problems(D.check(write(tmp_path, rows, idle=idle), [cell], CORNER))
-    assert "the idle-start table gives the value" in p
-
-
-@pytest.mark.parametrize("old, new", [
-    ("| -3.000 |", "| 3.000 |"),          # a difference its values contradict
-    ("| clocked | yes |", "| clocked | no |"),   # a verdict its values contradict
-    ("| clocked | yes |", "| idle | yes |"),     # histories that are no list of ours
-    ("| -3.000 |", "| -3 ps |"),           # a word in a number's place
+@pytest.mark.parametrize("change, says", [
+    ({"envelope_ps": -16.5}, "the scan's envelope is -16.000 ps"),
+    ({"safe": 1.0505}, "misses"),
+    ({"short": 1.0495}, "misses"),
 ])
-def test_a_garbled_idle_start_line_fails(tmp_path, old, new):
-    cell = cells.load(CELL)
-    path = write(tmp_path, rows_for(cell))
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new, 1))
+def test_a_second_simulation_that_disagrees_or_misses_fails(tmp_path, change, says):
+    cell, path = second_case(tmp_path, change)
+    [p] = D.check(path, [cell], CORNER)
+    assert says in p
+
+
+def test_a_garbled_second_simulation_fails(tmp_path):
+    cell, path = second_case(tmp_path)
+    path.write_text(path.read_text().replace("| 0123456789abcdef |", "| 0123 |"))
     with pytest.raises(D.DeckTimingError, match=r":\d+: "):
         D.check(path, [cell], CORNER)
 
 
-# ---- the held histories (design review, R38)
-
-def first_fall(cell):
-    con = cell.constraints[0]
-    xs, _ = cell.table_index(con, "fall_constraint")
-    return cells.table_key(con, "fall_constraint"), xs[0]
-
-
-@pytest.mark.parametrize("at", [0, -2])            # the largest first, or late
-@pytest.mark.parametrize("excess, ok", [(0.25, True), (0.26, False)])
-def test_a_held_value_just_past_the_bracket_fails(tmp_path, at, excess, ok):
-    cell = cells.load(CELL)
-    rows = rows_for(cell)
-    idle = idle_rows_for(cell, rows)
-    name = D.held_names()[at]
-    held = held_rows_for(idle, {first_fall(cell): {name: excess}})
-    problems = D.check(write(tmp_path, rows, idle=idle, held=held), [cell], CORNER)
-    if ok:
-        assert problems == []
-    else:
-        [p] = problems
-        assert f"{name} gives {excess:+.3f} ps more" in p and first_fall(cell)[0] in p
-
-
-@pytest.mark.parametrize("tail, ok", [(0.25, True), (-0.25, True), (0.26, False),
-                                      (-0.26, False)])
-def test_a_longest_held_time_away_from_the_idle_start_fails(tmp_path, tail, ok):
-    """The last held value against the idle start, 3 ps under the value, so that only the
-    tail can fail."""
-    cell = cells.load(CELL)
-    rows = rows_for(cell)
-    idle = idle_rows_for(cell, rows)
-    last = D.held_names()[-1]
-    held = held_rows_for(idle, {first_fall(cell): {last: -3.0 + tail}})
-    problems = D.check(write(tmp_path, rows, idle=idle, held=held), [cell], CORNER)
-    if ok:
-        assert problems == []
-    else:
-        [p] = problems
-        assert f"longest held time is {tail:+.3f} ps from the idle start" in p
-
-
-def test_a_cell_keeping_the_held_histories_may_have_a_larger_one(tmp_path):
-    text = cells.description_path("sky130_fd_sc_hd__edfxtp_1").read_text()
-    cell = cells.from_text(text.replace('histories = ["clocked", "idle"]',
-                                        'histories = ["clocked", "held", "idle"]'))
-    rows = rows_for(cell)
-    idle = idle_rows_for(cell, rows)
-    key = (cells.table_key(cell.constraints[0], "rise_constraint"), 0.01)
-    held = held_rows_for(idle, {key: {D.held_names()[2]: 0.0}})
-    assert D.check(write(tmp_path, rows, idle=idle, held=held), [cell], CORNER) == []
-    held = held_rows_for(idle, {key: {D.held_names()[2]: 2.0}})
-    for r in held:
-        r.histories = "clocked, idle"
-    problems = D.check(write(tmp_path, rows, idle=idle, held=held), [cell], CORNER)
-    assert len(problems) == len(held) + 1
-    assert sum("gives +2.000 ps more" in p for p in problems) == 1
-
-
-def test_a_held_row_missing_twice_or_disagreeing_fails(tmp_path):
-    cell = cells.load(CELL)
-    rows = rows_for(cell)
-    idle = idle_rows_for(cell, rows)
-    held = held_rows_for(idle)
-    [p] = D.check(write(tmp_path, rows, idle=idle, held=held[1:]), [cell], CORNER)
-    assert "no held row for" in p
-    [p] = D.check(write(tmp_path, rows, idle=idle, held=held + held[:1]), [cell], CORNER)
-    assert "stands twice" in p
-    other = held_rows_for(idle)
-    other[3].idle_ps += 1.0
-    other[3].held_ps[D.held_names()[-1]] += 1.0
-    [p] = D.check(write(tmp_path, rows, idle=idle, held=other), [cell], CORNER)
-    assert "the held table gives the idle start" in p
-    other = held_rows_for(idle)
-    other[2].value_ps += 1.0
-    [p] = D.check(write(tmp_path, rows, idle=idle, held=other), [cell], CORNER)
-    assert "the held table gives the value" in p
-
-
-@pytest.mark.parametrize("damage", ["word", "short", "verdict", "histories"])
-def test_a_garbled_held_line_fails(tmp_path, damage):
-    cell = cells.load(CELL)
-    path = write(tmp_path, rows_for(cell))
-    lines = path.read_text().splitlines()
-    k = lines.index(D.HELD_HEAD) + 2
-    cols = lines[k].split(" | ")
-    if damage == "word":
-        cols[5] = "-18 ps"
-    elif damage == "short":
-        del cols[5]
-    elif damage == "verdict":
-        cols[-1] = "no |"
-    else:
-        cols[-2] = "held"
-    lines[k] = " | ".join(cols)
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(D.DeckTimingError, match=r":\d+: "):
-        D.check(path, [cell], CORNER)
+def test_a_tie_goes_to_the_idle_start_then_the_youngest_held_age():
+    """edfxtp_1's hold of rising DE under "!D&Q" reaches the idle start by 1 s: the two
+    give the same excess, and the idle start joins, which needs no carry."""
+    pts = [{"clocked": -274.519, "held 1s": -270.662, "idle": -270.662, "held 100ms": -272.0}]
+    assert D.join(pts)[0] == ["clocked", "idle"]
+    pts = [{"clocked": 0.0, "held 1ms": 1.0, "held 10us": 1.0, "idle": -3.0}]
+    assert D.join(pts)[0] == ["clocked", "held 10us"]

@@ -142,21 +142,26 @@ def _second_deck(ctx, case_clocked, offset, raw):
     runner = ch.constraint_runner(ctx)
     text = runner.circuit_for(case_clocked).deck([runner.analysis(case_clocked, offset)],
                                                  [raw])
-    text = _idle_sources(text, 1.8)
+    text = _with_gmin(_idle_sources(text, 1.8))
     node = 1.8 * (1 - case_clocked.q_before)
     return text.replace(".options", f".nodeset v(xdut.a_1591_413)={node:g}\n.options", 1)
+
+
+def _with_gmin(text):
+    """The deck's text with the gmin that the product's idle and carry decks set."""
+    assert ".options method=gear\n" in text
+    return text.replace(".options method=gear\n", f".options method=gear gmin={ch.GMIN:g}\n", 1)
 
 
 def test_second_simulation_of_edfxtp_1s_idle_start(tmp_path):
     """edfxtp_1's DE setup_rising when D&!Q fall_constraint at (0.01, 0.01), where DE's
     falling edge must leave Q low: the committed tt report's idle start, simulated again
-    on a deck written another way: Q stands with DE's edge 0.5 ps earlier and moves by
-    10 % of the supply 0.5 ps later.  The idle start is the entry's value there (the
-    larger history)."""
-    rid, corner, times, rows, idle_rows, _ = D.read(ROOT / "reports" / f"deck-timing-{CORNER}.md")
+    on a deck written another way (the clocked deck's text with its pulse and early
+    moves taken out, at the same gmin): Q stands with DE's edge 0.5 ps earlier and
+    moves by 10 % of the supply 0.5 ps later."""
+    *_, scan_rows, _ = D.read(ROOT / "reports" / f"deck-timing-{CORNER}.md")
     table = "DE setup_rising when D&!Q fall_constraint"
-    [r] = [r for r in idle_rows if r.cell == EDFX and r.table == table and r.index_1 == 0.01]
-    assert abs(r.idle_ps - r.value_ps) < 0.001 and r.histories == "clocked, idle"
+    [r] = [r for r in scan_rows if r.cell == EDFX and r.table == table and r.index_1 == 0.01]
     ctx = context(EDFX)
     con = [c for c in ctx.cell.constraints if c.pin == "DE" and
            c.timing_type == "setup_rising" and c.when == "D&!Q"][0]
@@ -188,13 +193,14 @@ def test_the_library_header_names_the_cells_that_keep_two_histories():
 
 @pytest.mark.parametrize("seconds, name", [(1e-8, "held 10ns"), (1e-6, "held 1us"),
                                            (1e-3, "held 1ms"), (3.16227766e-9, "held 3.16ns"),
-                                           (3.16227766e-4, "held 316us")])
+                                           (3.16227766e-4, "held 316us"), (10.0, "held 10s")])
 def test_held_names_and_times(seconds, name):
     assert ch.held_name(seconds) == name
     assert ch.held_time(name) == pytest.approx(seconds, rel=2e-3)
 
 
-@pytest.mark.parametrize("name", ["held 10 us", "held", "held -1ns", "kept 1us", "held 1s"])
+@pytest.mark.parametrize("name", ["held 10 us", "held", "held -1ns", "kept 1us", "held 1 s",
+                                  "held 1ks"])
 def test_a_garbled_held_name_fails(name):
     with pytest.raises(ch.MeasurementError, match="no history"):
         ch.held_time(name)
@@ -212,8 +218,10 @@ def test_held_is_a_flops_setup_and_hold_history():
         with pytest.raises(ch.MeasurementError, match="no history 'held 1us'"):
             ch.ConstraintCase(timing_type, "rise_constraint", 1e-11, 1e-11,
                               criterion=criterion, history="held 1us")
-    assert ch.expand_histories(["clocked", "held", "idle"]) == \
-        ["clocked"] + [ch.held_name(t) for t in ch.HELD_DECADES] + ["idle"]
+    assert ch.expand_histories(["idle", "held", "clocked"], 1e-6) == \
+        ["clocked", "idle", "held 1us"]
+    with pytest.raises(ch.MeasurementError, match="needs its age"):
+        ch.expand_histories(["clocked", "held"])
 
 
 def test_a_description_lists_held_only_on_a_flops_setup_and_hold():
@@ -237,8 +245,8 @@ def test_a_carry_moves_the_clocked_state_towards_the_dc_point():
     con = dfx_idle(ctx)
     clocked, idle = ch.constraint_entry(ctx, con, "rise_constraint", 0.01, 0.01).cases
     runner = ch.constraint_runner(ctx)
-    long = replace_history(clocked, ch.held_name(ch.HELD_DECADES[-1]))
-    short = replace_history(clocked, ch.held_name(ch.HELD_DECADES[0]))
+    long = replace_history(clocked, "held 1ms")
+    short = replace_history(clocked, "held 10ns")
     runner.prepare_held([long, short])
     start = runner._start[runner._held_key(long)[:4]]
     carried = runner.held_state(long)
@@ -287,10 +295,10 @@ def _carried_deck(ctx, clocked, held, offset, tmp_path, tag):
     quiet = re.sub(r"VD D 0 pwl\(.*\n", "VD D 0 0\n", quiet)
     start = nodes(run(first, "a"))
     carry = re.sub(r"tran \S+ \S+ 0 \S+", f"tran 1e-13 {held:g} 0 1e-12",
-                   quiet.replace(".options", start + "\n.options", 1))
+                   _with_gmin(quiet).replace(".options", start + "\n.options", 1))
     carry = re.sub(r"write (\S+) .*", r"write \1", carry)
     end = nodes(run(carry, "b"))
-    last = _idle_sources(base, 0)
+    last = _with_gmin(_idle_sources(base, 0))
     return run(last.replace(".options", end + "\n.options", 1), "c")
 
 
@@ -301,10 +309,10 @@ def test_second_simulation_of_a_held_value(tmp_path):
     CLK->Q against the nominal of the same carried state: within 1.05 x with DE's edge
     0.5 ps before the held value, over it 0.5 ps after."""
     from terse.measure.delay import propagation_delay
-    *_, held_rows = D.read(ROOT / "reports" / f"deck-timing-{CORNER}.md")
+    *_, scan_rows, _ = D.read(ROOT / "reports" / f"deck-timing-{CORNER}.md")
     table = "DE setup_rising when !D&Q rise_constraint"
-    [r] = [r for r in held_rows if r.cell == EDFX and r.table == table and r.index_1 == 0.01]
-    value = r.held_ps["held 10ns"] * 1e-12
+    [r] = [r for r in scan_rows if r.cell == EDFX and r.table == table and r.index_1 == 0.01]
+    value = r.held_ps[D.rounded_age(10e-9)] * 1e-12
     ctx = context(EDFX)
     con = [c for c in ctx.cell.constraints if c.pin == "DE" and
            c.timing_type == "setup_rising" and c.when == "!D&Q"][0]

@@ -14,7 +14,7 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 
 from terse import kit, logic, netlist
-from terse.cells import Cell, constraint_key
+from terse.cells import TIME_UNITS, Cell, CellError, constraint_key
 from terse.measure import glitch, outcome
 from terse.measure.crossings import MissingCrossing
 from terse.measure.delay import Thresholds, propagation_delay, ramp_full_time, transition
@@ -422,25 +422,22 @@ HISTORIES = {"clocked": 1, "idle": 0}       # history -> CLK pulse before the me
 
 # A held history carries the clocked deck's state forward in time: every node of the
 # clocked deck HELD_FROM after its start (the state-setting pulse and the moves done) is
-# set by .ic in a transient of the held time at a coarse step (HELD_STEPS steps at
+# set by .ic in a transient of the held age at a coarse step (HELD_STEPS steps at
 # least), and every node at that one's end is set by .ic in the idle deck, which then
 # makes the measured edges.  The clocked history is the state after the lead, the idle
 # one after forever; a value may rise between them and come back (design review, R38),
-# so a description that lists "held" searches each of HELD_DECADES, and terse
-# deck-timing searches them at every checked point of every flop.  Nothing yet bounds
-# a value between two decades.
+# so a table may keep one held age, which each corner's deck-timing scan gives.
 HELD_FROM = 1.0e-9
 HELD_STEPS = 200
 # The carry's tolerances: at ngspice's default reltol (1e-3) a 35 ps step leaves a
 # floating node of edfxtp_1 42 mV from a 1 ps carry over 7 ns; at these, 0.03 mV at a
 # 35 ps step and 0.43 mV at 350 ps (design review, R38).
 HELD_OPTIONS = ".options reltol=1e-5 chgtol=1e-18"
-HELD_DECADES = (1e-8, 1e-7, 1e-6, 1e-5, 1e-4, 1e-3)
 
 
 def held_name(seconds: float) -> str:
     """A held history's name, e.g. "held 10us"."""
-    for unit, scale in (("ms", 1e-3), ("us", 1e-6), ("ns", 1e-9)):
+    for unit, scale in (("s", 1.0), ("ms", 1e-3), ("us", 1e-6), ("ns", 1e-9)):
         if seconds >= scale * 0.999:
             return f"held {seconds / scale:.3g}{unit}"
     raise ValueError(f"no held time {seconds!r} s: held times start at 1 ns")
@@ -451,10 +448,10 @@ def held_time(history: str) -> float | None:
     fails."""
     if history in HISTORIES:
         return None
-    m = re.fullmatch(r"held (\d+(?:\.\d+)?)(ns|us|ms)", history)
+    m = re.fullmatch(r"held (\d+(?:\.\d+)?)(ns|us|ms|s)", history)
     if not m:
         raise MeasurementError(f"no history {history!r}: clocked, idle or held <time>")
-    return float(m.group(1)) * {"ns": 1e-9, "us": 1e-6, "ms": 1e-3}[m.group(2)]
+    return float(m.group(1)) * TIME_UNITS[m.group(2)]
 
 
 def history_note(template: str, history: str) -> str:
@@ -473,25 +470,41 @@ class DeckTiming:
     lead: float
     margin: float
     settle: float
+    gmin: float = 0.0          # set in the idle and carry decks only; 0 until GMIN
+
+    def __post_init__(self):
+        if self.gmin == 0.0:
+            object.__setattr__(self, "gmin", GMIN)
 
     def doubled(self, name: str) -> "DeckTiming":
         if name not in DECK_TIMES:
             raise ValueError(f"no deck time {name!r}: {', '.join(DECK_TIMES)}")
         return replace(self, **{name: 2 * getattr(self, name)})
 
+    def perturbed(self, name: str) -> "DeckTiming":
+        """A deck time doubled, or gmin divided by ten: the measurement parameters'
+        check."""
+        if name == "gmin":
+            return replace(self, gmin=self.gmin / 10)
+        return self.doubled(name)
+
 
 DECK_TIMES = ("lead", "margin", "settle")
+# ngspice's conductance across every junction, in the decks that start from the DC point
+# (idle) or carry a state forward.  Its default, 1e-12 S, is of the order of the leakage
+# of a floating stack node, so it is set here rather than left to the simulator.
+GMIN = 1e-15
 # The timing of each deck template at the slowest corner we run (tt_n40C_1v40), which
 # every corner uses unless a report of its own allows shorter times (DECK_TIMING_AT).
-# These are the longest times tried there so far, and the rule does not hold with them
-# yet: the asynchronous lead and the latch's settle time are still short.  A flop's
-# hold case is also a setup of the lead's length, so the flop deck has the longest lead.
-# At 1.40 V and -40 C a hold or removal near its boundary can hang near mid-rail for
-# nanoseconds before Q resolves, so the settle time there is long.
+# A flop's hold case is also a setup of the lead's length, so the flop deck has the
+# longest lead.  Doubling the asynchronous deck's 0.3 ns lead moved dfrtp_4's recovery
+# by 12.8 ps there, so it starts at 1.2 ns.  At 1.40 V and -40 C a hold or removal near
+# its boundary can hang near mid-rail for nanoseconds before Q resolves, so the settle
+# time is long, and the latch's longest.
 DECK_TIMING = {
     FLOP_TEMPLATE: DeckTiming(lead=4.0e-9, margin=3.0e-9, settle=6.0e-9),
-    ASYNC_TEMPLATE: DeckTiming(lead=0.3e-9, margin=3.0e-9, settle=6.0e-9),
-    LATCH_TEMPLATE: DeckTiming(lead=0.3e-9, margin=3.0e-9, settle=6.0e-9),
+    ASYNC_TEMPLATE: DeckTiming(lead=1.2e-9, margin=3.0e-9, settle=6.0e-9),
+    LATCH_TEMPLATE: DeckTiming(lead=0.3e-9, margin=3.0e-9, settle=12.0e-9),
 }
 # (template, corner) -> the shorter timing that corner's deck-timing report holds.  At
 # tt the latch starts from the DC point and the asynchronous deck's history pulse ends
@@ -500,6 +513,9 @@ DECK_TIMING_AT = {
     (FLOP_TEMPLATE, "tt_025C_1v80"): DeckTiming(lead=1.0e-9, margin=1.5e-9, settle=1.5e-9),
     (ASYNC_TEMPLATE, "tt_025C_1v80"): DeckTiming(lead=0.3e-9, margin=1.5e-9, settle=1.5e-9),
     (LATCH_TEMPLATE, "tt_025C_1v80"): DeckTiming(lead=0.3e-9, margin=1.5e-9, settle=1.5e-9),
+    (FLOP_TEMPLATE, "tt_125C_1v95"): DeckTiming(lead=1.0e-9, margin=1.5e-9, settle=1.5e-9),
+    (ASYNC_TEMPLATE, "tt_125C_1v95"): DeckTiming(lead=0.3e-9, margin=1.5e-9, settle=1.5e-9),
+    (LATCH_TEMPLATE, "tt_125C_1v95"): DeckTiming(lead=0.3e-9, margin=1.5e-9, settle=1.5e-9),
 }
 
 
@@ -677,13 +693,14 @@ class ConstraintRunner:
         pin, side = self.held(case)
         idle = case.deck_file == FLOP_IDLE_TEMPLATE
         key = (case.deck_file, pin, tuple(sorted(side.items())), case.first,
-               case.q_before if idle else None,
+               case.q_before if idle else None, case.times.gmin if idle else None,
                self._held_key(case) if case.held is not None else None)
         if key not in self._circuits:
             extra = {}
             if idle:
                 extra["nodeset"] = (self.nodeset(case.q_before) if case.held is None else
                                     ic_lines(self.held_state(case)))
+                extra["gmin"] = num(case.times.gmin)
             self._circuits[key] = Circuit.render(case.deck_file, self.ctx.fields(
                 data=pin,
                 side_sources=self.ctx.side_sources(side, {} if idle else dict(case.first)),
@@ -698,7 +715,8 @@ class ConstraintRunner:
 
     def _held_key(self, case: ConstraintCase) -> tuple:
         pin, side = self.held(case)
-        return (pin, tuple(sorted(side.items())), case.first, case.levels, case.held)
+        return (pin, tuple(sorted(side.items())), case.first, case.levels, case.times.gmin,
+                case.held)
 
     def prepare_held(self, cases: list[ConstraintCase]) -> None:
         """Carry the clocked state forward for every held case not carried yet: the
@@ -750,7 +768,8 @@ class ConstraintRunner:
         pin, side = self.held(case)
         return Circuit.render(FLOP_IDLE_TEMPLATE, self.ctx.fields(
             data=pin, side_sources=self.ctx.side_sources(side, {}), sclk0=num(TFAST),
-            sdat0=num(TFAST), cl=num(self.load), t2=num(1.0), nodeset=ic))
+            sdat0=num(TFAST), cl=num(self.load), t2=num(1.0), nodeset=ic,
+            gmin=num(case.times.gmin)))
 
     def _carry(self, case: ConstraintCase) -> Analysis:
         """The held time at a coarse step, pins at their levels before the measured
@@ -1016,19 +1035,26 @@ def flop_case(cell: Cell, con, table: str) -> tuple[dict[str, int], int, int, in
     return first, dinit, q_before, q_after
 
 
-def expand_histories(histories: list[str]) -> list[str]:
-    """A description's histories with "held" as one held history a decade."""
+def expand_histories(histories: list[str], age: float | None = None) -> list[str]:
+    """A table's histories with "held" named by the age it keeps, clocked first."""
     out = []
     for h in histories:
-        out += [held_name(t) for t in HELD_DECADES] if h == "held" else [h]
-    return out
+        if h == "held":
+            if age is None:
+                raise MeasurementError("a held history needs its age")
+            h = held_name(age)
+        out.append(h)
+    return sorted(out, key=lambda h: h != "clocked")
 
 
 def constraint_entry(ctx: Context, con, table: str, sc: float, sd: float,
-                     arc_note: str = "", doubled: str | None = None) -> Entry:
+                     arc_note: str = "", doubled: "str | DeckTiming | None" = None,
+                     histories: list[str] | None = None) -> Entry:
     """The search of one constraint table at (related-pin transition sc, constrained-pin
     transition sd), both in Liberty units; arc_note is added to the arc's name in messages
-    (e.g. " (between grid points)").  doubled names a deck time (DECK_TIMES) to double."""
+    (e.g. " (between grid points)").  doubled names a deck time (DECK_TIMES) to double,
+    or "gmin" to divide by ten, or is the whole DeckTiming to use.  histories, by name
+    ("held 10us"), replace the table's own."""
     arc = f"{constraint_key(con)} {table}{arc_note}"
     names = ctx.header.variables(con.template)
     point = ", ".join(f"{n} {v:g} {ctx.header.unit(n)}" for n, v in zip(names, (sc, sd)))
@@ -1046,14 +1072,23 @@ def constraint_entry(ctx: Context, con, table: str, sc: float, sd: float,
                                f"cased for a flop's setup and hold only")
     template = TEMPLATES.get(con.timing_type, FLOP_TEMPLATE)
     deck = deck_timing(template, ctx.corner.name)
-    if doubled:
-        deck = deck.doubled(doubled)
+    if isinstance(doubled, DeckTiming):
+        deck = doubled
+    elif doubled:
+        deck = deck.perturbed(doubled)
+    if histories is None:
+        histories = con.histories_of(table)
+        try:
+            age = con.held_age_at(table, ctx.corner.name) if "held" in histories else None
+        except CellError as e:
+            raise MeasurementError(f"{ctx.cell.name} {e}") from None
+        histories = expand_histories(histories, age)
     cases = [ConstraintCase(con.timing_type, table, ctx.ramp(sc, ref_edge), ctx.ramp(sd, dat_edge),
                             ctx.where(arc + ("" if h == "clocked" else
                                              history_note(template, h)), point),
                             con.pin, tuple(sorted(side.items())), con.criteria[table], h,
                             deck=deck, **logic_case)
-             for h in expand_histories(con.histories)]
+             for h in histories]
     name = (f"{ctx.cell.name} {constraint_key(con)} {table}{arc_note} at "
             f"{ctx.corner.name}, {con.related_pin} transition {sc:g}, "
             f"{con.pin} transition {sd:g}")
@@ -1083,44 +1118,60 @@ def run_searches(ctx: Context, runner: "ConstraintRunner", entries: dict, waves:
     nominal = {(k, case.history): n for (k, case), n in zip(runs, nominals, strict=True)}
     done: dict = {}
     values: dict = {}
-    for wave in waves:
-        batch, cases = [], {}
-        for key in wave:
-            e = entries[key]
-            guess, offsets = start(key, values)
-            for case in e.cases:
-                nom = nominal[(key, case.history)]
-                limit = case.bracket_limit(nom)
-                name = e.name if len(e.cases) == 1 else \
-                    f"{e.name}{history_note(case.template, case.history)}"
-                if case.criterion == "glitch":
-                    s = S.Search(name, math.nan, limit, guess, start=offsets,
-                                 criterion=S.Glitch(glitch.limit(ctx.vdd)))
-                else:
-                    s = S.Search(name, nom, limit, guess, bare_boundary=bare, start=offsets)
-                batch.append((key, case.history, s))
-                cases[id(s)] = case
+
+    def search(key, case, guess, offsets):
+        e = entries[key]
+        nom = nominal[(key, case.history)]
+        limit = case.bracket_limit(nom)
+        name = e.name if len(e.cases) == 1 else \
+            f"{e.name}{history_note(case.template, case.history)}"
+        if case.criterion == "glitch":
+            return S.Search(name, math.nan, limit, guess, start=offsets,
+                            criterion=S.Glitch(glitch.limit(ctx.vdd)))
+        return S.Search(name, nom, limit, guess, bare_boundary=bare, start=offsets)
+
+    def run(batch, cases):
         try:
             S.run([s for _, _, s in batch],
                   lambda asks, cases=cases: runner.evaluate(asks, cases), progress)
-            for key in wave:
-                found = {h: s for k, h, s in batch if k == key}
-                done[key] = next(iter(found.values())) if len(found) == 1 else Worst(found)
-                values[key] = done[key].value()
         except S.SearchError as e:
             raise CharacterizationError(cases[id(e.search)].where, e.reason) from e
+
+    # An entry's first history (the clocked one) is searched first; the others start
+    # from its value, because they lie within a few picoseconds of it.
+    for wave in waves:
+        first, cases = [], {}
+        for key in wave:
+            case = entries[key].cases[0]
+            s = search(key, case, *start(key, values))
+            first.append((key, case.history, s))
+            cases[id(s)] = case
+        run(first, cases)
+        rest, cases = [], {}
+        for key, _, s0 in first:
+            for case in entries[key].cases[1:]:
+                s = search(key, case, s0.value(), S.ROUND0_NEAR)
+                rest.append((key, case.history, s))
+                cases[id(s)] = case
+        if rest:
+            run(rest, cases)
+        for key in wave:
+            found = {h: s for k, h, s in first + rest if k == key}
+            done[key] = next(iter(found.values())) if len(found) == 1 else Worst(found)
+            values[key] = done[key].value()
     return done
 
 
 def search_points(ctx: Context, points: list, note: str = "", progress=None) -> list:
     """Searches at points off a cell's grid, one wave: points are (constraint, table,
     related-pin transition, constrained-pin transition, guess in seconds or None for a
-    cold start[, deck time to double]), transitions in Liberty units.  Returns the
-    Search of each point."""
+    cold start[, deck time to double or the DeckTiming[, histories by name]]),
+    transitions in Liberty units.  Returns the Search of each point."""
     from terse.measure import search as S
     runner = constraint_runner(ctx)
     entries = {k: constraint_entry(ctx, p[0], p[1], p[2], p[3], note,
-                                   p[5] if len(p) > 5 else None)
+                                   p[5] if len(p) > 5 else None,
+                                   p[6] if len(p) > 6 else None)
                for k, p in enumerate(points)}
 
     def start(k, values):

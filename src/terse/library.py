@@ -176,24 +176,29 @@ def deck_timing_line(corner: str) -> str:
     flop = times[FLOP_TEMPLATE]
     others = {t.lead for k, t in times.items() if k != FLOP_TEMPLATE}
     shared = {(t.margin, t.settle) for t in times.values()}
-    if len(others) != 1 or len(shared) != 1:
-        raise ValueError("the deck templates' timing differs in more than the flop's lead")
-    lead = others.pop()
     from terse.characterize import DECK_TIMING_AT
     checked = any(at == corner for _, at in DECK_TIMING_AT)
+    said = ("doubling any of these moved no checked value at this corner by more than "
+            "the bracket (terse deck-timing)." if checked else
+            "these are the times tried at tt_n40C_1v40, where doubling them still moved "
+            "some values by more than the bracket (terse deck-timing).")
+    if len(others) != 1 or len(shared) != 1:
+        return ("Constraint decks (lead before the measured edge, margin of the nominal "
+                "data edge beyond both ramps, settle time of Q): "
+                + ", ".join(f"{k} {t.lead * 1e9:g}, {t.margin * 1e9:g} and "
+                            f"{t.settle * 1e9:g} ns" for k, t in sorted(times.items()))
+                + "; " + said)
+    lead = others.pop()
     return (f"Constraint decks: a flop's levels are set {flop.lead * 1e9:g} ns before the "
             f"measured edge ({lead * 1e9:g} ns in the latch and asynchronous decks), the "
             f"nominal data edge lies {flop.margin * 1e9:g} ns beyond both ramps, and Q settles "
-            f"for {flop.settle * 1e9:g} ns; "
-            + ("doubling any of these moved no checked value at this corner by more than "
-               "the bracket (terse deck-timing)." if checked else
-               "these are the times tried at tt_n40C_1v40, where doubling them still moved "
-               "some values by more than the bracket (terse deck-timing)."))
+            f"for {flop.settle * 1e9:g} ns; " + said)
 
 
 HISTORY_WORDS = {
     "clocked": "clocked (a CLK pulse stores the state before the measured edge)",
-    "held": "held (that state carried forward 10 ns to 1 ms, a decade at a time)",
+    "held": "held (that state carried forward to the age of the table's largest held "
+            "value in this corner's scan)",
     "idle": "idle (from the DC point, the state held by a .nodeset of the slave's "
             "storage node)",
 }
@@ -207,8 +212,8 @@ def flop_history_lines(names: list[str]) -> list[str]:
     by_list: dict[tuple[str, ...], list[str]] = {}
     for name in names:
         c = descriptions.load(name)
-        lists = {tuple(con.histories) for con in c.constraints
-                 if con.timing_type in descriptions.FLOP_EDGES}
+        lists = {tuple(con.histories_of(table)) for con in c.constraints
+                 if con.timing_type in descriptions.FLOP_EDGES for table in con.criteria}
         for hs in sorted(lists):
             if hs != ("clocked",):
                 by_list.setdefault(hs, []).append(name)

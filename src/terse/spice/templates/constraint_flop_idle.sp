@@ -22,7 +22,7 @@ V{data} {data} 0 pwl(0 {{dbefore*vdd}} {{td-sdat/2}} {{dbefore*vdd}} {{td+sdat/2
 XDUT {ports} {cell}
 CL {output} 0 {{cl}}
 {nodeset}
-.options method=gear
+.options method=gear gmin={gmin}
 .control
 set filetype=binary
 {analyses}

@@ -88,7 +88,7 @@ The clear arc has no `when`, so each of its entries is the slowest of the side s
 listed in the cell description, for cell_fall and fall_transition alike.  The summary
 beside the library says which state was the slowest where, and by how much.
 
-## Constraint deck timing
+## Constraint deck timing and history
 
 A flop's constraint deck first stores the level a case starts from with a fast CLK
 pulse, then moves the constrained and held pins to their levels before the measured
@@ -97,83 +97,90 @@ lead's length.  With a 0.3 ns lead, dfxtp_1's hold of rising D at the grid's fir
 came out at -17.39 ps, 12.6 ps more pessimistic than the -29.99 ps that longer leads
 converge to.
 
-Each constraint deck has three free times: the lead, the margin that puts the nominal
-data edge beyond both ramps, and the settle time after the later of the two edges.
-Each must be long enough that doubling it moves no constraint value by more than the
-search's bracket, 0.25 ps.  `terse deck-timing` checks that rule on every constraint
-table at its first point and at its slowest related and constrained pin: each point is
-searched with the deck's timing, then once with each time doubled, starting from the
-first value.  `make deck-timing` runs it at tt_025C_1v80 and at tt_n40C_1v40, the
-slowest corner we run, into `reports/deck-timing-CORNER.md`, and a test reads each
-report back against the cells of the tt library and the timing the decks use.
+The value also moves with the time the cell has held its state.  Floating stack nodes
+relax by leakage over nanoseconds to seconds, so a flop that has held its state for
+1 µs can need more setup than one that stored it 1 ns ago, and one that has sat since
+power-up (the DC point) less.  The value written is therefore the envelope, the largest
+value over the histories its table keeps:
 
-| deck | corner | lead | margin | settle |
-|---|---|---:|---:|---:|
-| flop (`constraint_flop.sp`) | tt_025C_1v80 | 1 ns | 1.5 ns | 1.5 ns |
-| flop | every other corner | 4 ns | 3 ns | 6 ns |
-| latch and asynchronous (`constraint_latch.sp`, `constraint_async.sp`) | tt_025C_1v80 | 0.3 ns | 1.5 ns | 1.5 ns |
-| latch and asynchronous | every other corner | 0.3 ns | 3 ns | 6 ns |
+| history | deck | state at the measured edge |
+|---|---|---|
+| clocked | `constraint_flop.sp` | stored by a CLK pulse, pins moved a lead L before the edge |
+| held AGE | the carry, then `constraint_flop_idle.sp` | the clocked state 1 ns after its start carried forward AGE by `.ic` through a coarse-step transient at reltol 1e-5 and chgtol 1e-18 |
+| idle | `constraint_flop_idle.sp` | the DC point with every pin at its level before the edge and Q stored by a `.nodeset` of the slave's storage node (`state_node` in the cell description) |
+
+A table lists its histories in the cell description (`histories`, for the constraint
+or one table), and a table that keeps a held history names its age at each corner
+(`held_age`), taken from that corner's scan.  Every entry is searched under each, the
+clocked history first and the others started from its value, and keeps the largest.
+The recovery and removal of dfrtp_4 keep their own two histories in reset, clocked (a
+CLK pulse while in reset) and idle (CLK low since the DC point), in the same way.
+
+`terse deck-timing` checks three rules at the first point of every constraint table and
+at its slowest related and constrained pin, and writes `reports/deck-timing-CORNER.md`:
+
+1. Measurement parameters.  Doubling the nominal margin or the settle time, or dividing
+   gmin by ten in the idle and carry decks, moves no value by more than the search's
+   bracket, 0.25 ps.  Near the DC point ngspice's gmin is of the order of the stack
+   nodes' own leakage, so those decks set it (1e-15 S).
+2. The lead.  Along the doubling sequence L/2, L, 2L, 4L, L holds where one doubling
+   moves the clocked value by the same amount as the next within 0.25 ps, and L is the
+   shortest such lead of its template.  Past it the value changes only with the slow
+   drift that rule 3 covers.
+3. The envelope is complete.  The held scan carries the state a decade of age at a time
+   from 10 L until the carry gives the idle start within 0.25 ps (10 s at most), and
+   where the largest value is not at an end of the scan it also searches the peak of a
+   parabola in log age through that value and its two neighbours.  Histories join a
+   table one at a time, the one with the largest excess over the envelope at either
+   point first, while that excess is over 0.25 ps, and the description must keep every
+   history that joins, with the corner's held age.
+
+`make deck-timing` runs the three rules for every described cell at tt_025C_1v80,
+tt_n40C_1v40 (the slowest anchor) and tt_125C_1v95 (the leakiest), and a test reads
+each report back against the descriptions and the timing the decks use.  A history
+that joins at any of the three corners is kept at every corner.
+
+| deck | corner | lead L | margin | settle | gmin |
+|---|---|---:|---:|---:|---:|
+| flop (`constraint_flop.sp`, `constraint_flop_idle.sp`) | tt_025C_1v80, tt_125C_1v95 | 1 ns | 1.5 ns | 1.5 ns | 1e-15 S |
+| flop | every other corner | 4 ns | 3 ns | 6 ns | 1e-15 S |
+| asynchronous (`constraint_async.sp`) | tt_025C_1v80, tt_125C_1v95 | 0.3 ns | 1.5 ns | 1.5 ns | default |
+| asynchronous | every other corner | 1.2 ns | 3 ns | 6 ns | default |
+| latch (`constraint_latch.sp`) | tt_025C_1v80, tt_125C_1v95 | 0.3 ns | 1.5 ns | 1.5 ns | default |
+| latch | every other corner | 0.3 ns | 3 ns | 12 ns | default |
 
 A slower corner needs longer times, so a corner without a report of its own takes the
-times checked at tt_n40C_1v40.  At tt every point of the library's cells holds the rule,
-and the largest move is +0.209 ps, dfxtp_1's setup of rising D at the first point with
-the lead doubled (run `20261221T220117Z-6f170f92`, whose clocked searches of those cells
-are read back from the cache of run `20261221T092706Z-dc18962c`).  The latch starts from the DC point, and the asynchronous
-deck's pulse in reset ends 0.5 ns before its lead starts, so at tt both keep the 0.3 ns
-lead they were built with.
+times of tt_n40C_1v40.  gmin is set in the flop's idle and carry decks only; the
+asynchronous deck's idle history in reset and the latch, which start from the DC point
+too, keep ngspice's default (`terse:review:R40` in `signoff/pending`).
 
-At tt_n40C_1v40 the rule does not hold yet, and no library of that corner is built.
-With the times above, 5 of 28 points miss (run `20261221T100056Z-7eef119f`).  Doubling
-the asynchronous deck's lead moves dfrtp_4's recovery at the first point by +12.8 ps.
-dfxtp_1's setup of rising D at the first point moves by +0.39 ps with the lead doubled
-and by -0.46 ps with the margin doubled, little less than at half those times, because
-CLK->Q drifts with the time since the state-setting pulse and the nominal's CLK edge
-comes later than the searched ones.  Near its hold boundary dlxtp_1's Q can take
-nanoseconds to resolve, and doubling the settle time from 6 ns still moves its hold of
-rising D by +0.66 ps.  `signoff/pending` lists these figures
-(`terse:miss:deck_timing_tt_n40C_1v40`).
+At tt_025C_1v80 (run `20261222T045935Z-6f170f92`, 540.5 ngspice CPU-min and 11,231
+transients from an empty cache; the committed report is run
+`20261222T070917Z-6f170f92`, written again from its cache) the flop deck's 1 ns lead
+holds at every point of dfxtp_1 and dfrtp_4 and is the shortest that does: at 0.5 ns
+dfxtp_1's hold of rising D at the first point moves -1.645 ps and then -0.012 ps.  The
+asynchronous deck's 0.3 ns holds and is the shortest (dfrtp_4's recovery at the first
+point moves +1.533 ps from 0.15 ns, then +0.016 and -0.001 ps).  The latch deck starts
+from the DC point and every lead from 0.15 ns gives its values within 0.001 ps, so the
+rule's shortest lead is 0.15 ns and not the 0.3 ns that dlxtp_1 was built with.  Doubling
+the margin or the settle time moves no value by more than 0.161 ps.  Among the
+library's tables, dfxtp_1's setup of rising D takes a held age: at the first point it
+is 92.964 ps held 21.8 ns (the peak of the scan) against 92.611 ps clocked.  dfxtp_1 and
+dfrtp_4 keep the clocked history alone in the library, so this stands in
+`signoff/pending` (`terse:miss:deck_timing_tt_025C_1v80`) with the other misses at tt:
+gmin divided by ten moves the values held 100 ms by 1.16 to 2.66 ps at 10 of the 40
+flop points (a carry whose relaxation gmin still drives), while every other largest
+move is at most 0.056 ps.
 
-A flop's setup and hold can be searched under two histories, as dfrtp_4's recovery and
-removal are: clocked, the deck above, and idle (`constraint_flop_idle.sp`), which
-starts from the DC point with every pin at its level before the measured edge and Q
-stored by a `.nodeset` of the slave's storage node (`state_node` in the cell
-description), and moves nothing before the measured edge.  A cell whose description
-lists both keeps, entry by entry, the larger value.  Stack nodes of edfxtp_1's latches
-are still relaxing after the state-setting pulse when the measured edge comes, and its
-idle start is up to 9.40 ps larger than the clocked value (falling DE's setup under
-`"D&!Q"` at (1.5, 1.5) ns), so edfxtp_1 lists both.  `terse deck-timing` searches the
-idle start at the checked points of every flop and writes them in the report's "Idle
-start" table; a flop that keeps the clocked history alone holds the rule where its idle
-start is not larger by more than 0.25 ps.  In run `20261221T220117Z-6f170f92` the idle
-start of dfxtp_1 and dfrtp_4 is smaller at all 16 of their points, and edfxtp_1's value
-is the idle start at 8 of its 24.
-
-A value can also move with the time a flop has held its state, between the lead and
-idle.  `terse deck-timing` therefore also searches each flop's setup and hold at its
-checked points under held histories: the clocked deck's state 1 ns after its start is
-carried forward 10 ns, 100 ns, 1 µs, 10 µs, 100 µs and 1 ms by `.ic` through a
-transient at a coarse step, and the idle deck makes the measured edges from the state
-at its end (the report's "Held in the state" table).  The carry runs at reltol 1e-5 and
-chgtol 1e-18: at ngspice's defaults a 35 ps step left a floating node of edfxtp_1 42 mV
-from a 1 ps carry over 7 ns.  A cell that does not keep the held histories holds the
-rule where none is larger than its value by more than 0.25 ps, and the 1 ms carry must
-give the idle start within 0.25 ps.  In run `20261221T220117Z-6f170f92` D's holds in
-all three flops fall with the time held towards the idle start, so for them the clocked
-value is the largest.  Four points of the library's cells miss (listed as
-`terse:miss:deck_timing_held_tt_025C_1v80`): dfxtp_1's setup of rising D at the first
-point is 92.962 ps held 10 ns against 92.611 ps clocked, and three of dfrtp_4's values
-are still falling at 1 ms, up to 3.32 ps above the idle start.
-
-The enable flop edfxtp_1, described but not yet in the library, still misses the rule
-at tt (run `20261221T220117Z-6f170f92`).  9 of its 24 points move by more than 0.25 ps
-with the lead doubled, all where the clocked history is the larger.  Seven are holds
-of D and of falling DE, whose value falls with the time in the state, so the value
-searched is the larger one, but it still moves with the lead.  The other two are the setup of rising DE under
-`"!D&Q"`, whose value rises with the time held, to 366.72 ps after 1 µs against 364.72
-ps clocked, and comes back to the idle start's 359.21 ps by 1 ms.  Four points have a
-held value over the kept one, by up to 2.40 ps.  Nothing yet bounds the value between
-the decades, and edfxtp_1 does not keep the held histories yet (`terse:review:R38` in
-`signoff/pending`).  Its tables wait for both.
+The enable flop edfxtp_1, described but not yet in the library, still misses at tt.
+With the 1 ns lead three of its first points move by more than 0.25 ps more at the
+first doubling than at the second (D's hold of rising D when DE: -1.441 and then
+-0.145 ps), so it needs a lead of its own.  Its setup of rising DE under `"!D&Q"` peaks
+held 348 µs, 2.71 and 3.53 ps over the clocked value at its two points, and under
+`"D&!Q"` held 1 ms.  The idle start joins three of its tables, up to +10.93 ps
+(falling DE's setup under `"D&!Q"` at (1.5, 1.5) ns).  The plain long-lead transient
+that would check the envelope where it is furthest over the clocked value needs
+3.5e8 steps at the 1 ps step and was not run.
 
 ## Grids between points
 
