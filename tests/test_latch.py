@@ -150,7 +150,8 @@ def test_hold_counts_a_dip_that_starts_before_the_closing_edge(runner):
                              criterion="glitch")
     offset = -200 * PS
     t2, td, tstop = case.timing(offset)
-    t = np.linspace(0.0, tstop, 20001)
+    # the dip's apex is a sample, whatever the deck's settle time makes tstop
+    t = np.union1d(np.linspace(0.0, tstop, 20001), [td + 60 * PS])
     dip = 0.5 * np.clip(1 - np.abs(t - (td + 60 * PS)) / (40 * PS), 0.0, None)
     v = {"time": t, "v(gate)": ramp(t, t2, 20 * PS, VDD, 0.0),
          "v(d)": ramp(t, td - 10 * PS, 20 * PS, VDD, 0.0), "v(q)": VDD - dip}

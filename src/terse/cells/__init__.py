@@ -44,8 +44,8 @@ class Constraint:
     side: dict[str, int] = field(default_factory=dict)   # held pins, over the cell's side
     # how the cell came into the case: "clocked" (a CLK pulse stored its state a lead
     # before the measured edge; in reset, for an asynchronous pin), "idle" (from the
-    # DC point) or "held" (the clocked state carried forward a decade of time at a
-    # time, a flop's setup and hold); each is searched and the entry keeps the largest
+    # DC point) or "held" (the clocked state carried forward to the held age of the
+    # corner, a flop's setup and hold); each is searched and the entry keeps the largest
     histories: list[str] = field(default_factory=lambda: ["clocked"])
     sdf_cond: str | None = None
     # levels of pins at the state-setting edge where they differ from the measured

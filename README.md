@@ -182,6 +182,16 @@ held 348 µs, 2.71 and 3.53 ps over the clocked value at its two points, and und
 that would check the envelope where it is furthest over the clocked value needs
 3.5e8 steps at the 1 ps step and was not run.
 
+At tt_125C_1v95 (220.1 ngspice CPU-min cold; the committed report was written again
+from that run's cache) the held scan reaches the idle start at every point and gmin /
+10 moves no value by more than 0.007 ps.  dfrtp_4's hold of falling D at (1.5, 1.5) ns
+misses the lead rule (-0.494 then -0.784 ps), the asynchronous and latch decks' 0.3 ns
+is longer than the rule's 0.15 ns, and edfxtp_1 peaks earlier than at tt (held 359 ns
+and 1 µs where tt gives 348 µs and 1 ms).  There the envelope's second simulation runs
+and holds: CLK->Q is 1.04967 x nominal 0.5 ps on the safe side and 1.05029 x 0.5 ps
+short.  The report at tt_n40C_1v40 under these rules is not made
+(`terse:miss:deck_timing_tt_n40C_1v40`).
+
 ## Grids between points
 
 STA interpolates a table bilinearly, so a constraint table is only as good as its worst
@@ -270,7 +280,7 @@ that this table agrees with them.
     terse grid CELL --refine           # refine each constraint table's own axes (reports/grid-*.md)
     terse between LIB [--sample]       # constraint tables against direct searches between grid points
     terse cliffs                       # one constraint table swept for cliffs at 1.60, 1.80, 1.95 V
-    terse deck-timing --corner C --cell CELL...   # the constraint decks' timing rule (reports/)
+    terse deck-timing --corner C --cell CELL...   # the constraint decks' timing and history rules (reports/)
     terse pushout                      # the 5 % pushout study of dfxtp_1 (reports/)
     terse plain-study                  # plain against extracted netlist at the kit corners (reports/)
     terse roundtrip FILE...            # parse, write, parse and compare Liberty
