@@ -499,7 +499,9 @@ problem.
        (``test_written_hold_rise_against_twice_the_lead``). The doubling rule on
        the lead became R39's rule on two doublings. Open at tt_n40C_1v40, where the
        old rule missed at 5 of 28 points (run ``20261221T100056Z-7eef119f``) and the
-       report under R39 to R43 is not made yet: ``terse:miss:deck_timing_tt_n40C_1v40``.
+       report under R39 to R43 (run ``20261222T114642Z-a6e380fb``) has the latch's
+       rows alone, the flops' searches having stopped:
+       ``terse:miss:deck_timing_tt_n40C_1v40``.
        Open for edfxtp_1 at tt (R39): ``terse:miss:deck_timing_edfxtp_1_tt_025C_1v80``.
    * - R33
      - Anchors at 1.40, 1.60 and 1.95 V only. Every basis passes exactly through the
@@ -591,9 +593,12 @@ problem.
        reaches the idle start within 0.25 ps at all 40 flop points; the idle start or a
        held age joins 6 of the 20 flop tables. Open: ``terse:review:R38``, with the
        misses in ``terse:miss:deck_timing_tt_025C_1v80`` and
-       ``terse:miss:deck_timing_edfxtp_1_tt_025C_1v80``: dfxtp_1's setup of rising D
-       joins held 21.8 ns (92.964 against 92.611 ps at the first point), which the
-       library does not keep yet, and edfxtp_1's tables wait for R39 to R43.
+       ``terse:miss:deck_timing_edfxtp_1_tt_025C_1v80``: edfxtp_1's tables wait for
+       R39 to R43. dfxtp_1's setup of rising D joins held 21.8 ns (92.964 against
+       92.611 ps at the first point); its description keeps that age, and library run
+       ``20261222T114641Z-8da520e3`` takes the held value at 35 of the table's 36
+       entries, up to 0.353 ps over the clocked one (``tests/test_second_simulation.py``
+       simulates the written first entry again under the history that set it).
    * - R39
      - edfxtp_1 D hold_rising when DE fall_constraint at (1.5, 1.5) ns, tt_025C_1v80,
        falls 0.56 ps with the lead doubled from 1 ns and 2.1 to 2.8 ps a decade held
@@ -645,9 +650,10 @@ problem.
        same envelope in both orders, a larger history that leaves a smaller one out,
        ties to the idle start) and the searches of an entry, clocked first and the
        other histories started from its value (``characterize.run_searches``). At
-       tt_025C_1v80 dfxtp_1's setup of rising D gains one held age, 21.8 ns. Open: the
-       library does not keep it yet, and the CI sum with it is not measured
-       (``terse:miss:deck_timing_tt_025C_1v80``, ``terse:review:R9``).
+       tt_025C_1v80 dfxtp_1's setup of rising D gains one held age, 21.8 ns, which the
+       library keeps (run ``20261222T114641Z-8da520e3``: 2164 transients for dfxtp_1's
+       157 entries where 1905 were searched before, 13.8 an entry). Open: the CI sum
+       with it (``terse:review:R9``).
    * - R42
      - At dfxtp_1's first point the held value is 0.351 ps over the clocked one, inside
        a 0.5 ps tolerance, so a second simulation there cannot fail; edfxtp_1's 2 ps gap
@@ -663,7 +669,10 @@ problem.
        missing the pushout factor (``tests/test_deck_timing.py``). Open
        (``terse:review:R42``): at tt_025C_1v80 the point is edfxtp_1's setup of rising
        DE under ``"!D&Q"`` at (1.5, 1.5) ns, held 348 µs with gmin at 1e-15 S, which
-       needs 3.5e8 steps at the 1 ps step, over the run's limit of 2e6.
+       needs 3.5e8 steps at the 1 ps step, over the run's limit of 2e6; and the plain
+       deck runs at ngspice's default gmin (1e-12 S) where the carry it checks runs at
+       1e-15 S, which matters at tt (gmin / 10 moves values held 100 ms by up to
+       2.66 ps there) and by about 0.02 ps a decade at tt_125C_1v95.
    * - R43
      - The kit's leakage of edfxtp_1 is 320 times larger at tt_100C_1v80 than at
        tt_025C_1v80, so the relaxation slides by about two decades in time; a held age
@@ -675,5 +684,12 @@ problem.
      - Built: ``held_age`` per table and corner in the cell description, refused
        where a table keeps a held history without an age at the corner, and the check
        of the description against each report and against the union of the three
-       (``tests/test_deck_timing.py``). Open (``terse:review:R43``): the reports at
-       tt_n40C_1v40 and tt_125C_1v95 under these rules.
+       (``tests/test_deck_timing.py``). dfxtp_1's setup of rising D keeps 21.8 ns at
+       tt_025C_1v80 and 4.19 ns at tt_125C_1v95 (the peaks of the two reports' scans),
+       and its library header names the table and the corner's age
+       (``tests/test_idle_history.py``, which also holds that a corner without the
+       age fails). The report at tt_125C_1v95 is made (run
+       ``20261222T083559Z-603ce36d``). Open (``terse:review:R43``): the report at
+       tt_n40C_1v40 (run ``20261222T114642Z-a6e380fb``) has no flop rows, its held
+       scans having stopped (``terse:miss:deck_timing_tt_n40C_1v40``), so no held age
+       is known there.

@@ -218,22 +218,55 @@ def test_delay_waveforms_of_the_fake_measure_cleanly():
     assert all((v > 0).all() for v in tables.values())
 
 
-def test_search_error_names_cell_arc_and_point(capsys, tmp_path, monkeypatch):
-    # Every offset captures at the nominal delay, so no search can bracket the criterion.
+def _captures_everywhere(monkeypatch):
+    """Every offset captures at the nominal delay, so no search can bracket the
+    criterion, and the delay tables are zeros."""
     import numpy as np
 
-    from terse import cells, characterize as ch
+    from terse import characterize as ch
     from terse.measure.outcome import CAPTURED
     monkeypatch.setattr(ch, "delay_tables", lambda ctx, arc: {
         k: np.zeros((7, 7)) for k in ("cell_rise", "cell_fall", "rise_transition",
                                       "fall_transition")})
     monkeypatch.setattr(ch.ConstraintRunner, "measure", lambda self, *a: (CAPTURED, 100e-12))
+
+
+def test_search_error_names_cell_arc_and_point(capsys, tmp_path, monkeypatch):
+    import dataclasses
+
+    from terse import cells
+    load = cells.load
+
+    def clocked_alone(name):
+        """The description with every table keeping the clocked history alone."""
+        c = load(name)
+        c.constraints = [dataclasses.replace(
+            con, table_histories={t: ["clocked"] for t in con.criteria}, held_age={})
+            for con in c.constraints]
+        return c
+
+    monkeypatch.setattr(cells, "load", clocked_alone)
+    _captures_everywhere(monkeypatch)
     err = _characterize_fails(capsys, tmp_path, monkeypatch, lambda a: {})
-    related, constrained = cells.load(DFF).grid_index("vio_3_3_1")
+    related, constrained = load(DFF).grid_index("vio_3_3_1")
     assert err.startswith(
         f"terse: {DFF} D setup_rising rise_constraint at related_pin_transition "
         f"{related[0]:g} ns, constrained_pin_transition {constrained[0]:g} ns (tt_025C_1v80): "
         "unbracketed: every offset down to")
+
+
+def test_a_held_history_whose_carry_writes_nothing_names_its_history(capsys, tmp_path,
+                                                                     monkeypatch):
+    """dfxtp_1's setup of rising D keeps held 21.8 ns at tt_025C_1v80: a clocked deck
+    that writes no vector fails that history's carry, named with the point."""
+    from terse import cells
+    _captures_everywhere(monkeypatch)
+    err = _characterize_fails(capsys, tmp_path, monkeypatch, lambda a: {})
+    related, constrained = cells.load(DFF).grid_index("vio_3_3_1")
+    assert err.startswith(
+        f"terse: {DFF} D setup_rising rise_constraint (held 21.8ns) at related_pin_transition "
+        f"{related[0]:g} ns, constrained_pin_transition {constrained[0]:g} ns (tt_025C_1v80): "
+        "the clocked deck's start wrote no node of the cell")
 
 
 def test_simulation_error_names_the_point_of_the_failed_deck(capsys, tmp_path, monkeypatch):

@@ -70,6 +70,16 @@ def write(tmp_path, cell, rows=None, scan=None, kept=None, name=f"deck-timing-{C
     return path
 
 
+def clocked_cell(name=CELL):
+    """The description with every table keeping the clocked history alone, so that the
+    drawn scans alone decide what joins."""
+    cell = cells.load(name)
+    cell.constraints = [dataclasses.replace(
+        con, table_histories={t: ["clocked"] for t in con.criteria}, held_age={})
+        for con in cell.constraints]
+    return cell
+
+
 def first_fall(cell):
     con = cell.constraints[0]
     xs, _ = cell.table_index(con, "fall_constraint")
@@ -79,7 +89,7 @@ def first_fall(cell):
 # ---- the report as drawn
 
 def test_two_points_of_every_table():
-    cell = cells.load(CELL)
+    cell = clocked_cell()
     pts = D.points(cell)
     assert len(pts) == 2 * sum(len(c.criteria) for c in cell.constraints)
     for con, table, i, j in pts:
@@ -94,7 +104,7 @@ def test_scan_points_are_a_flops_setup_and_hold():
 
 
 def test_a_report_that_holds_passes(tmp_path):
-    cell = cells.load(CELL)
+    cell = clocked_cell()
     assert D.check(write(tmp_path, cell), [cell], CORNER) == []
 
 
@@ -102,7 +112,7 @@ def test_a_report_that_holds_passes(tmp_path):
 @pytest.mark.parametrize("move, ok", [(0.25, True), (-0.25, True), (0.26, False),
                                       (-0.26, False)])
 def test_a_move_just_past_the_bracket_fails(tmp_path, name, move, ok):
-    cell = cells.load(CELL)
+    cell = clocked_cell()
     con = cell.constraints[1]
     xs, ys = cell.table_index(con, "rise_constraint")
     key = (cells.table_key(con, "rise_constraint"), len(xs) - 1, len(ys) - 1)
@@ -122,7 +132,7 @@ def test_a_move_just_past_the_bracket_fails(tmp_path, name, move, ok):
 def test_a_lead_whose_two_moves_differ_past_the_bracket_is_refused(tmp_path, second, ok):
     """The value moves 0.1 ps from L to 2L; the move from 2L to 4L differs from it by
     `second`."""
-    cell = cells.load(CELL)
+    cell = clocked_cell()
     con = cell.constraints[0]
     key = (cells.table_key(con, "rise_constraint"), 0, 0)
     v = -17.0
@@ -138,7 +148,7 @@ def test_a_lead_whose_two_moves_differ_past_the_bracket_is_refused(tmp_path, sec
 def test_a_lead_that_is_not_the_shortest_is_refused(tmp_path):
     """Where the rule also holds at L/2 at every point of the template, L is too long;
     one point where it misses at L/2 is enough to keep L."""
-    cell = cells.load(CELL)
+    cell = clocked_cell()
     every = {(cells.table_key(con, t), i, j): {"L/2": -17.0 - i - j - 0.1}
              for con, t, i, j in D.points(cell)}
     [p] = D.check(write(tmp_path, cell, rows_for(cell, leads=every)), [cell], CORNER)
@@ -216,7 +226,7 @@ def test_the_peak_of_a_parabola_where_it_is_known():
 @pytest.mark.parametrize("tail, ok", [(0.25, True), (-0.25, True), (0.26, False),
                                       (-0.26, False)])
 def test_a_carry_that_never_reaches_the_idle_start_fails_by_name(tmp_path, tail, ok):
-    cell = cells.load(CELL)
+    cell = clocked_cell()
     rows = rows_for(cell)
     key = first_fall(cell)
     scan = scan_rows_for(cell, rows, held={key: {L * 1e6: -3.0 + tail}})
@@ -231,7 +241,7 @@ def test_a_carry_that_never_reaches_the_idle_start_fails_by_name(tmp_path, tail,
 
 @pytest.mark.parametrize("move, ok", [(0.25, True), (0.26, False), (-0.26, False)])
 def test_gmin_divided_by_ten_moving_a_value_past_the_bracket_fails(tmp_path, move, ok):
-    cell = cells.load(CELL)
+    cell = clocked_cell()
     rows = rows_for(cell)
     scan = scan_rows_for(cell, rows, gmin={first_fall(cell): move})
     problems = D.check(write(tmp_path, cell, rows, scan), [cell], CORNER)
@@ -245,7 +255,7 @@ def test_gmin_divided_by_ten_moving_a_value_past_the_bracket_fails(tmp_path, mov
 def test_a_description_that_lacks_a_joined_history_fails(tmp_path):
     """A held age 0.5 ps over the clocked value joins dfxtp_1's table, which keeps the
     clocked history alone."""
-    cell = cells.load(CELL)
+    cell = clocked_cell()
     rows = rows_for(cell)
     key = first_fall(cell)
     scan = scan_rows_for(cell, rows, held={key: {L * 100: 0.5}})
@@ -257,8 +267,7 @@ def test_a_description_that_lacks_a_joined_history_fails(tmp_path):
 def with_held(cell_name, table, ages):
     """The description with a held history on its first constraint's table, at ages
     {corner: age name}."""
-    text = cells.description_path(cell_name).read_text()
-    cell = cells.from_text(text)
+    cell = clocked_cell(cell_name)
     con = cell.constraints[0]
     hs = dict(con.table_histories)
     hs[table] = ["clocked", "held"]
@@ -288,7 +297,7 @@ def test_a_description_with_a_held_age_at_another_corner_only_fails(tmp_path):
 # ---- a report missing or garbled
 
 def test_a_table_missing_from_the_report_fails(tmp_path):
-    cell = cells.load(CELL)
+    cell = clocked_cell()
     key = cells.table_key(cell.constraints[0], "fall_constraint")
     scan = scan_rows_for(cell, rows_for(cell))
     rows = [r for r in rows_for(cell) if r.table != key]
@@ -297,7 +306,7 @@ def test_a_table_missing_from_the_report_fails(tmp_path):
 
 
 def test_a_point_missing_or_standing_twice_fails(tmp_path):
-    cell = cells.load(CELL)
+    cell = clocked_cell()
     rows = rows_for(cell)
     scan = scan_rows_for(cell, rows)
     [p] = D.check(write(tmp_path, cell, rows[:3] + rows[4:], scan), [cell], CORNER)
@@ -312,7 +321,7 @@ def test_a_point_missing_or_standing_twice_fails(tmp_path):
 
 
 def test_a_scan_row_with_another_clocked_value_fails(tmp_path):
-    cell = cells.load(CELL)
+    cell = clocked_cell()
     rows = rows_for(cell)
     scan = scan_rows_for(cell, rows)
     scan[2].clocked_ps += 1.0
@@ -331,7 +340,7 @@ def test_a_scan_row_with_another_clocked_value_fails(tmp_path):
     ("| clocked | 10ns | clocked | yes |", "| clocked | 10ns | clocked | no |"),
 ])
 def test_a_garbled_line_fails(tmp_path, old, new):
-    cell = cells.load(CELL)
+    cell = clocked_cell()
     path = write(tmp_path, cell)
     text = path.read_text()
     assert old in text, old
@@ -342,7 +351,7 @@ def test_a_garbled_line_fails(tmp_path, old, new):
 
 @pytest.mark.parametrize("damage", ["first line", "run", "rows", "file"])
 def test_a_report_without_its_parts_fails(tmp_path, damage):
-    cell = cells.load(CELL)
+    cell = clocked_cell()
     path = write(tmp_path, cell)
     text = path.read_text()
     if damage == "first line":
@@ -359,7 +368,7 @@ def test_a_report_without_its_parts_fails(tmp_path, damage):
 
 
 def test_other_deck_timing_than_the_products_fails(tmp_path):
-    cell = cells.load(CELL)
+    cell = clocked_cell()
     path = write(tmp_path, cell)
     lead = L * 1e9
     path.write_text(path.read_text().replace(f"| constraint_flop.sp | {lead:g} |",
@@ -369,7 +378,7 @@ def test_other_deck_timing_than_the_products_fails(tmp_path):
 
 
 def test_a_report_of_another_corner_fails(tmp_path):
-    cell = cells.load(CELL)
+    cell = clocked_cell()
     problems = D.check(write(tmp_path, cell), [cell], "tt_n40C_1v40")
     assert any("made at tt_025C_1v80, not tt_n40C_1v40" in p for p in problems)
 

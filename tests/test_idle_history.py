@@ -69,7 +69,8 @@ def idle_case(ctx, con, table, q_before=None):
 def dfx_idle(ctx, timing_type="setup_rising"):
     import dataclasses
     [con] = [c for c in ctx.cell.constraints if c.timing_type == timing_type]
-    return dataclasses.replace(con, histories=["clocked", "idle"])
+    return dataclasses.replace(con, histories=["clocked", "idle"], table_histories={},
+                               held_age={})
 
 
 @pytest.mark.parametrize("table, stored", [("rise_constraint", 0), ("fall_constraint", 1)])
@@ -183,10 +184,20 @@ def test_second_simulation_of_edfxtp_1s_idle_start(tmp_path):
 
 def test_the_library_header_names_the_cells_that_keep_two_histories():
     from terse import library
-    assert library.flop_history_lines([DFX, "sky130_fd_sc_hd__dfrtp_4"]) == []
-    [line] = library.flop_history_lines([DFX, EDFX])
-    assert line.startswith(f"Setup and hold of {EDFX} keep") and DFX not in line
-    assert "2 histories: clocked (" in line and "idle (from the DC point" in line
+    assert library.flop_history_lines(["sky130_fd_sc_hd__dfrtp_4"], "tt_025C_1v80") == []
+    lines = library.flop_history_lines([DFX, EDFX], "tt_025C_1v80")
+    assert len(lines) == 2
+    [idle] = [x for x in lines if x.startswith(f"Setup and hold of {EDFX} keep")]
+    assert DFX not in idle
+    assert "2 histories: clocked (" in idle and "idle (from the DC point" in idle
+    [held] = [x for x in lines if x != idle]
+    # one table of dfxtp_1 keeps a held age, named with the table and the corner's age
+    assert held.startswith(f"Setup and hold of {DFX} (D setup_rising rise_constraint) keep")
+    assert "held 21.8ns (that state carried forward 21.8ns" in held
+    [hot] = library.flop_history_lines([DFX], "tt_125C_1v95")
+    assert "held 4.19ns (" in hot
+    with pytest.raises(CellError, match="rise_constraint"):
+        library.flop_history_lines([DFX], "tt_100C_1v80")
 
 
 # ---- held histories: the clocked state carried forward in time

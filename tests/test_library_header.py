@@ -12,7 +12,9 @@ from terse.liberty.ast import Attribute
 from terse.liberty.write import write
 from terse.spice import deck
 
-DFF = "sky130_fd_sc_hd__dfxtp_1"
+# The header's cell: a latch, whose comment lines need no corner's held age (dfxtp_1
+# keeps one at the corners whose deck-timing scan gives it, tests/test_idle_history.py).
+LATCH = "sky130_fd_sc_hd__dlxtp_1"
 RAILS = ("VPWR", "VGND", "VPB", "VNB")
 
 
@@ -20,7 +22,7 @@ def written(corner_name: str):
     """library_group of an empty cell list, written and parsed back; and its header."""
     corner = Corner.parse(corner_name)
     head = kit.header(corner)
-    comment = library.header_comment(corner, "run-test", 0.0005, [DFF])
+    comment = library.header_comment(corner, "run-test", 0.0005, [LATCH])
     text = write(library.library_group(corner, head, [], comment))
     return corner, head, parse(text, f"<{corner_name}>")
 

@@ -19,7 +19,7 @@ from terse.liberty import view
 from terse.liberty.parse import parse
 from terse.liberty.write import write
 from terse.measure.outcome import CAPTURED, FAILED
-from terse.spice.ngspice import Job, Runner
+from terse.spice.ngspice import Runner
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 CORNER = "tt_025C_1v80"
@@ -62,16 +62,52 @@ def built():
 
 
 def simulate(ctx, runner, case, offsets):
-    analyses = [runner.analysis(case, o) for o in offsets]
-    [vecs] = ctx.runner.run([Job(runner.circuit, analyses, ctx.corner.process)])
+    vecs = runner.simulate([(case, o) for o in offsets])
     return [runner.measure(case, o, v, f"second simulation at {o * 1e12:.3f} ps")
             for o, v in zip(offsets, vecs)]
 
 
+def setting(search):
+    """(the history whose search set an entry's value, that search): a table that keeps
+    more than the clocked history searched each and kept the largest."""
+    if isinstance(search, ch.Worst):
+        return search.history, search.searches[search.history]
+    return "clocked", search
+
+
+def written_case(ctx, searches, timing_type, table, s0, d0):
+    """The entry's case under the history that set its value (dfxtp_1's setup of rising
+    D keeps a held age beside the clocked history at this corner)."""
+    history, _ = setting(searches[(timing_type, table)])
+    return ch.ConstraintCase(timing_type, table, ctx.ramp(s0), ctx.ramp(d0),
+                             history=history, deck=DECK)
+
+
+def test_the_held_age_sets_the_setup_of_rising_d():
+    """The held history is searched where the description keeps it, and it is the
+    larger value at the first point (reports/deck-timing-tt_025C_1v80.md: 92.964 ps held
+    21.8 ns against 92.611 ps clocked)."""
+    cell = cells.load(CELL)
+    [con] = [c for c in cell.constraints if c.timing_type == "setup_rising"]
+    assert con.histories_of("rise_constraint") == ["clocked", "held"]
+    assert ch.held_name(con.held_age_at("rise_constraint", CORNER)) == "held 21.8ns"
+
+
+def test_the_held_search_is_larger_at_the_first_point(built):
+    _, _, values, searches, _ = built
+    s = searches[("setup_rising", "rise_constraint")]
+    history, _ = setting(s)
+    assert history == "held 21.8ns", {h: x.value() for h, x in s.searches.items()}
+    gap = s.searches["held 21.8ns"].value() - s.searches["clocked"].value()
+    # the report's two searches, 92.964 and 92.611 ps, each within its 0.25 ps bracket
+    assert 0.353e-12 - 0.5e-12 < gap < 0.353e-12 + 0.5e-12
+    assert values[("setup_rising", "rise_constraint")] == pytest.approx(s.value(), abs=1e-15)
+
+
 @pytest.mark.parametrize("timing_type,table", CASES)
 def test_pushout_at_written_value(built, timing_type, table):
-    ctx, runner, values, _, (s0, d0) = built
-    case = ch.ConstraintCase(timing_type, table, ctx.ramp(s0), ctx.ramp(d0), deck=DECK)
+    ctx, runner, values, searches, (s0, d0) = built
+    case = written_case(ctx, searches, timing_type, table, s0, d0)
     (o_nom, d_nom), (o_at, d_at) = simulate(ctx, runner, case, [FAR, values[(timing_type, table)]])
     assert o_nom == CAPTURED and o_at == CAPTURED
     ratio = d_at / d_nom
@@ -102,8 +138,8 @@ def test_rise_and_fall_differ(built, timing_type):
 @pytest.mark.parametrize("timing_type,table", CASES)
 def test_bare_boundary(built, timing_type, table):
     ctx, runner, _, searches, (s0, d0) = built
-    lo, hi = searches[(timing_type, table)].bare()
-    case = ch.ConstraintCase(timing_type, table, ctx.ramp(s0), ctx.ramp(d0), deck=DECK)
+    lo, hi = setting(searches[(timing_type, table)])[1].bare()
+    case = written_case(ctx, searches, timing_type, table, s0, d0)
     (o_out, _), (o_in, _) = simulate(ctx, runner, case, [hi + 0.5e-12, lo - 0.5e-12])
     assert o_out == CAPTURED, f"capture fails 0.5 ps outside the bare boundary [{lo}, {hi}]"
     assert o_in == FAILED, f"capture works 0.5 ps inside the bare boundary [{lo}, {hi}]"
@@ -122,12 +158,23 @@ def test_between_point_probe_at_its_written_value(built):
     worst = max(rows, key=lambda r: abs(r.error_ps))
     pin, timing_type, table = worst.table.split()
     assert pin == "D"
-    case = ch.ConstraintCase(timing_type, table, ctx.ramp(worst.index_1), ctx.ramp(worst.index_2),
-                             deck=DECK)
-    (o_nom, d_nom), (o_at, d_at) = simulate(ctx, runner, case, [FAR, worst.searched_ps * 1e-12])
-    assert o_nom == CAPTURED and o_at == CAPTURED
-    ratio = d_at / d_nom
-    assert abs(ratio / FACTOR - 1) <= TOLERANCE, (
+    [con] = [c for c in ctx.cell.constraints if c.pin == pin and c.timing_type == timing_type]
+    histories = ch.expand_histories(con.histories_of(table), con.held_age_at(table, CORNER)
+                                    if "held" in con.histories_of(table) else None)
+    ratios = {}
+    for history in histories:
+        case = ch.ConstraintCase(timing_type, table, ctx.ramp(worst.index_1),
+                                 ctx.ramp(worst.index_2), history=history, deck=DECK)
+        (o_nom, d_nom), (o_at, d_at) = simulate(ctx, runner, case,
+                                                [FAR, worst.searched_ps * 1e-12])
+        assert o_nom == CAPTURED and o_at == CAPTURED, history
+        ratios[history] = d_at / d_nom
+    # the probe's value is the largest over the table's histories: the history that set
+    # it is at the pushout factor, every other one on its safe side
+    top = max(ratios.values())
+    assert abs(top / FACTOR - 1) <= TOLERANCE and \
+        all(r <= FACTOR * (1 + TOLERANCE) for r in ratios.values()), (
         f"{worst.table} at ({worst.index_1}, {worst.index_2}): CLK->Q at the written "
-        f"{worst.searched_ps:.2f} ps is {ratio:.4f} x nominal, not {FACTOR} x within 0.5 %")
+        f"{worst.searched_ps:.2f} ps over nominal, by history: {ratios}; not {FACTOR} x "
+        "within 0.5 %")
 

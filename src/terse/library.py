@@ -197,29 +197,41 @@ def deck_timing_line(corner: str) -> str:
 
 HISTORY_WORDS = {
     "clocked": "clocked (a CLK pulse stores the state before the measured edge)",
-    "held": "held (that state carried forward to the age of the table's largest held "
-            "value in this corner's scan)",
+    "held": "held {age} (that state carried forward {age}, the age of the table's largest "
+            "held value in this corner's scan)",
     "idle": "idle (from the DC point, the state held by a .nodeset of the slave's "
             "storage node)",
 }
 
 
-def flop_history_lines(names: list[str]) -> list[str]:
-    """The header lines naming the cells whose setup and hold keep more than the clocked
-    history, one line a list of histories; none where every flop keeps the clocked
-    history alone."""
+def flop_history_lines(names: list[str], corner: str) -> list[str]:
+    """The header lines naming the flop setup and hold tables that keep more than the
+    clocked history, one line a list of histories (and held age at the corner): a cell
+    by its name where all its setup and hold tables keep that list, a table by the
+    cell's name and its own otherwise; none where every table keeps the clocked history
+    alone."""
     from terse import cells as descriptions
+    from terse.characterize import held_name
     by_list: dict[tuple[str, ...], list[str]] = {}
     for name in names:
         c = descriptions.load(name)
-        lists = {tuple(con.histories_of(table)) for con in c.constraints
-                 if con.timing_type in descriptions.FLOP_EDGES for table in con.criteria}
-        for hs in sorted(lists):
-            if hs != ("clocked",):
-                by_list.setdefault(hs, []).append(name)
+        mine: dict[tuple[str, ...], list[str]] = {}
+        tables = [(con, table) for con in c.constraints
+                  if con.timing_type in descriptions.FLOP_EDGES for table in con.criteria]
+        for con, table in tables:
+            hs = con.histories_of(table)
+            words = tuple(HISTORY_WORDS[h].format(
+                age=held_name(con.held_age_at(table, corner))[len("held "):])
+                if h == "held" else HISTORY_WORDS[h] for h in hs)
+            mine.setdefault(words, []).append(descriptions.table_key(con, table))
+        for words, keys in mine.items():
+            if words == (HISTORY_WORDS["clocked"],):
+                continue
+            by_list.setdefault(words, []).append(
+                name if len(keys) == len(tables) else f"{name} ({', '.join(keys)})")
     return [f"Setup and hold of {', '.join(cells)} keep, entry by entry, the largest value "
-            f"of {len(hs)} histories: " + ", ".join(HISTORY_WORDS[h] for h in hs) + "."
-            for hs, cells in sorted(by_list.items())]
+            f"of {len(words)} histories: " + ", ".join(words) + "."
+            for words, cells in sorted(by_list.items())]
 
 
 def header_comment(corner: kit.Corner, run_id: str, constraint_load: float,
@@ -247,7 +259,7 @@ def header_comment(corner: kit.Corner, run_id: str, constraint_load: float,
         "Recovery and removal keep, entry by entry, the larger value of the cell's two "
         "histories in reset: clocked (a CLK pulse while in reset) and idle (CLK low since "
         "the DC point).",
-        *flop_history_lines(cells),
+        *flop_history_lines(cells, corner.name),
         "Arcs without a when (clear) keep, entry by entry, the slowest of the side states "
         "the cell description lists, for delay and transition alike.",
         f"Constraint searches load Q with the grid's first load index, "

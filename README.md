@@ -164,10 +164,17 @@ point moves +1.533 ps from 0.15 ns, then +0.016 and -0.001 ps).  The latch deck 
 from the DC point and every lead from 0.15 ns gives its values within 0.001 ps, so the
 rule's shortest lead is 0.15 ns and not the 0.3 ns that dlxtp_1 was built with.  Doubling
 the margin or the settle time moves no value by more than 0.161 ps.  Among the
-library's tables, dfxtp_1's setup of rising D takes a held age: at the first point it
-is 92.964 ps held 21.8 ns (the peak of the scan) against 92.611 ps clocked.  dfxtp_1 and
-dfrtp_4 keep the clocked history alone in the library, so this stands in
-`signoff/pending` (`terse:miss:deck_timing_tt_025C_1v80`) with the other misses at tt:
+library's tables, dfxtp_1's setup of rising D joins a held age: at the first point it
+is 92.964 ps held 21.8 ns (the peak of the scan) against 92.611 ps clocked.  The table
+keeps it (`held_age`: 21.8 ns here and 4.19 ns, the peak of its own scan, at
+tt_125C_1v95), and in library run `20261222T114641Z-8da520e3` the held value is the
+larger at 35 of its 36 entries, by up to 0.353 ps; no other table of the three cells
+moved but dfrtp_4's recovery and removal (within 0.002 and 0.178 ps, the idle search
+now starting from the clocked value).  The reports at tt_025C_1v80 and tt_125C_1v95
+were run before the description kept the held age, so their kept rows name the
+clocked history alone as described, and the check lists that
+(`terse:miss:deck_timing_tt_025C_1v80`, `terse:miss:deck_timing_tt_125C_1v95`); the
+flop rows' searches do not read the description's histories.  The other misses at tt:
 gmin divided by ten moves the values held 100 ms by 1.16 to 2.66 ps at 10 of the 40
 flop points (a carry whose relaxation gmin still drives), while every other largest
 move is at most 0.056 ps.
@@ -189,8 +196,16 @@ misses the lead rule (-0.494 then -0.784 ps), the asynchronous and latch decks' 
 is longer than the rule's 0.15 ns, and edfxtp_1 peaks earlier than at tt (held 359 ns
 and 1 µs where tt gives 348 µs and 1 ms).  There the envelope's second simulation runs
 and holds: CLK->Q is 1.04967 x nominal 0.5 ps on the safe side and 1.05029 x 0.5 ps
-short.  The report at tt_n40C_1v40 under these rules is not made
-(`terse:miss:deck_timing_tt_n40C_1v40`).
+short.
+
+At tt_n40C_1v40 (run `20261222T114642Z-a6e380fb`, 183.3 ngspice CPU-min from an empty
+cache) the report has dlxtp_1's rows alone: the flops' searches stopped, and each stop
+is named in the report and in `signoff/pending`.  dfrtp_4's held scan starts from the
+clocked deck's state 1 ns into the deck, where at 1.40 V and -40 C Q has not yet
+settled; dfxtp_1's carry to 4 ms of its hold of falling D left Q off 0 after the
+carries to 400 µs had kept it; edfxtp_1's search of D's setup under `"DE"` found Q
+already 1 before the measured edge at a 3 ns offset.  The latch deck's 0.3 ns lead
+holds there, and 0.15 ns gives every value within 0.009 ps.
 
 ## Grids between points
 
