@@ -575,7 +575,7 @@ problem.
      - high
      - A flop's setup and hold are written as the envelope, the largest value over
        the histories their table keeps: clocked (the state-setting pulse, then the
-       lead), held (the clocked state 1 ns after its start carried forward by ``.ic``
+       lead), held (the clocked state one lead L after its start carried forward by ``.ic``
        through a transient at a coarse step, at reltol 1e-5 and chgtol 1e-18, then the
        idle deck from the state at its end) and idle (``constraint_flop_idle.sp``: the
        DC point with every pin at its level before the measured edge and Q stored by a

@@ -1,6 +1,7 @@
 """A flop's idle history: the constraint deck that starts from the DC point with Q stored
 by a .nodeset of the cell's state node (design review, R38)."""
 
+import dataclasses
 import re
 import subprocess
 from pathlib import Path
@@ -259,7 +260,7 @@ def test_a_carry_moves_the_clocked_state_towards_the_dc_point():
     long = replace_history(clocked, "held 1ms")
     short = replace_history(clocked, "held 10ns")
     runner.prepare_held([long, short])
-    start = runner._start[runner._held_key(long)[:4]]
+    start = runner._start[runner._held_key(long)[:5]]
     carried = runner.held_state(long)
     a = Analysis.make({"sclk": ch.TFAST, "sdat": ch.TFAST, "t2": 1.0, "td": 1.0,
                        "dbefore": 0, "dafter": 1}, 10e-12, 1e-12, ())
@@ -276,13 +277,48 @@ def test_a_carry_moves_the_clocked_state_towards_the_dc_point():
 
 
 def replace_history(case, history):
-    import dataclasses
     return dataclasses.replace(case, history=history)
+
+
+def test_the_carry_starts_one_lead_into_the_clocked_deck():
+    """The carry starts from the clocked deck's state at the deck's lead, where its
+    measured edge could start: a case with another lead carries from its own start."""
+    ctx = context(DFX)
+    clocked = ch.constraint_entry(ctx, dfx_idle(ctx), "rise_constraint", 0.01, 0.01).cases[0]
+    runner = ch.constraint_runner(ctx)
+    assert clocked.times.lead == ch.deck_timing(ch.FLOP_TEMPLATE, CORNER).lead
+    assert runner._carry_start(clocked).tstop == clocked.times.lead
+    longer = dataclasses.replace(clocked, deck=clocked.times.doubled("lead"))
+    assert runner._carry_start(longer).tstop == 2 * clocked.times.lead
+    a = runner._held_key(replace_history(clocked, "held 1us"))
+    b = runner._held_key(replace_history(longer, "held 1us"))
+    assert a[:5] != b[:5] and a[5:] == b[5:]
+
+
+@pytest.mark.parametrize("name, pin, timing_type, table, history", [
+    ("sky130_fd_sc_hd__dfrtp_4", "D", "setup_rising", "rise_constraint", "held 40ns"),
+    (DFX, "D", "hold_rising", "fall_constraint", "held 4ms"),
+])
+def test_at_the_slowest_corner_the_carries_keep_q(name, pin, timing_type, table, history):
+    """At tt_n40C_1v40 (1.40 V, -40 C) Q of the clocked deck has not settled 1 ns into
+    the deck; from the 4 ns lead of that corner the carries of the run that stopped
+    there (deck-timing report at tt_n40C_1v40, run 20261222T114642Z-a6e380fb) keep Q."""
+    corner = kit.Corner.parse("tt_n40C_1v40")
+    ctx = ch.Context(cells.load(name), corner, kit.header(corner), Runner(1, progress=False))
+    con = [c for c in ctx.cell.constraints
+           if c.pin == pin and c.timing_type == timing_type and not c.when][0]
+    clocked = ch.constraint_entry(ctx, con, table, 0.01, 0.01,
+                                  histories=["clocked"]).cases[0]
+    assert clocked.times.lead == 4e-9
+    held = replace_history(clocked, history)
+    runner = ch.constraint_runner(ctx)
+    runner.prepare_held([held])
+    assert runner.held_state(held)
 
 
 def _carried_deck(ctx, clocked, held, offset, tmp_path, tag):
     """The held history written here from the clocked deck's text, at the 1 ps step
-    throughout: the clocked deck run to 1 ns, its nodes set by .ic in a transient of
+    throughout: the clocked deck run to its lead, its nodes set by .ic in a transient of
     the held time with the pins at their levels before the edge, and those nodes set by
     .ic in the clocked deck's text with the pulse and the early moves taken out."""
     runner = ch.constraint_runner(ctx)
@@ -299,7 +335,7 @@ def _carried_deck(ctx, clocked, held, offset, tmp_path, tag):
                          if k.startswith("v(xdut."))
 
     base = runner.circuit_for(clocked).deck([runner.analysis(clocked, offset)], ["@RAW@"])
-    first = re.sub(r"tran \S+ \S+ 0 \S+", "tran 1e-13 1e-9 0 1e-12", base)
+    first = re.sub(r"tran \S+ \S+ 0 \S+", f"tran 1e-13 {clocked.times.lead:g} 0 1e-12", base)
     first = re.sub(r"write (\S+) .*", r"write \1", first)
     quiet = re.sub(r"VCLK CLK 0 pwl\(.*\n\+.*\n", "VCLK CLK 0 0\n", base)
     quiet = re.sub(r"VDE DE 0 pwl\(.*\n\+.*\n", "VDE DE 0 0\n", quiet)

@@ -421,13 +421,14 @@ HISTORIES = {"clocked": 1, "idle": 0}       # history -> CLK pulse before the me
 
 
 # A held history carries the clocked deck's state forward in time: every node of the
-# clocked deck HELD_FROM after its start (the state-setting pulse and the moves done) is
-# set by .ic in a transient of the held age at a coarse step (HELD_STEPS steps at
-# least), and every node at that one's end is set by .ic in the idle deck, which then
-# makes the measured edges.  The clocked history is the state after the lead, the idle
-# one after forever; a value may rise between them and come back (design review, R38),
-# so a table may keep one held age, which each corner's deck-timing scan gives.
-HELD_FROM = 1.0e-9
+# clocked deck one lead L after its start (the state-setting pulse and the moves done,
+# where the clocked history's measured edge could start) is set by .ic in a transient
+# of the held age at a coarse step (HELD_STEPS steps at least), and every node at that
+# one's end is set by .ic in the idle deck, which then makes the measured edges.  The
+# clocked history is the state after the lead, the idle one after forever; a value may
+# rise between them and come back (design review, R38), so a table may keep one held
+# age, which each corner's deck-timing scan gives.  At 1.40 V and -40 C Q has not
+# settled 1 ns into the deck; it has at the 4 ns lead of that corner.
 HELD_STEPS = 200
 # The carry's tolerances: at ngspice's default reltol (1e-3) a 35 ps step leaves a
 # floating node of edfxtp_1 42 mV from a 1 ps carry over 7 ns; at these, 0.03 mV at a
@@ -676,7 +677,7 @@ class ConstraintRunner:
         self.ctx = ctx
         self.load = load           # farads on Q
         self._circuits: dict[tuple, Circuit] = {}
-        self._start: dict[tuple, dict[str, float]] = {}    # clocked deck at HELD_FROM
+        self._start: dict[tuple, dict[str, float]] = {}    # clocked deck at its lead
         self._held: dict[tuple, dict[str, float]] = {}     # end of a held carry
         self.circuit = self.circuit_for(ConstraintCase("setup_rising", "rise_constraint",
                                                        TFAST, TFAST))
@@ -715,12 +716,12 @@ class ConstraintRunner:
 
     def _held_key(self, case: ConstraintCase) -> tuple:
         pin, side = self.held(case)
-        return (pin, tuple(sorted(side.items())), case.first, case.levels, case.times.gmin,
-                case.held)
+        return (pin, tuple(sorted(side.items())), case.first, case.levels, case.times.lead,
+                case.times.gmin, case.held)
 
     def prepare_held(self, cases: list[ConstraintCase]) -> None:
         """Carry the clocked state forward for every held case not carried yet: the
-        clocked decks to HELD_FROM in one batch, then the carries in another."""
+        clocked decks to their lead in one batch, then the carries in another."""
         todo = {}
         for c in cases:
             if c.held is not None and self._held_key(c) not in self._held:
@@ -729,7 +730,7 @@ class ConstraintRunner:
             return
         starts = {}
         for key, c in todo.items():
-            starts.setdefault(key[:4], c)
+            starts.setdefault(key[:5], c)
         need = {k: c for k, c in starts.items() if k not in self._start}
         if need:
             jobs, order = [], list(need)
@@ -744,7 +745,7 @@ class ConstraintRunner:
         jobs, order = [], list(todo)
         for key in order:
             c = todo[key]
-            text = ic_lines(self._start[key[:4]]) + "\n" + HELD_OPTIONS
+            text = ic_lines(self._start[key[:5]]) + "\n" + HELD_OPTIONS
             circuit = self._carry_circuit(c, text)
             jobs.append(Job(circuit, [self._carry(c)], self.ctx.corner.process))
         where = [[todo[k].where] for k in order]
@@ -760,8 +761,8 @@ class ConstraintRunner:
                 "dafter": dafter}
 
     def _carry_start(self, twin: ConstraintCase) -> Analysis:
-        """The clocked deck up to HELD_FROM, every vector written."""
-        return Analysis.make({**self._far(twin), "dinit": twin.levels[0]}, HELD_FROM,
+        """The clocked deck up to its lead, every vector written."""
+        return Analysis.make({**self._far(twin), "dinit": twin.levels[0]}, twin.times.lead,
                              TMAX, ())
 
     def _carry_circuit(self, case: ConstraintCase, ic: str) -> Circuit:

@@ -572,7 +572,7 @@ def render(rid: str, corner: str, flavour: str, rows: list[Row], spent: int, cpu
                  "Every point holds the lead rule at L and the measurement parameters.")]
     if scan_rows:
         lines += ["", "## Histories of a flop's setup and hold", "",
-                  "The clocked state 1 ns after the state-setting pulse is carried forward "
+                  "The clocked state one lead L into the deck is carried forward "
                   "in time by .ic through a coarse-step transient, a decade of age at a "
                   "time from 10 L, and the idle deck makes the measured edges from the "
                   "carried state.  The scan goes on until the longest age gives the idle "

@@ -106,7 +106,7 @@ value over the histories its table keeps:
 | history | deck | state at the measured edge |
 |---|---|---|
 | clocked | `constraint_flop.sp` | stored by a CLK pulse, pins moved a lead L before the edge |
-| held AGE | the carry, then `constraint_flop_idle.sp` | the clocked state 1 ns after its start carried forward AGE by `.ic` through a coarse-step transient at reltol 1e-5 and chgtol 1e-18 |
+| held AGE | the carry, then `constraint_flop_idle.sp` | the clocked state one lead L after its start carried forward AGE by `.ic` through a coarse-step transient at reltol 1e-5 and chgtol 1e-18 |
 | idle | `constraint_flop_idle.sp` | the DC point with every pin at its level before the edge and Q stored by a `.nodeset` of the slave's storage node (`state_node` in the cell description) |
 
 A table lists its histories in the cell description (`histories`, for the constraint
@@ -200,9 +200,9 @@ short.
 
 At tt_n40C_1v40 (run `20261222T114642Z-a6e380fb`, 183.3 ngspice CPU-min from an empty
 cache) the report has dlxtp_1's rows alone: the flops' searches stopped, and each stop
-is named in the report and in `signoff/pending`.  dfrtp_4's held scan starts from the
+is named in the report and in `signoff/pending`.  dfrtp_4's held scan started from the
 clocked deck's state 1 ns into the deck, where at 1.40 V and -40 C Q has not yet
-settled; dfxtp_1's carry to 4 ms of its hold of falling D left Q off 0 after the
+settled (the carry now starts one lead L into the deck, 4 ns at that corner); dfxtp_1's carry to 4 ms of its hold of falling D left Q off 0 after the
 carries to 400 µs had kept it; edfxtp_1's search of D's setup under `"DE"` found Q
 already 1 before the measured edge at a 3 ns offset.  The latch deck's 0.3 ns lead
 holds there, and 0.15 ns gives every value within 0.009 ps.
