@@ -20,3 +20,12 @@ def listed_miss(holds: bool, key: str, message: str) -> None:
         assert row is None, f"{key} now holds: remove its row from signoff/pending"
     else:
         assert row is not None, f"{message} (not listed in signoff/pending as {key})"
+
+
+def clocked_alone(cell):
+    """A loaded description with every table keeping the clocked history alone."""
+    import dataclasses
+    cell.constraints = [dataclasses.replace(
+        con, table_histories={t: ["clocked"] for t in con.criteria}, held_age={})
+        for con in cell.constraints]
+    return cell

@@ -1,6 +1,7 @@
 """The command line: help for every command, and one-line failures."""
 
 import pytest
+from conftest import clocked_alone
 
 from terse import cli
 
@@ -232,20 +233,9 @@ def _captures_everywhere(monkeypatch):
 
 
 def test_search_error_names_cell_arc_and_point(capsys, tmp_path, monkeypatch):
-    import dataclasses
-
     from terse import cells
     load = cells.load
-
-    def clocked_alone(name):
-        """The description with every table keeping the clocked history alone."""
-        c = load(name)
-        c.constraints = [dataclasses.replace(
-            con, table_histories={t: ["clocked"] for t in con.criteria}, held_age={})
-            for con in c.constraints]
-        return c
-
-    monkeypatch.setattr(cells, "load", clocked_alone)
+    monkeypatch.setattr(cells, "load", lambda name: clocked_alone(load(name)))
     _captures_everywhere(monkeypatch)
     err = _characterize_fails(capsys, tmp_path, monkeypatch, lambda a: {})
     related, constrained = load(DFF).grid_index("vio_3_3_1")

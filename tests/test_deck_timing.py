@@ -5,7 +5,7 @@ import dataclasses
 from pathlib import Path
 
 import pytest
-from conftest import listed_miss
+from conftest import clocked_alone, listed_miss
 
 from terse import cells, characterize as ch
 from terse.liberty.parse import parse
@@ -73,11 +73,7 @@ def write(tmp_path, cell, rows=None, scan=None, kept=None, name=f"deck-timing-{C
 def clocked_cell(name=CELL):
     """The description with every table keeping the clocked history alone, so that the
     drawn scans alone decide what joins."""
-    cell = cells.load(name)
-    cell.constraints = [dataclasses.replace(
-        con, table_histories={t: ["clocked"] for t in con.criteria}, held_age={})
-        for con in cell.constraints]
-    return cell
+    return clocked_alone(cells.load(name))
 
 
 def first_fall(cell):
