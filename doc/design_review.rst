@@ -186,8 +186,12 @@ problem.
        fault build re-searches one table or re-runs ``terse scale`` only, and CI's
        budget is measured on 2 cores.
      - Open: ``terse:review:R9``. ``.ci/run`` prints its time, and only hd_seq at one
-       corner runs today: 2969 s on 2 cores with three cells in the library, of
-       which the CI sample took 1671 s (the pending row gives the run). The CI sample
+       corner runs today. Clean clones pinned to 2 cores (``taskset -c 0,1``), each
+       beside other ngspice work on the other cores, passed in 3365 s (31fc714, before
+       the CI sample ran first), 2969 s (77dccd2, CI sample 1671 s), 2748 s (b40bd78,
+       CI sample 1507 s) and 2812 s (1c98ec9, CI sample 1536 s, tests 913 s, faults
+       210 s); one of 3a8424c beside a between-point check on the six other cores took
+       3716 s, because this machine's eight cores slow each other. The CI sample
        runs first, and the tests and the faults run on its cache. The three planted
        faults of ``signoff/hd_seq.toml`` each run ``tests/test_second_simulation.py``
        only.
