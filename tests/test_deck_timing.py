@@ -153,6 +153,47 @@ def test_a_lead_that_is_not_the_shortest_is_refused(tmp_path):
     assert D.check(write(tmp_path, cell, rows_for(cell, leads=one)), [cell], CORNER) == []
 
 
+def test_a_cell_with_its_own_lead_is_judged_apart(tmp_path):
+    """edfxtp_1 has its own flop-deck lead at tt: the template's L is checked over the
+    other cells, and edfxtp_1's own L over its rows alone, each named by what it is."""
+    dfx, edfx = clocked_cell(), clocked_cell(EDFX)
+    own = ch.deck_timing(ch.FLOP_TEMPLATE, CORNER, EDFX).lead
+
+    def every(cell, shift=-0.1):
+        return {(cells.table_key(con, t), i, j): {"L/2": -17.0 - i - j + shift}
+                for con, t, i, j in D.points(cell)}
+
+    def report(dfx_leads, edfx_leads):
+        rows = rows_for(dfx, leads=dfx_leads) + rows_for(edfx, leads=edfx_leads)
+        scan = scan_rows_for(dfx, rows) + scan_rows_for(edfx, rows)
+        kept = D.kept_rows(dfx, CORNER, scan) + D.kept_rows(edfx, CORNER, scan)
+        return D.check(write(tmp_path, dfx, rows, scan, kept), [dfx, edfx], CORNER)
+
+    one_dfx = dict(list(every(dfx).items())[1:])
+    one_edfx = dict(list(every(edfx).items())[1:])
+    assert report(one_dfx, one_edfx) == []
+    [p] = report(one_dfx, every(edfx))
+    assert f"constraint_flop.sp ({EDFX}): the lead rule holds at every point at " \
+           f"{own * 0.5e9:g} ns, so {own * 1e9:g} ns" in p
+    [p] = report(every(dfx), one_edfx)
+    assert f"constraint_flop.sp: the lead rule holds at every point at {L * 0.5e9:g} ns" in p
+
+
+def test_a_cells_own_deck_timing():
+    """edfxtp_1 takes its own flop-deck timing where it has one, the template's at the
+    corner elsewhere; the report's timing table gives both."""
+    own = ch.deck_timing(ch.FLOP_TEMPLATE, CORNER, EDFX)
+    assert own.lead == 2e-9 and ch.deck_timing(ch.FLOP_TEMPLATE, CORNER, CELL).lead == L
+    assert ch.deck_timing(ch.FLOP_TEMPLATE, CORNER) == ch.deck_timing(
+        ch.FLOP_TEMPLATE, CORNER, CELL)
+    slow = "tt_n40C_1v40"
+    assert ch.deck_timing(ch.FLOP_TEMPLATE, slow, EDFX) == ch.DECK_TIMING[ch.FLOP_TEMPLATE]
+    assert ch.deck_timing(ch.LATCH_TEMPLATE, CORNER, EDFX) == ch.deck_timing(
+        ch.LATCH_TEMPLATE, CORNER)
+    assert f"| constraint_flop.sp ({EDFX}) | 2 | 1.5 | 1.5 | 1e-15 |" in D.times_table(CORNER)
+    assert not any(EDFX in line for line in D.times_table(slow))
+
+
 @pytest.mark.parametrize("values, ok", [([0.0, 0.5, 0.76], True), ([0.0, 0.5, 0.74], False),
                                         ([0.0, 0.5, 1.24], True), ([0.0, 0.5, 1.26], False)])
 def test_the_lead_rule_on_three_values(values, ok):

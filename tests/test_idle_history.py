@@ -295,6 +295,17 @@ def test_the_carry_starts_one_lead_into_the_clocked_deck():
     assert a[:5] != b[:5] and a[5:] == b[5:]
 
 
+def test_an_edfxtp_1_case_takes_its_own_lead():
+    """edfxtp_1's searches at tt start 2 ns ahead, its own flop-deck lead, and so do its
+    carries."""
+    ctx = context(EDFX)
+    con = [c for c in ctx.cell.constraints if c.pin == "D" and
+           c.timing_type == "hold_rising"][0]
+    clocked = ch.constraint_entry(ctx, con, "rise_constraint", 0.01, 0.01).cases[0]
+    assert clocked.times.lead == 2e-9
+    assert ch.constraint_runner(ctx)._carry_start(clocked).tstop == 2e-9
+
+
 @pytest.mark.parametrize("name, pin, timing_type, table, history", [
     ("sky130_fd_sc_hd__dfrtp_4", "D", "setup_rising", "rise_constraint", "held 40ns"),
     (DFX, "D", "hold_rising", "fall_constraint", "held 4ms"),

@@ -107,6 +107,18 @@ def test_library_name_and_comment(corner_name):
     assert lib.groups("cell") == []
 
 
+def test_the_header_names_a_cells_own_deck_timing():
+    """edfxtp_1's own flop-deck lead at tt is named where the library holds it, and no
+    other library's constraint-deck sentence changes."""
+    edfx = "sky130_fd_sc_hd__edfxtp_1"
+    alone = library.deck_timing_line("tt_025C_1v80", [LATCH])
+    both = library.deck_timing_line("tt_025C_1v80", [LATCH, edfx])
+    assert both == alone + (f" {edfx} has its own constraint_flop.sp timing: lead 2, "
+                            "margin 1.5 and settle 1.5 ns.")
+    assert library.deck_timing_line("tt_n40C_1v40", [edfx]) == \
+        library.deck_timing_line("tt_n40C_1v40", [LATCH])
+
+
 def test_written_text_is_deterministic():
     corner = Corner.parse("tt_025C_1v80")
     texts = {write(library.library_group(corner, kit.header(corner), [], ["one line"]))

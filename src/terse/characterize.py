@@ -520,7 +520,25 @@ DECK_TIMING_AT = {
 }
 
 
-def deck_timing(template: str, corner: str) -> DeckTiming:
+# (template, corner, cell) -> a cell's own timing where the template's misses for it.
+# Floating stack nodes of edfxtp_1 are still settling 1 ns after the state-setting
+# pulse: at tt three of its first points move 1.25 to 1.44 ps at the lead's first
+# doubling and 0.15 to 0.21 ps at the next (deck-timing report at tt_025C_1v80, run
+# 20261222T070917Z-6f170f92; 0.64 to 0.77 ps then 0.17 to 0.22 ps at tt_125C_1v95),
+# so its flop deck starts 2 ns ahead.
+DECK_TIMING_CELL = {
+    (FLOP_TEMPLATE, "tt_025C_1v80", "sky130_fd_sc_hd__edfxtp_1"):
+        DeckTiming(lead=2.0e-9, margin=1.5e-9, settle=1.5e-9),
+    (FLOP_TEMPLATE, "tt_125C_1v95", "sky130_fd_sc_hd__edfxtp_1"):
+        DeckTiming(lead=2.0e-9, margin=1.5e-9, settle=1.5e-9),
+}
+
+
+def deck_timing(template: str, corner: str, cell: str | None = None) -> DeckTiming:
+    """A template's timing at a corner, or the cell's own where it has one there."""
+    own = DECK_TIMING_CELL.get((template, corner, cell))
+    if own is not None:
+        return own
     return DECK_TIMING_AT.get((template, corner), DECK_TIMING[template])
 
 
@@ -1072,7 +1090,7 @@ def constraint_entry(ctx: Context, con, table: str, sc: float, sd: float,
         raise MeasurementError(f"{ctx.cell.name} {constraint_key(con)}: first and when are "
                                f"cased for a flop's setup and hold only")
     template = TEMPLATES.get(con.timing_type, FLOP_TEMPLATE)
-    deck = deck_timing(template, ctx.corner.name)
+    deck = deck_timing(template, ctx.corner.name, ctx.cell.name)
     if isinstance(doubled, DeckTiming):
         deck = doubled
     elif doubled:

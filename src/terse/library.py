@@ -170,7 +170,20 @@ def cell_group(res: CellResult, driver_waveform: str | None) -> Group:
     return g
 
 
-def deck_timing_line(corner: str) -> str:
+def deck_timing_line(corner: str, names: list[str] = ()) -> str:
+    """The header's constraint-deck sentence, with the timing of each cell of `names`
+    that has its own at the corner."""
+    from terse.characterize import DECK_TIMING_CELL
+    line = _template_timing_line(corner)
+    for template, at, cell in sorted(DECK_TIMING_CELL):
+        if at == corner and cell in names:
+            t = DECK_TIMING_CELL[(template, at, cell)]
+            line += (f" {cell} has its own {template} timing: lead {t.lead * 1e9:g}, "
+                     f"margin {t.margin * 1e9:g} and settle {t.settle * 1e9:g} ns.")
+    return line
+
+
+def _template_timing_line(corner: str) -> str:
     from terse.characterize import DECK_TIMING, FLOP_TEMPLATE, deck_timing
     times = {k: deck_timing(k, corner) for k in DECK_TIMING}
     flop = times[FLOP_TEMPLATE]
@@ -255,7 +268,7 @@ def header_comment(corner: kit.Corner, run_id: str, constraint_load: float,
         "hold) it is the offset at which Q's peak excursion from its rail reaches "
         f"{GLITCH_SHARE:g} of the supply (glitch criterion). Rising and falling data are "
         "searched apart; searches end on a 0.25 ps bracket.",
-        deck_timing_line(corner.name),
+        deck_timing_line(corner.name, cells),
         "Recovery and removal keep, entry by entry, the larger value of the cell's two "
         "histories in reset: clocked (a CLK pulse while in reset) and idle (CLK low since "
         "the DC point).",

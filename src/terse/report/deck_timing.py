@@ -334,7 +334,8 @@ def second_simulation(ctx, con, table: str, row: ScanRow, value_ps: float,
     from terse import characterize as ch
     from terse.cells import table_key
     from terse.measure.outcome import CAPTURED
-    deck = replace(ch.deck_timing(ch.FLOP_TEMPLATE, ctx.corner.name), lead=age)
+    deck = replace(ch.deck_timing(ch.FLOP_TEMPLATE, ctx.corner.name, ctx.cell.name),
+                   lead=age)
     [case] = ch.constraint_entry(ctx, con, table, row.index_1, row.index_2,
                                  " (envelope, second simulation)", deck, ["clocked"]).cases
     runner = ch.constraint_runner(ctx)
@@ -391,7 +392,7 @@ def run_cell(ctx, progress=None):
     for con, table, i, j in pts:
         xs, ys = cell.table_index(con, table)
         deck = ch.deck_timing(ch.TEMPLATES.get(con.timing_type, ch.FLOP_TEMPLATE),
-                              ctx.corner.name)
+                              ctx.corner.name, cell.name)
         at.append((con, table, xs[i], ys[j], deck, base_histories(con, table)))
     base = search([(con, table, sc, sd, None, deck, hs) for con, table, sc, sd, deck, hs in at],
                   "L")
@@ -527,10 +528,14 @@ def times_table(corner: str) -> list[str]:
     """The deck timing of every template at a corner, as the report gives it."""
     from terse import characterize as ch
     lines = [TIMES_HEAD, "|---|---:|---:|---:|---:|"]
-    for template in sorted(ch.DECK_TIMING):
-        t = ch.deck_timing(template, corner)
+    rows = [(template, None) for template in sorted(ch.DECK_TIMING)]
+    rows += sorted((template, cell) for template, at, cell in ch.DECK_TIMING_CELL
+                   if at == corner)
+    for template, cell in rows:
+        t = ch.deck_timing(template, corner, cell)
         gmin = f"{t.gmin:g}" if template == ch.FLOP_TEMPLATE else "default"
-        lines.append(f"| {template} | {t.lead * 1e9:g} | {t.margin * 1e9:g} | "
+        name = template if cell is None else f"{template} ({cell})"
+        lines.append(f"| {name} | {t.lead * 1e9:g} | {t.margin * 1e9:g} | "
                      f"{t.settle * 1e9:g} | {gmin} |")
     return lines
 
@@ -835,7 +840,7 @@ def check(path, cells, corner: str) -> list[str]:
 
     seen, scans, kept_at = unique(rows, "row"), unique(scan_rows, "scan row"), \
         unique(kept, "kept row")
-    by_template: dict[str, list[Row]] = {}
+    by_template: dict[tuple[str, str | None], list[Row]] = {}
     for cell in cells:
         for con, table, i, j in points(cell):
             xs, ys = cell.table_index(con, table)
@@ -854,17 +859,21 @@ def check(path, cells, corner: str) -> list[str]:
                 if abs(move) > LIMIT_PS:
                     problems.append(f"{path}: {where} moves {move:+.3f} ps with the {name} "
                                     f"doubled, over {LIMIT_PS:g} ps")
-    # L is the template's over every cell of the report, not only the cells checked
+    # L is the template's over every cell of the report without a timing of its own,
+    # not only the cells checked
     names = {c.name for c in cells}
     for r in rows:
         template = ch.TEMPLATES.get(r.table.split()[1], ch.FLOP_TEMPLATE)
-        by_template.setdefault(template, []).append(r)
-    for template, found in sorted(by_template.items()):
+        own = r.cell if (template, corner, r.cell) in ch.DECK_TIMING_CELL else None
+        by_template.setdefault((template, own), []).append(r)
+    for (template, own), found in sorted(by_template.items(),
+                                         key=lambda kv: (kv[0][0], kv[0][1] or "")):
         if not any(r.cell in names for r in found):
             continue
         if all(r.holds_at_half for r in found):
-            lead = ch.deck_timing(template, corner).lead
-            problems.append(f"{path}: {template}: the lead rule holds at every point at "
+            lead = ch.deck_timing(template, corner, own).lead
+            name = template if own is None else f"{template} ({own})"
+            problems.append(f"{path}: {name}: the lead rule holds at every point at "
                             f"{lead * 0.5e9:g} ns, so {lead * 1e9:g} ns is not the shortest")
     for cell in cells:
         for con, table, i, j in scan_points(cell):

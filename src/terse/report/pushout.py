@@ -734,7 +734,7 @@ def _simulate_flavour(cell, corner, header, runner, flavour: str, con, load_lib:
 
     ctx = ch.Context(cell, corner, header, runner, flavour)
     constraint = ch.ConstraintRunner(ctx, load_lib * ctx.c_unit)
-    deck = ch.deck_timing(ch.FLOP_TEMPLATE, corner.name)
+    deck = ch.deck_timing(ch.FLOP_TEMPLATE, corner.name, cell.name)
     cc = [ch.ConstraintCase(TIMING_TYPE, t, ctx.ramp(sc), ctx.ramp(sd), deck=deck)
           for t, sc, sd in points]
     names = [f"{cell.name} ({flavour}) {con.pin} {TIMING_TYPE} {t} at {corner.name}, "

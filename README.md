@@ -143,13 +143,15 @@ that joins at any of the three corners is kept at every corner.
 | deck | corner | lead L | margin | settle | gmin |
 |---|---|---:|---:|---:|---:|
 | flop (`constraint_flop.sp`, `constraint_flop_idle.sp`) | tt_025C_1v80, tt_125C_1v95 | 1 ns | 1.5 ns | 1.5 ns | 1e-15 S |
+| flop, edfxtp_1 | tt_025C_1v80, tt_125C_1v95 | 2 ns | 1.5 ns | 1.5 ns | 1e-15 S |
 | flop | every other corner | 4 ns | 3 ns | 6 ns | 1e-15 S |
 | asynchronous (`constraint_async.sp`) | tt_025C_1v80, tt_125C_1v95 | 0.3 ns | 1.5 ns | 1.5 ns | default |
 | asynchronous | every other corner | 1.2 ns | 3 ns | 6 ns | default |
 | latch (`constraint_latch.sp`) | tt_025C_1v80, tt_125C_1v95 | 0.3 ns | 1.5 ns | 1.5 ns | default |
 | latch | every other corner | 0.3 ns | 3 ns | 12 ns | default |
 
-A slower corner needs longer times, so a corner without a report of its own takes the
+A cell whose points miss the template's lead takes its own, which the report's timing
+table names beside the template's.  A slower corner needs longer times, so a corner without a report of its own takes the
 times of tt_n40C_1v40.  gmin is set in the flop's idle and carry decks only; the
 asynchronous deck's idle history in reset and the latch, which start from the DC point
 too, keep ngspice's default (`terse:review:R40` in `signoff/pending`).
@@ -182,7 +184,8 @@ move is at most 0.056 ps.
 The enable flop edfxtp_1, described but not yet in the library, still misses at tt.
 With the 1 ns lead three of its first points move by more than 0.25 ps more at the
 first doubling than at the second (D's hold of rising D when DE: -1.441 and then
--0.145 ps), so it needs a lead of its own.  Its setup of rising DE under `"!D&Q"` peaks
+-0.145 ps), so its flop deck has a lead of its own, 2 ns at tt_025C_1v80 and
+tt_125C_1v95.  Its setup of rising DE under `"!D&Q"` peaks
 held 348 µs, 2.71 and 3.53 ps over the clocked value at its two points, and under
 `"D&!Q"` held 1 ms.  The idle start joins three of its tables, up to +10.93 ps
 (falling DE's setup under `"D&!Q"` at (1.5, 1.5) ns).  The plain long-lead transient
