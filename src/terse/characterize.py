@@ -69,18 +69,18 @@ class Context:
         return ramp_full_time(transition_lib, self.th, edge) * self.t_unit
 
     def side_sources(self, side: dict[str, int] | None = None,
-                     first: dict[str, int] | None = None) -> str:
+                     first: dict[str, int] | None = None, moves: str = "700p") -> str:
         """Sources holding the side pins (the cell's side where none are given).  A pin
         in first sits at that level through the state-setting edge of a constraint deck
-        and moves to its side level with the data pin's first move (t1 + 700 ps)."""
+        and moves to its side level with the data pin's first move (t1 + moves)."""
         lines = []
         first = first or {}
         for pin, level in sorted((self.cell.side if side is None else side).items()):
             if first.get(pin, level) != level:
                 a, b = num(first[pin] * self.vdd), num(level * self.vdd)
                 lines.append(f"* {pin} at {a} V through the state-setting edge, then {b} V")
-                lines.append(f"V{pin} {pin} 0 pwl(0 {a} {{t1+700p}} {a} "
-                             f"{{t1+700p+tfast}} {b})")
+                lines.append(f"V{pin} {pin} 0 pwl(0 {a} {{t1+{moves}}} {a} "
+                             f"{{t1+{moves}+tfast}} {b})")
             else:
                 lines.append(f"V{pin} {pin} 0 {num(level * self.vdd)}")
         return "\n".join(lines)
@@ -472,6 +472,7 @@ class DeckTiming:
     margin: float
     settle: float
     gmin: float = 0.0          # set in the idle and carry decks only; 0 until GMIN
+    pulse: float = 0.5e-9      # the clocked flop deck's state-setting CLK pulse
 
     def __post_init__(self):
         if self.gmin == 0.0:
@@ -502,8 +503,15 @@ GMIN = 1e-15
 # by 12.8 ps there, so it starts at 1.2 ns.  At 1.40 V and -40 C a hold or removal near
 # its boundary can hang near mid-rail for nanoseconds before Q resolves, so the settle
 # time is long, and the latch's longest.
+#
+# The flop deck's state-setting CLK pulse must be wide enough for the slave to take
+# the new level before CLK falls.  At 1.40 V and -40 C a 500 ps pulse leaves edfxtp_1's
+# Q at the DC point's 1 (its D setup_rising when DE rise_constraint at (0.01, 0.01) ns,
+# offset 3016.667 ps); 750 ps, 1 ns and 1.5 ns store 0 and give the same CLK->Q within
+# 0.001 ps (a probe run here with the constraint runner, not kept as a report), so the
+# pulse there is 1.5 ns, twice the shortest that stores, and 500 ps at tt and 125 C.
 DECK_TIMING = {
-    FLOP_TEMPLATE: DeckTiming(lead=4.0e-9, margin=3.0e-9, settle=6.0e-9),
+    FLOP_TEMPLATE: DeckTiming(lead=4.0e-9, margin=3.0e-9, settle=6.0e-9, pulse=1.5e-9),
     ASYNC_TEMPLATE: DeckTiming(lead=1.2e-9, margin=3.0e-9, settle=6.0e-9),
     LATCH_TEMPLATE: DeckTiming(lead=0.3e-9, margin=3.0e-9, settle=12.0e-9),
 }
@@ -543,6 +551,13 @@ def deck_timing(template: str, corner: str, cell: str | None = None) -> DeckTimi
 
 
 LEAD0 = 0.3e-9      # the lead the deck timing's arithmetic is written around
+PULSE0 = 0.5e-9     # and the state-setting pulse
+MOVES_AFTER = 0.2e-9    # the data and side pins move this long after CLK's fall
+
+
+def pulse_text(pulse: float) -> str:
+    """A time in whole picoseconds as the flop deck's PWL writes it, e.g. "500p"."""
+    return f"{round(pulse * 1e12)}p"
 
 
 @dataclass
@@ -646,11 +661,19 @@ class ConstraintCase:
         """The deck's timing: the case's own, else the template's at the slowest corner."""
         return DECK_TIMING[self.template] if self.deck is None else self.deck
 
+    @property
+    def pulse(self) -> float:
+        """The state-setting pulse's width (s): the deck timing's in the flop decks, whose
+        idle history shares the clocked one's times, else the width the asynchronous
+        template draws."""
+        return self.times.pulse if self.template == FLOP_TEMPLATE else PULSE0
+
     def timing(self, offset: float) -> tuple[float, float, float]:
         """(t2, td, tstop) for a signed offset: t2 the start of the measured CLK ramp, td
         the data edge's 50 % point."""
         times = self.times
-        extra = round(times.lead - LEAD0, 15)      # exactly 0 at a lead of LEAD0
+        # exactly 0 at a lead of LEAD0 and a pulse of PULSE0
+        extra = round(times.lead - LEAD0 + self.pulse - PULSE0, 15)
         t2 = T1 + 0.9e-9 + extra + max(0.1e-9, self.sdat / 2 + self.sign * offset
                                        - self.sclk / 2)
         tc = t2 + self.sclk / 2
@@ -711,18 +734,23 @@ class ConstraintRunner:
     def circuit_for(self, case: ConstraintCase) -> Circuit:
         pin, side = self.held(case)
         idle = case.deck_file == FLOP_IDLE_TEMPLATE
+        pulse = case.pulse
         key = (case.deck_file, pin, tuple(sorted(side.items())), case.first,
                case.q_before if idle else None, case.times.gmin if idle else None,
-               self._held_key(case) if case.held is not None else None)
+               self._held_key(case) if case.held is not None else None, pulse)
         if key not in self._circuits:
+            moves = pulse_text(pulse + MOVES_AFTER)
             extra = {}
             if idle:
                 extra["nodeset"] = (self.nodeset(case.q_before) if case.held is None else
                                     ic_lines(self.held_state(case)))
                 extra["gmin"] = num(case.times.gmin)
+            elif case.deck_file == FLOP_TEMPLATE:
+                extra.update(pulse=pulse_text(pulse), moves=moves)
             self._circuits[key] = Circuit.render(case.deck_file, self.ctx.fields(
                 data=pin,
-                side_sources=self.ctx.side_sources(side, {} if idle else dict(case.first)),
+                side_sources=self.ctx.side_sources(side, {} if idle else dict(case.first),
+                                                   moves),
                 sclk0=num(TFAST),
                 sdat0=num(TFAST), cl=num(self.load), t2=num(T1 + 1e-9), **extra))
         return self._circuits[key]
@@ -734,8 +762,8 @@ class ConstraintRunner:
 
     def _held_key(self, case: ConstraintCase) -> tuple:
         pin, side = self.held(case)
-        return (pin, tuple(sorted(side.items())), case.first, case.levels, case.times.lead,
-                case.times.gmin, case.held)
+        return (pin, tuple(sorted(side.items())), case.first, case.levels,
+                (case.times.lead, case.pulse), case.times.gmin, case.held)
 
     def prepare_held(self, cases: list[ConstraintCase]) -> None:
         """Carry the clocked state forward for every held case not carried yet: the
@@ -779,9 +807,10 @@ class ConstraintRunner:
                 "dafter": dafter}
 
     def _carry_start(self, twin: ConstraintCase) -> Analysis:
-        """The clocked deck up to its lead, every vector written."""
-        return Analysis.make({**self._far(twin), "dinit": twin.levels[0]}, twin.times.lead,
-                             TMAX, ())
+        """The clocked deck up to its lead, every vector written.  A pulse wider than
+        PULSE0 moves the end as far as it moves the pins' first move."""
+        end = round(twin.times.lead + twin.pulse - PULSE0, 15)
+        return Analysis.make({**self._far(twin), "dinit": twin.levels[0]}, end, TMAX, ())
 
     def _carry_circuit(self, case: ConstraintCase, ic: str) -> Circuit:
         pin, side = self.held(case)

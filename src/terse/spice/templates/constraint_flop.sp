@@ -18,9 +18,9 @@ VVPWR VPWR 0 {{vdd}}
 VVPB VPB 0 {{vdd}}
 VVGND VGND 0 0
 VVNB VNB 0 0
-V{clock} {clock} 0 pwl(0 0 {{t1}} 0 {{t1+tfast}} {{vdd}} {{t1+500p}} {{vdd}} {{t1+500p+tfast}} 0
+V{clock} {clock} 0 pwl(0 0 {{t1}} 0 {{t1+tfast}} {{vdd}} {{t1+{pulse}}} {{vdd}} {{t1+{pulse}+tfast}} 0
 + {{t2}} 0 {{t2+sclk}} {{vdd}})
-V{data} {data} 0 pwl(0 {{dinit*vdd}} {{t1+700p}} {{dinit*vdd}} {{t1+700p+tfast}} {{dbefore*vdd}}
+V{data} {data} 0 pwl(0 {{dinit*vdd}} {{t1+{moves}}} {{dinit*vdd}} {{t1+{moves}+tfast}} {{dbefore*vdd}}
 + {{td-sdat/2}} {{dbefore*vdd}} {{td+sdat/2}} {{dafter*vdd}})
 {side_sources}
 XDUT {ports} {cell}
