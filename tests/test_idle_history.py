@@ -306,6 +306,34 @@ def test_an_edfxtp_1_case_takes_its_own_lead():
     assert ch.constraint_runner(ctx)._carry_start(clocked).tstop == 2e-9
 
 
+def _slowest(name):
+    corner = kit.Corner.parse("tt_n40C_1v40")
+    return ch.Context(cells.load(name), corner, kit.header(corner), Runner(1, progress=False))
+
+
+def test_the_state_setting_pulse_is_a_deck_time():
+    """The clocked flop deck's state-setting CLK pulse is 500 ps at tt, where the deck
+    reads as it did before the pulse was a deck time, and 1.5 ns at tt_n40C_1v40, where
+    the pins' first move, the measured edge and the carry's start all move 1 ns later."""
+    tt, slow = context(DFX), _slowest(DFX)
+    cases = []
+    for ctx in (tt, slow):
+        con = dfx_idle(ctx)
+        case = ch.constraint_entry(ctx, con, "rise_constraint", 0.01, 0.01,
+                                   histories=["clocked"]).cases[0]
+        cases.append(case)
+        text = ch.constraint_runner(ctx).circuit_for(case).text
+        pulse, moves = ("500p", "700p") if ctx is tt else ("1500p", "1700p")
+        assert f"{{t1+{pulse}}} {{vdd}} {{t1+{pulse}+tfast}} 0" in text
+        assert f"{{t1+{moves}}}" in text
+    assert cases[0].pulse == 0.5e-9 and cases[1].pulse == 1.5e-9
+    assert ch.constraint_runner(slow)._carry_start(cases[1]).tstop == 5e-9
+    # the same offset's measured edge moves by the longer lead and the wider pulse
+    t2_tt, _, _ = cases[0].timing(0.0)
+    t2_slow, _, _ = cases[1].timing(0.0)
+    assert t2_slow - t2_tt == pytest.approx(3e-9 + 1e-9, abs=1e-15)
+
+
 @pytest.mark.parametrize("name, pin, timing_type, table, history", [
     ("sky130_fd_sc_hd__dfrtp_4", "D", "setup_rising", "rise_constraint", "held 40ns"),
     (DFX, "D", "hold_rising", "fall_constraint", "held 4ms"),
