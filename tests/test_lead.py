@@ -110,10 +110,15 @@ def test_a_longer_lead_moves_the_measured_edges_only():
     for offset in (-50 * PS, 0.0, 50 * PS):
         for a, b in zip(short.timing(offset), long.timing(offset), strict=True):
             assert b - a == pytest.approx(base.lead, abs=1e-18)
-    at_old = dataclasses.replace(base, lead=OLD_LEAD)
+    at_old = dataclasses.replace(base, lead=OLD_LEAD, pulse=ch.PULSE0)
     t2, _, _ = ch.ConstraintCase("hold_rising", "rise_constraint", 10 * PS, 20 * PS,
                                  deck=at_old).timing(0.0)
     assert t2 == ch.T1 + 1.0e-9      # the state-setting move at t1 + 700 ps, 0.3 ns ahead
+    # a pulse 1 ns wider moves the pins' first move, and so the measured edge, 1 ns later
+    wide = dataclasses.replace(at_old, pulse=ch.PULSE0 + 1e-9)
+    t2, _, _ = ch.ConstraintCase("hold_rising", "rise_constraint", 10 * PS, 20 * PS,
+                                 deck=wide).timing(0.0)
+    assert t2 == pytest.approx(ch.T1 + 2.0e-9, abs=1e-18)
 
 
 def test_a_description_cannot_set_its_own_lead():

@@ -151,7 +151,12 @@ that joins at any of the three corners is kept at every corner.
 | latch | every other corner | 0.3 ns | 3 ns | 12 ns | default |
 
 A cell whose points miss the template's lead takes its own, which the report's timing
-table names beside the template's.  A slower corner needs longer times, so a corner without a report of its own takes the
+table names beside the template's.  The clocked flop deck's state-setting CLK pulse is
+500 ps at tt_025C_1v80 and tt_125C_1v95 and 1.5 ns at every other corner, and the
+constrained and side pins move 200 ps after it falls: at 1.40 V and -40 C a 500 ps
+pulse left edfxtp_1's Q at the DC point's level, and 750 ps, 1 ns and 1.5 ns stored
+it with the same CLK->Q within 0.001 ps (one probe with the constraint runner, not
+kept as a report).  The report's timing table does not show the pulse.  A slower corner needs longer times, so a corner without a report of its own takes the
 times of tt_n40C_1v40.  gmin is set in the flop's idle and carry decks only; the
 asynchronous deck's idle history in reset and the latch, which start from the DC point
 too, keep ngspice's default (`terse:review:R40` in `signoff/pending`).
