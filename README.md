@@ -197,14 +197,15 @@ held 348 µs, 2.71 and 3.53 ps over the clocked value at its two points, and und
 that would check the envelope where it is furthest over the clocked value needs
 3.5e8 steps at the 1 ps step and was not run.
 
-At tt_125C_1v95 (220.1 ngspice CPU-min cold; the committed report was written again
-from that run's cache) the held scan reaches the idle start at every point and gmin /
-10 moves no value by more than 0.007 ps.  dfrtp_4's hold of falling D at (1.5, 1.5) ns
-misses the lead rule (-0.494 then -0.784 ps), the asynchronous and latch decks' 0.3 ns
-is longer than the rule's 0.15 ns, and edfxtp_1 peaks earlier than at tt (held 359 ns
-and 1 µs where tt gives 348 µs and 1 ms).  There the envelope's second simulation runs
-and holds: CLK->Q is 1.04967 x nominal 0.5 ps on the safe side and 1.05029 x 0.5 ps
-short.
+At tt_125C_1v95 (run `20261222T180951Z-603ce36d`, 248.4 ngspice CPU-min and 10,349
+transients from an empty cache) the held scan reaches the idle start at every point
+and gmin / 10 moves no value by more than 0.007 ps.  edfxtp_1's 2 ns lead holds at
+every one of its points.  dfrtp_4's hold of falling D at (1.5, 1.5) ns misses the lead
+rule (-0.494 then -0.784 ps), the asynchronous and latch decks' 0.3 ns is longer than
+the rule's 0.15 ns, and edfxtp_1's rising DE setup peaks earlier than at tt (held
+307 ns under `"!D&Q"` and 2 µs under `"D&!Q"`), ages its description does not keep
+yet.  There the envelope's second simulation runs and holds: CLK->Q is 1.04967 x
+nominal 0.5 ps on the safe side and 1.05029 x 0.5 ps short.
 
 At tt_n40C_1v40 (run `20261222T114642Z-a6e380fb`, 183.3 ngspice CPU-min from an empty
 cache) the report has dlxtp_1's rows alone: the flops' searches stopped, and each stop
