@@ -430,6 +430,36 @@ def test_a_carry_runs_at_tight_tolerances():
     assert ".ic v(xdut." in runner.circuit_for(held).text
 
 
+@pytest.mark.parametrize("age, edges", [("held 400ms", 1.0), ("held 500ms", 1.0),
+                                        ("held 600ms", 1.2), ("held 4s", 8.0)])
+def test_a_carry_meets_no_edge(age, edges):
+    """A carry's measured edges lie 1 s away, or at twice its age where that is later,
+    so a carry longer than a second never runs into its CLK ramp."""
+    ctx = context(DFX)
+    clocked = ch.constraint_entry(ctx, dfx_idle(ctx), "fall_constraint", 0.01, 0.01,
+                                  histories=["clocked"]).cases[0]
+    held = replace_history(clocked, age)
+    params = dict(ch.constraint_runner(ctx)._carry(held).params)
+    assert params["t2"] == pytest.approx(edges) and params["td"] == pytest.approx(edges)
+    assert params["t2"] >= 2 * held.held or params["t2"] == 1.0
+    assert dict(ch.constraint_runner(ctx)._carry_start(clocked).params)["t2"] == 1.0
+
+
+def test_the_slowest_corners_four_second_carry_runs():
+    """At tt_n40C_1v40 the held scan of dfxtp_1's D setup_rising fall_constraint at
+    (0.01, 0.01) ns reaches 4 s (deck-timing run 20261222T181222Z-a6e380fb); that carry stopped
+    at its edges at 1 s before they moved past it, and now keeps Q."""
+    ctx = _slowest(DFX)
+    con = [c for c in ctx.cell.constraints
+           if c.pin == "D" and c.timing_type == "setup_rising" and not c.when][0]
+    clocked = ch.constraint_entry(ctx, con, "fall_constraint", 0.01, 0.01,
+                                  histories=["clocked"]).cases[0]
+    held = replace_history(clocked, "held 4s")
+    runner = ch.constraint_runner(ctx)
+    runner.prepare_held([held])
+    assert runner.held_state(held)
+
+
 def test_held_cases_of_one_pin_at_other_levels_carry_their_own_state():
     """DE's setup of falling DE and hold of rising DE under "D&!Q" hold the same pins
     and store the same Q, but DE stands at other levels before the measured edge: each

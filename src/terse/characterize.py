@@ -801,9 +801,12 @@ class ConstraintRunner:
 
     @staticmethod
     def _far(case: ConstraintCase) -> dict[str, float]:
-        """A case's levels with the measured edges 1 s away, beyond any carry."""
+        """A case's levels with the measured edges beyond the carry: 1 s away, or twice
+        the held age where that is later.  (A carry of 4 s at tt_n40C_1v40 that met its
+        edges at 1 s stopped there: ngspice's step fell to 2e-14 s at the 20 ps CLK ramp.)"""
         _, dbefore, dafter = case.levels
-        return {"sclk": TFAST, "sdat": TFAST, "t2": 1.0, "td": 1.0, "dbefore": dbefore,
+        far = 1.0 if case.held is None else max(1.0, 2 * case.held)
+        return {"sclk": TFAST, "sdat": TFAST, "t2": far, "td": far, "dbefore": dbefore,
                 "dafter": dafter}
 
     def _carry_start(self, twin: ConstraintCase) -> Analysis:
