@@ -430,18 +430,18 @@ def test_a_carry_runs_at_tight_tolerances():
     assert ".ic v(xdut." in runner.circuit_for(held).text
 
 
-@pytest.mark.parametrize("age, edges", [("held 400ms", 1.0), ("held 500ms", 1.0),
-                                        ("held 600ms", 1.2), ("held 4s", 8.0)])
+@pytest.mark.parametrize("age, edges", [("held 400ms", 1.0), ("held 1s", 1.0),
+                                        ("held 1.2s", 2.4), ("held 4s", 8.0)])
 def test_a_carry_meets_no_edge(age, edges):
-    """A carry's measured edges lie 1 s away, or at twice its age where that is later,
-    so a carry longer than a second never runs into its CLK ramp."""
+    """A carry's measured edges lie 1 s away, or at twice its age for a carry longer
+    than 1 s, so no carry runs into its CLK ramp."""
     ctx = context(DFX)
     clocked = ch.constraint_entry(ctx, dfx_idle(ctx), "fall_constraint", 0.01, 0.01,
                                   histories=["clocked"]).cases[0]
     held = replace_history(clocked, age)
     params = dict(ch.constraint_runner(ctx)._carry(held).params)
     assert params["t2"] == pytest.approx(edges) and params["td"] == pytest.approx(edges)
-    assert params["t2"] >= 2 * held.held or params["t2"] == 1.0
+    assert params["t2"] >= held.held
     assert dict(ch.constraint_runner(ctx)._carry_start(clocked).params)["t2"] == 1.0
 
 

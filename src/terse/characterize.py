@@ -801,11 +801,12 @@ class ConstraintRunner:
 
     @staticmethod
     def _far(case: ConstraintCase) -> dict[str, float]:
-        """A case's levels with the measured edges beyond the carry: 1 s away, or twice
-        the held age where that is later.  (A carry of 4 s at tt_n40C_1v40 that met its
-        edges at 1 s stopped there: ngspice's step fell to 2e-14 s at the 20 ps CLK ramp.)"""
+        """A case's levels with the measured edges at or beyond the carry's end: 1 s
+        away, or at twice the held age for a carry longer than 1 s.  (A carry of 4 s at
+        tt_n40C_1v40 that met its edges at 1 s stopped there: ngspice's step fell to
+        2e-14 s at the 20 ps CLK ramp.)"""
         _, dbefore, dafter = case.levels
-        far = 1.0 if case.held is None else max(1.0, 2 * case.held)
+        far = 2 * case.held if case.held is not None and case.held > 1.0 else 1.0
         return {"sclk": TFAST, "sdat": TFAST, "t2": far, "td": far, "dbefore": dbefore,
                 "dafter": dafter}
 
