@@ -502,10 +502,18 @@ problem.
        0.3 ns refused by the rule); the hold second simulations of dfxtp_1 and dfrtp_4
        (``test_written_hold_rise_against_twice_the_lead``). The doubling rule on
        the lead became R39's rule on two doublings. Open at tt_n40C_1v40, where the
-       old rule missed at 5 of 28 points (run ``20261221T100056Z-7eef119f``) and the
-       report under R39 to R43 (run ``20261222T114642Z-a6e380fb``) has the latch's
-       rows alone, the flops' searches having stopped:
-       ``terse:miss:deck_timing_tt_n40C_1v40``.
+       old rule missed at 5 of 28 points (run ``20261221T100056Z-7eef119f``). Under
+       R39 to R43 the first report (run ``20261222T114642Z-a6e380fb``) had the
+       latch's rows alone, the flops' searches having stopped where the carry started
+       1 ns into a deck whose Q had not settled (the carry now starts one lead L in),
+       where a 500 ps state-setting pulse left edfxtp_1's Q at the DC point's level
+       (the pulse is 1.5 ns there now) and where carries of 4 s ran into the measured
+       edges then placed at 1 s (they now lie at twice a carry's age past 1 s). In run
+       ``20261222T194311Z-a6e380fb`` the 4 ns lead holds for dfxtp_1 and dfrtp_4 and
+       is the shortest; doubling the margin moves dfxtp_1's setup of rising D at the
+       first point by -0.459 ps, and edfxtp_1's searches stopped in the gmin check
+       (R40): ``terse:miss:deck_timing_tt_n40C_1v40``,
+       ``terse:miss:deck_timing_edfxtp_1_tt_n40C_1v40``.
        Open for edfxtp_1 at tt (R39): ``terse:miss:deck_timing_edfxtp_1_tt_025C_1v80``.
    * - R33
      - Anchors at 1.40, 1.60 and 1.95 V only. Every basis passes exactly through the
@@ -640,8 +648,12 @@ problem.
        0.02 ps, and at tt_n40C_1v40 by +0.79, +0.75, +0.71 and +0.59 ps down to 1e-16 S;
        at 1e-17 S its DC point no longer stores Q there. Open
        (``terse:review:R40``): at tt_025C_1v80 gmin / 10 moves the values held 100 ms by
-       1.16 to 2.66 ps at 10 of 40 flop points, and the asynchronous and latch decks,
-       which start from the DC point too, keep the default.
+       1.16 to 2.66 ps at 10 of 40 flop points; at tt_n40C_1v40 (run
+       ``20261222T194311Z-a6e380fb``) it moves a held or idle value by more than
+       0.25 ps at 12 of 16 points of dfxtp_1 and dfrtp_4, up to +21.954 ps held 4 s,
+       and edfxtp_1's DC point does not store Q at 1e-16 S, which stopped its searches;
+       the asynchronous and latch decks, which start from the DC point too, keep the
+       default.
    * - R41
      - Read as "any held decade over the clocked value", dfxtp_1's setup of rising D
        gains four held histories (+0.298 to +0.351 ps), which would nearly double the
@@ -693,7 +705,11 @@ problem.
        and its library header names the table and the corner's age
        (``tests/test_idle_history.py``, which also holds that a corner without the
        age fails). The report at tt_125C_1v95 is made (run
-       ``20261222T083559Z-603ce36d``). Open (``terse:review:R43``): the report at
-       tt_n40C_1v40 (run ``20261222T114642Z-a6e380fb``) has no flop rows, its held
-       scans having stopped (``terse:miss:deck_timing_tt_n40C_1v40``), so no held age
-       is known there.
+       ``20261222T083559Z-603ce36d``, made again as ``20261222T180951Z-603ce36d``
+       with edfxtp_1's 2 ns lead). At tt_n40C_1v40 (run
+       ``20261222T194311Z-a6e380fb``) dfxtp_1's table keeps held 40 ns, the first age
+       of its scan. Open (``terse:review:R43``): there dfrtp_4's setup of rising D
+       joins the idle start and held 40 ns, which its description and the tt library
+       do not keep, and edfxtp_1 has no rows, its searches having stopped
+       (``terse:miss:deck_timing_histories_union``,
+       ``terse:miss:deck_timing_edfxtp_1_tt_n40C_1v40``).

@@ -207,14 +207,21 @@ the rule's 0.15 ns, and edfxtp_1's rising DE setup peaks earlier than at tt (hel
 yet.  There the envelope's second simulation runs and holds: CLK->Q is 1.04967 x
 nominal 0.5 ps on the safe side and 1.05029 x 0.5 ps short.
 
-At tt_n40C_1v40 (run `20261222T114642Z-a6e380fb`, 183.3 ngspice CPU-min from an empty
-cache) the report has dlxtp_1's rows alone: the flops' searches stopped, and each stop
-is named in the report and in `signoff/pending`.  dfrtp_4's held scan started from the
-clocked deck's state 1 ns into the deck, where at 1.40 V and -40 C Q has not yet
-settled (the carry now starts one lead L into the deck, 4 ns at that corner); dfxtp_1's carry to 4 ms of its hold of falling D left Q off 0 after the
-carries to 400 µs had kept it; edfxtp_1's search of D's setup under `"DE"` found Q
-already 1 before the measured edge at a 3 ns offset.  The latch deck's 0.3 ns lead
-holds there, and 0.15 ns gives every value within 0.009 ps.
+At tt_n40C_1v40 (run `20261222T194311Z-a6e380fb`, written from the cache of run
+`20261222T181222Z-a6e380fb`; 447.6 ngspice CPU-min from an empty cache for the two)
+the flop deck's 4 ns lead holds for dfxtp_1 and dfrtp_4 and is the shortest, and the
+held scans run to 400 ms and 4 s before they reach the idle start.  There gmin is not
+low enough: dividing it by ten moves a held or idle value by more than 0.25 ps at 12 of
+the 16 flop points, by up to +21.954 ps (dfrtp_4's setup of falling D, held 4 s).
+dfxtp_1's setup of rising D keeps held 40 ns there, the first age of its scan, and
+dfrtp_4's setup of rising D joins the idle start and held 40 ns, which its description
+does not keep yet; doubling the margin moves dfxtp_1's setup of rising D at the first
+point by -0.459 ps.  Two stops of the first run are fixed: a carry of 4 s ran into the
+measured edges then placed at 1 s (they now lie at twice a carry's age past 1 s), and a
+500 ps state-setting pulse left edfxtp_1's Q at the DC point's level.  edfxtp_1 still
+has no rows: its search under the idle start with gmin / 10 found a DC point that does
+not store Q, and that stops the cell's searches.  The latch deck's 0.3 ns lead holds,
+and 0.15 ns gives every value within 0.009 ps.
 
 ## Grids between points
 
