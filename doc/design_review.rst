@@ -189,8 +189,9 @@ problem.
        corner runs today. Clean clones pinned to 2 cores (``taskset -c 0,1``), each
        beside other ngspice work on the other cores, passed in 3365 s (31fc714, before
        the CI sample ran first), 2969 s (77dccd2, CI sample 1671 s), 2748 s (b40bd78,
-       CI sample 1507 s) and 2812 s (1c98ec9, CI sample 1536 s, tests 913 s, faults
-       210 s); one of 3a8424c beside a between-point check on the six other cores took
+       CI sample 1507 s), 2812 s (1c98ec9, CI sample 1536 s, tests 913 s, faults
+       210 s) and 1729 s (80f21b7, CI sample 937 s, tests 565 s, faults 114 s, beside
+       one deck-timing run of five processes); one of 3a8424c beside a between-point check on the six other cores took
        3716 s, because this machine's eight cores slow each other. The CI sample
        runs first, and the tests and the faults run on its cache. The three planted
        faults of ``signoff/hd_seq.toml`` each run ``tests/test_second_simulation.py``
@@ -625,12 +626,13 @@ problem.
        (``tests/test_deck_timing.py``: moves differing by 0.24 and 0.26 ps in both
        signs, L/2 holding everywhere or at all but one point). At tt_025C_1v80 (run
        ``20261222T045935Z-6f170f92``) the flop deck's 1 ns and the asynchronous
-       deck's 0.3 ns hold and are the shortest for the library's cells. Open:
-       edfxtp_1 needs a lead of its own (three first points move -1.441 / -0.145,
-       +1.286 / +0.214 and -1.254 / -0.162 ps at the two doublings from 1 ns), and the
-       latch deck's 0.3 ns is longer than the rule's 0.15 ns
-       (``terse:miss:deck_timing_edfxtp_1_tt_025C_1v80``,
-       ``terse:miss:deck_timing_tt_025C_1v80``).
+       deck's 0.3 ns hold and are the shortest for the library's cells. edfxtp_1,
+       whose three first points moved -1.441 / -0.145, +1.286 / +0.214 and
+       -1.254 / -0.162 ps at the two doublings from 1 ns, takes a lead of its own,
+       2 ns, which holds at every one of its points at tt_025C_1v80 (run
+       ``20261222T193937Z-6f170f92``) and tt_125C_1v95 (run
+       ``20261222T180951Z-603ce36d``). Open: the latch deck's 0.3 ns is longer than
+       the rule's 0.15 ns (``terse:miss:deck_timing_tt_025C_1v80``).
    * - R40
      - No deck set gmin, so ngspice's 1e-12 S sat across every junction of a floating
        stack node, of the order of the node's own leakage at tt and more than it at
@@ -684,11 +686,13 @@ problem.
        and the deck's hash; the check fails where it is missing, at another envelope or
        missing the pushout factor (``tests/test_deck_timing.py``). Open
        (``terse:review:R42``): at tt_025C_1v80 the point is edfxtp_1's setup of rising
-       DE under ``"!D&Q"`` at (1.5, 1.5) ns, held 348 µs with gmin at 1e-15 S, which
-       needs 3.5e8 steps at the 1 ps step, over the run's limit of 2e6; and the plain
-       deck runs at ngspice's default gmin (1e-12 S) where the carry it checks runs at
-       1e-15 S, which matters at tt (gmin / 10 moves values held 100 ms by up to
-       2.66 ps there) and by about 0.02 ps a decade at tt_125C_1v95.
+       DE under ``"!D&Q"`` at (1.5, 1.5) ns, held 341 µs with gmin at 1e-15 S (run
+       ``20261222T193937Z-6f170f92``; 348 µs at the 1 ns lead), which needs 3.41e8
+       steps at the 1 ps step, over the run's limit of 2e6; and the plain deck runs at
+       ngspice's default gmin (1e-12 S) where the carry it checks runs at 1e-15 S,
+       which matters at tt (gmin / 10 moves values held 100 and 200 ms by up to
+       2.504 ps there) and by about 0.02 ps a decade at tt_125C_1v95. At tt_125C_1v95
+       it runs and holds (run ``20261222T180951Z-603ce36d``, held 307 ns).
    * - R43
      - The kit's leakage of edfxtp_1 is 320 times larger at tt_100C_1v80 than at
        tt_025C_1v80, so the relaxation slides by about two decades in time; a held age
@@ -706,7 +710,9 @@ problem.
        (``tests/test_idle_history.py``, which also holds that a corner without the
        age fails). The report at tt_125C_1v95 is made (run
        ``20261222T083559Z-603ce36d``, made again as ``20261222T180951Z-603ce36d``
-       with edfxtp_1's 2 ns lead). At tt_n40C_1v40 (run
+       with edfxtp_1's 2 ns lead). edfxtp_1's setup of rising DE keeps held 1.07 ms
+       and 341 us at tt_025C_1v80 (run ``20261222T193937Z-6f170f92``) and 2 us and
+       307 ns at tt_125C_1v95 under ``"D&!Q"`` and ``"!D&Q"``. At tt_n40C_1v40 (run
        ``20261222T194311Z-a6e380fb``) dfxtp_1's table keeps held 40 ns, the first age
        of its scan. Open (``terse:review:R43``): there dfrtp_4's setup of rising D
        joins the idle start and held 40 ns, which its description and the tt library

@@ -25,7 +25,10 @@ def description(**change) -> str:
     """The cell's description text with one DE constraint's keys replaced."""
     text = cells.description_path(CELL).read_text()
     block = ('pin = "DE"\nrelated_pin = "CLK"\ntiming_type = "setup_rising"\n'
-             'template = "vio_3_3_1"\nhistories = ["clocked", "idle"]\nwhen = "D&!Q"\nsdf_cond = "D & !Q"\nside = {D = 1}\n'
+             'template = "vio_3_3_1"\nhistories = {rise_constraint = ["clocked", "held", "idle"], '
+             'fall_constraint = ["clocked", "idle"]}\n'
+             'held_age.rise_constraint = {tt_025C_1v80 = "1.07ms", tt_125C_1v95 = "2us"}\n'
+             'when = "D&!Q"\nsdf_cond = "D & !Q"\nside = {D = 1}\n'
              'first = {DE = 1, D = 0}\n')
     assert block in text
     new = block
@@ -141,8 +144,9 @@ def _ctx(c=None):
 def test_held_pin_moves_to_its_level_after_the_state_setting_edge():
     ctx = _ctx()
     con = de_constraint(ctx.cell, "setup_rising", "!D&Q")
-    case, idle = ch.constraint_entry(ctx, con, "rise_constraint", 0.01, 0.01).cases
-    assert (case.history, idle.history) == ("clocked", "idle")
+    cases = ch.constraint_entry(ctx, con, "rise_constraint", 0.01, 0.01).cases
+    assert [c.history for c in cases] == ["clocked", "held 341us", "idle"]
+    case = cases[0]
     text = ch.constraint_runner(ctx).circuit_for(case).text
     assert "VD D 0 pwl(0 1.8 {t1+700p} 1.8 {t1+700p+tfast} 0)" in text
     assert "VDE " not in text.split("VCLK")[0]

@@ -93,8 +93,9 @@ def test_the_idle_deck_holds_side_pins_at_their_level_from_the_start():
     ctx = context(EDFX)
     con = [c for c in ctx.cell.constraints if c.pin == "DE" and c.when == "D&!Q"][0]
     runner = ch.constraint_runner(ctx)
-    clocked, idle = ch.constraint_entry(ctx, con, "rise_constraint", 0.01, 0.01).cases
-    assert (clocked.history, idle.history) == ("clocked", "idle")
+    cases = ch.constraint_entry(ctx, con, "rise_constraint", 0.01, 0.01).cases
+    assert [c.history for c in cases] == ["clocked", "held 1.07ms", "idle"]
+    clocked, idle = cases[0], cases[-1]
     assert "through the state-setting edge" in runner.circuit_for(clocked).text
     text = runner.circuit_for(idle).text
     assert "through the state-setting edge" not in text and "VD D 0 1.8" in text
@@ -187,11 +188,16 @@ def test_the_library_header_names_the_cells_that_keep_two_histories():
     from terse import library
     assert library.flop_history_lines(["sky130_fd_sc_hd__dfrtp_4"], "tt_025C_1v80") == []
     lines = library.flop_history_lines([DFX, EDFX], "tt_025C_1v80")
-    assert len(lines) == 2
-    [idle] = [x for x in lines if x.startswith(f"Setup and hold of {EDFX} keep")]
-    assert DFX not in idle
+    assert len(lines) == 4
+    # edfxtp_1's other ten tables keep two histories, named in one line
+    [idle] = [x for x in lines if x.startswith(f"Setup and hold of {EDFX} (D setup_rising")]
+    assert DFX not in idle and "DE setup_rising when D&!Q rise_constraint" not in idle
     assert "2 histories: clocked (" in idle and "idle (from the DC point" in idle
-    [held] = [x for x in lines if x != idle]
+    # edfxtp_1's two tables of rising DE's setup keep three, each with its own age
+    three = [x for x in lines if x.startswith(f"Setup and hold of {EDFX} (DE setup_rising")]
+    assert len(three) == 2 and all("3 histories: clocked (" in x for x in three)
+    assert any("held 1.07ms (" in x for x in three) and any("held 341us (" in x for x in three)
+    [held] = [x for x in lines if x.startswith(f"Setup and hold of {DFX} ")]
     # one table of dfxtp_1 keeps a held age, named with the table and the corner's age
     assert held.startswith(f"Setup and hold of {DFX} (D setup_rising rise_constraint) keep")
     assert "held 21.8ns (that state carried forward 21.8ns" in held
@@ -390,7 +396,8 @@ def _carried_deck(ctx, clocked, held, offset, tmp_path, tag):
 
 def test_second_simulation_of_a_held_value(tmp_path):
     """edfxtp_1's DE setup_rising when !D&Q rise_constraint at (0.01, 0.01): the committed
-    tt report's value held 10 ns (the product carries at a coarse step with tight
+    tt report's value at the held scan's first age, 10 L (20 ns at edfxtp_1's 2 ns lead;
+    the product carries at a coarse step with tight
     tolerances), simulated again on decks written here at the 1 ps step throughout.
     CLK->Q against the nominal of the same carried state: within 1.05 x with DE's edge
     0.5 ps before the held value, over it 0.5 ps after."""
@@ -398,15 +405,16 @@ def test_second_simulation_of_a_held_value(tmp_path):
     *_, scan_rows, _ = D.read(ROOT / "reports" / f"deck-timing-{CORNER}.md")
     table = "DE setup_rising when !D&Q rise_constraint"
     [r] = [r for r in scan_rows if r.cell == EDFX and r.table == table and r.index_1 == 0.01]
-    value = r.held_ps[D.rounded_age(10e-9)] * 1e-12
     ctx = context(EDFX)
     con = [c for c in ctx.cell.constraints if c.pin == "DE" and
            c.timing_type == "setup_rising" and c.when == "!D&Q"][0]
     clocked = ch.constraint_entry(ctx, con, "rise_constraint", 0.01, 0.01).cases[0]
+    age = 10 * clocked.times.lead
+    value = r.held_ps[D.rounded_age(age)] * 1e-12
     delays = {}
     for name, offset in (("nominal", clocked.nominal_offset()), ("safe", value + 0.5e-12),
                          ("short", value - 0.5e-12)):
-        v = _carried_deck(ctx, clocked, 10e-9, offset, tmp_path, name)
+        v = _carried_deck(ctx, clocked, age, offset, tmp_path, name)
         t2, _, tstop = clocked.timing(offset)
         delays[name] = propagation_delay(v["time"], v["v(clk)"], v["v(q)"], 1.8, "rise",
                                          "fall", ctx.th, after=t2, before=tstop)

@@ -161,41 +161,35 @@ times of tt_n40C_1v40.  gmin is set in the flop's idle and carry decks only; the
 asynchronous deck's idle history in reset and the latch, which start from the DC point
 too, keep ngspice's default (`terse:review:R40` in `signoff/pending`).
 
-At tt_025C_1v80 (run `20261222T045935Z-6f170f92`, 540.5 ngspice CPU-min and 11,231
-transients from an empty cache; the committed report is run
-`20261222T070917Z-6f170f92`, written again from its cache) the flop deck's 1 ns lead
-holds at every point of dfxtp_1 and dfrtp_4 and is the shortest that does: at 0.5 ns
-dfxtp_1's hold of rising D at the first point moves -1.645 ps and then -0.012 ps.  The
-asynchronous deck's 0.3 ns holds and is the shortest (dfrtp_4's recovery at the first
-point moves +1.533 ps from 0.15 ns, then +0.016 and -0.001 ps).  The latch deck starts
-from the DC point and every lead from 0.15 ns gives its values within 0.001 ps, so the
-rule's shortest lead is 0.15 ns and not the 0.3 ns that dlxtp_1 was built with.  Doubling
-the margin or the settle time moves no value by more than 0.161 ps.  Among the
-library's tables, dfxtp_1's setup of rising D joins a held age: at the first point it
-is 92.964 ps held 21.8 ns (the peak of the scan) against 92.611 ps clocked.  The table
-keeps it (`held_age`: 21.8 ns here and 4.19 ns, the peak of its own scan, at
-tt_125C_1v95), and in library run `20261222T114641Z-8da520e3` the held value is the
-larger at 35 of its 36 entries, by up to 0.353 ps; no other table of the three cells
-moved but dfrtp_4's recovery and removal (within 0.002 and 0.178 ps, the idle search
-now starting from the clocked value).  The reports at tt_025C_1v80 and tt_125C_1v95
-were run before the description kept the held age, so their kept rows name the
-clocked history alone as described, and the check lists that
-(`terse:miss:deck_timing_tt_025C_1v80`, `terse:miss:deck_timing_tt_125C_1v95`); the
-flop rows' searches do not read the description's histories.  The other misses at tt:
-gmin divided by ten moves the values held 100 ms by 1.16 to 2.66 ps at 10 of the 40
-flop points (a carry whose relaxation gmin still drives), while every other largest
-move is at most 0.056 ps.
+At tt_025C_1v80 (run `20261222T193937Z-6f170f92`, 286.6 ngspice CPU-min and 10,982
+transients from an empty cache beside other ngspice runs; the committed report is run
+`20261222T204703Z-6f170f92`, written again from its cache after edfxtp_1's description
+took its held ages) the flop deck's 1 ns lead holds at every point of dfxtp_1 and
+dfrtp_4 and is the shortest that does: at 0.5 ns dfxtp_1's hold of rising D at the
+first point moves -1.645 ps and then -0.012 ps.  edfxtp_1's own 2 ns lead holds at
+every one of its points.  The asynchronous deck's 0.3 ns holds and is the shortest
+(dfrtp_4's recovery at the first point moves +1.533 ps from 0.15 ns, then +0.016 and
+-0.001 ps).  The latch deck starts from the DC point and every lead from 0.15 ns gives
+its values within 0.001 ps, so the rule's shortest lead is 0.15 ns and not the 0.3 ns
+that dlxtp_1 was built with.  Doubling the margin or the settle time moves no value by
+more than 0.214 ps.  Among the library's tables, dfxtp_1's setup of rising D joins a
+held age: at the first point it is 92.964 ps held 21.8 ns (the peak of the scan)
+against 92.611 ps clocked.  The table keeps it (`held_age`: 21.8 ns here, 40 ns at
+tt_n40C_1v40 and 4.19 ns at tt_125C_1v95, each from its own scan), and in library run
+`20261222T114641Z-8da520e3` the held value is the larger at 35 of its 36 entries, by
+up to 0.353 ps; no other table of the three cells moved but dfrtp_4's recovery and
+removal (within 0.002 and 0.178 ps, the idle search now starting from the clocked
+value).  The misses at tt: gmin divided by ten moves the values held 100 and 200 ms
+by 0.999 to 2.504 ps at 10 of the 40 flop points (a carry whose relaxation gmin still
+drives).
 
-The enable flop edfxtp_1, described but not yet in the library, still misses at tt.
-With the 1 ns lead three of its first points move by more than 0.25 ps more at the
-first doubling than at the second (D's hold of rising D when DE: -1.441 and then
--0.145 ps), so its flop deck has a lead of its own, 2 ns at tt_025C_1v80 and
-tt_125C_1v95.  Its setup of rising DE under `"!D&Q"` peaks
-held 348 µs, 2.71 and 3.53 ps over the clocked value at its two points, and under
-`"D&!Q"` held 1 ms.  The idle start joins three of its tables, up to +10.93 ps
-(falling DE's setup under `"D&!Q"` at (1.5, 1.5) ns).  The plain long-lead transient
-that would check the envelope where it is furthest over the clocked value needs
-3.5e8 steps at the 1 ps step and was not run.
+The enable flop edfxtp_1, described but not yet in the library, keeps two held ages
+at tt: its setup of rising DE peaks held 341 µs under `"!D&Q"` (3.272 ps over the
+clocked value at (1.5, 1.5) ns) and held 1.07 ms under `"D&!Q"`, and its description
+keeps both beside the clocked and idle histories.  The idle start joins three of its
+tables, up to +10.50 ps (falling DE's setup under `"D&!Q"` at (1.5, 1.5) ns).  The
+plain long-lead transient that would check the envelope where it is furthest over
+the clocked value needs 3.41e8 steps at the 1 ps step and was not run.
 
 At tt_125C_1v95 (run `20261222T180951Z-603ce36d`, 248.4 ngspice CPU-min and 10,349
 transients from an empty cache) the held scan reaches the idle start at every point
