@@ -190,7 +190,7 @@ def test_a_cells_own_deck_timing():
     assert ch.deck_timing(ch.FLOP_TEMPLATE, slow, EDFX) == ch.DECK_TIMING[ch.FLOP_TEMPLATE]
     assert ch.deck_timing(ch.LATCH_TEMPLATE, CORNER, EDFX) == ch.deck_timing(
         ch.LATCH_TEMPLATE, CORNER)
-    assert f"| constraint_flop.sp ({EDFX}) | 2 | 1.5 | 1.5 | 1e-15 |" in D.times_table(CORNER)
+    assert f"| constraint_flop.sp ({EDFX}) | 2 | 1.5 | 1.5 | 1e-15 | 0.5 |" in D.times_table(CORNER)
     assert not any(EDFX in line for line in D.times_table(slow))
 
 
@@ -412,6 +412,29 @@ def test_other_deck_timing_than_the_products_fails(tmp_path):
                                              f"| constraint_flop.sp | {lead / 2:g} |"))
     [p] = D.check(path, [cell], CORNER)
     assert "other deck timing" in p
+
+
+def test_another_state_setting_pulse_than_the_products_fails(tmp_path):
+    """The flop deck's CLK pulse is a deck time: a report made with another fails, and a
+    report without the pulse column is garbled."""
+    cell = clocked_cell()
+    path = write(tmp_path, cell)
+    text = path.read_text()
+    row = [x for x in text.splitlines() if x.startswith("| constraint_flop.sp |")][0]
+    assert row.endswith(" | 1e-15 | 0.5 |")
+    path.write_text(text.replace(row, row.replace(" | 0.5 |", " | 1 |")))
+    [p] = D.check(path, [cell], CORNER)
+    assert "other deck timing" in p
+    path.write_text(text.replace(" | CLK pulse (ns) |", " |").replace(
+        "|---|---:|---:|---:|---:|---:|", "|---|---:|---:|---:|---:|"))
+    with pytest.raises(D.DeckTimingError):
+        D.check(path, [cell], CORNER)
+
+
+def test_the_slowest_corners_timing_table_gives_its_pulse():
+    rows = D.times_table("tt_n40C_1v40")
+    assert "| constraint_flop.sp | 4 | 3 | 6 | 1e-15 | 1.5 |" in rows
+    assert "| constraint_latch.sp | 0.3 | 3 | 12 | default | - |" in rows
 
 
 def test_a_report_of_another_corner_fails(tmp_path):

@@ -31,7 +31,8 @@ LEAD_FACTORS = {"L/2": 0.5, "L": 1.0, "2L": 2.0, "4L": 4.0}
 HEAD = ("| cell | table | index_1 (ns) | index_2 (ns) | "
         + " | ".join(f"{k} (ps)" for k in LEADS)
         + " | margin x2 (ps) | settle x2 (ps) | rule at L/2 | holds |")
-TIMES_HEAD = "| deck template | lead L (ns) | margin (ns) | settle (ns) | gmin (S) |"
+TIMES_HEAD = ("| deck template | lead L (ns) | margin (ns) | settle (ns) | gmin (S) | "
+              "CLK pulse (ns) |")
 SCAN_HEAD = ("| cell | table | index_1 (ns) | index_2 (ns) | clocked (ps) | held, age: value "
              "(ps) | peak age | at the table's peaks (ps) | idle start (ps) | gmin / 10, "
              "largest move (ps) | holds |")
@@ -527,16 +528,19 @@ def kept_rows(cell, corner: str, scan_rows: list[ScanRow]) -> list[KeptRow]:
 def times_table(corner: str) -> list[str]:
     """The deck timing of every template at a corner, as the report gives it."""
     from terse import characterize as ch
-    lines = [TIMES_HEAD, "|---|---:|---:|---:|---:|"]
+    lines = [TIMES_HEAD, "|---|---:|---:|---:|---:|---:|"]
     rows = [(template, None) for template in sorted(ch.DECK_TIMING)]
     rows += sorted((template, cell) for template, at, cell in ch.DECK_TIMING_CELL
                    if at == corner)
     for template, cell in rows:
         t = ch.deck_timing(template, corner, cell)
-        gmin = f"{t.gmin:g}" if template == ch.FLOP_TEMPLATE else "default"
+        flop = template == ch.FLOP_TEMPLATE
+        gmin = f"{t.gmin:g}" if flop else "default"
+        # the state-setting CLK pulse is a deck time of the flop deck only
+        pulse = f"{t.pulse * 1e9:g}" if flop else "-"
         name = template if cell is None else f"{template} ({cell})"
         lines.append(f"| {name} | {t.lead * 1e9:g} | {t.margin * 1e9:g} | "
-                     f"{t.settle * 1e9:g} | {gmin} |")
+                     f"{t.settle * 1e9:g} | {gmin} | {pulse} |")
     return lines
 
 
@@ -553,7 +557,8 @@ def render(rid: str, corner: str, flavour: str, rows: list[Row], spent: int, cpu
              f"Run `{rid}` of `terse deck-timing` searched every constraint table of "
              f"{', '.join(names)} at {corner} ({flavour} netlist) at its first point and at "
              "its slowest related and constrained pin.  The lead L, margin, settle time and "
-             "gmin of each deck template are below.", "", *times_table(corner), "",
+             "gmin of each deck template, and the flop deck's state-setting CLK pulse, "
+             "are below.", "", *times_table(corner), "",
              "## Lead and measurement parameters", "",
              "Each point is searched with the leads L/2, L, 2L and 4L, and with the margin "
              "or the settle time doubled, each search started from the value at L.  A "

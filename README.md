@@ -156,14 +156,15 @@ table names beside the template's.  The clocked flop deck's state-setting CLK pu
 constrained and side pins move 200 ps after it falls: at 1.40 V and -40 C a 500 ps
 pulse left edfxtp_1's Q at the DC point's level, and 750 ps, 1 ns and 1.5 ns stored
 it with the same CLK->Q within 0.001 ps (one probe with the constraint runner, not
-kept as a report).  The report's timing table does not show the pulse.  A slower corner needs longer times, so a corner without a report of its own takes the
+kept as a report).  The report's timing table gives the pulse beside the other deck
+times, and the check fails on a report made with another.  A slower corner needs longer times, so a corner without a report of its own takes the
 times of tt_n40C_1v40.  gmin is set in the flop's idle and carry decks only; the
 asynchronous deck's idle history in reset and the latch, which start from the DC point
 too, keep ngspice's default (`terse:review:R40` in `signoff/pending`).
 
 At tt_025C_1v80 (run `20261222T193937Z-6f170f92`, 286.6 ngspice CPU-min and 10,982
 transients from an empty cache beside other ngspice runs; the committed report is run
-`20261222T204703Z-6f170f92`, written again from its cache after edfxtp_1's description
+`20261222T210251Z-6f170f92`, written again from its cache after edfxtp_1's description
 took its held ages) the flop deck's 1 ns lead holds at every point of dfxtp_1 and
 dfrtp_4 and is the shortest that does: at 0.5 ns dfxtp_1's hold of rising D at the
 first point moves -1.645 ps and then -0.012 ps.  edfxtp_1's own 2 ns lead holds at
@@ -192,7 +193,8 @@ plain long-lead transient that would check the envelope where it is furthest ove
 the clocked value needs 3.41e8 steps at the 1 ps step and was not run.
 
 At tt_125C_1v95 (run `20261222T180951Z-603ce36d`, 248.4 ngspice CPU-min and 10,349
-transients from an empty cache) the held scan reaches the idle start at every point
+transients from an empty cache; the committed report is run
+`20261222T210319Z-603ce36d`, written again from its cache) the held scan reaches the idle start at every point
 and gmin / 10 moves no value by more than 0.007 ps.  edfxtp_1's 2 ns lead holds at
 every one of its points.  dfrtp_4's hold of falling D at (1.5, 1.5) ns misses the lead
 rule (-0.494 then -0.784 ps), the asynchronous and latch decks' 0.3 ns is longer than
@@ -201,8 +203,9 @@ the rule's 0.15 ns, and edfxtp_1's rising DE setup peaks earlier than at tt (hel
 yet.  There the envelope's second simulation runs and holds: CLK->Q is 1.04967 x
 nominal 0.5 ps on the safe side and 1.05029 x 0.5 ps short.
 
-At tt_n40C_1v40 (run `20261222T194311Z-a6e380fb`, written from the cache of run
-`20261222T181222Z-a6e380fb`; 447.6 ngspice CPU-min from an empty cache for the two)
+At tt_n40C_1v40 (runs `20261222T181222Z-a6e380fb` and `20261222T194311Z-a6e380fb`,
+447.6 ngspice CPU-min from an empty cache for the two; the committed report is run
+`20261222T210343Z-a6e380fb`, written again from their cache)
 the flop deck's 4 ns lead holds for dfxtp_1 and dfrtp_4 and is the shortest, and the
 held scans run to 400 ms and 4 s before they reach the idle start.  There gmin is not
 low enough: dividing it by ten moves a held or idle value by more than 0.25 ps at 12 of
