@@ -1214,11 +1214,16 @@ def run_searches(ctx: Context, runner: "ConstraintRunner", entries: dict, waves:
     return done
 
 
-def search_points(ctx: Context, points: list, note: str = "", progress=None) -> list:
+def search_points(ctx: Context, points: list, note: str = "", progress=None,
+                  failures: dict | None = None) -> list:
     """Searches at points off a cell's grid, one wave: points are (constraint, table,
     related-pin transition, constrained-pin transition, guess in seconds or None for a
     cold start[, deck time to double or the DeckTiming[, histories by name]]),
-    transitions in Liberty units.  Returns the Search of each point."""
+    transitions in Liberty units.  Returns the Search of each point.
+
+    With failures (a dict), a point whose search fails is written there, {index:
+    reason}, its Search is None, and the others run again without it (what they had
+    simulated is read back from the cache); a failure that names no point still stops."""
     from terse.measure import search as S
     runner = constraint_runner(ctx)
     entries = {k: constraint_entry(ctx, p[0], p[1], p[2], p[3], note,
@@ -1230,8 +1235,22 @@ def search_points(ctx: Context, points: list, note: str = "", progress=None) -> 
         guess = points[k][4]
         return (0.0, S.ROUND0) if guess is None else (guess, S.ROUND0_NEAR)
 
-    done = run_searches(ctx, runner, entries, [list(entries)], start, progress=progress)
-    return [done[k] for k in range(len(points))]
+    if failures is None:
+        done = run_searches(ctx, runner, entries, [list(entries)], start, progress=progress)
+        return [done[k] for k in range(len(points))]
+    left, done = dict(entries), {}
+    while left:
+        try:
+            done = run_searches(ctx, runner, left, [list(left)], start, progress=progress)
+            break
+        except CharacterizationError as e:
+            hit = [k for k, en in left.items() if any(c.where == e.where for c in en.cases)]
+            if not hit:
+                raise
+            for k in hit:
+                failures[k] = e.reason
+                del left[k]
+    return [done.get(k) for k in range(len(points))]
 
 
 def _bilinear(xs, ys, at: dict, x: float, y: float) -> float:

@@ -149,8 +149,9 @@ class ScanRow:
     peak: float | None                   # this point's peak age (s), if any
     peaks_ps: dict[float, float]         # the table's peak ages (s) -> value (ps) here
     idle_ps: float
-    gmin_move_ps: float
+    gmin_move_ps: float                  # nan where that search failed
     gmin_at: str                         # "idle" or an age name
+    gmin_why: str = ""                   # why the search failed (the report's prose)
 
     @property
     def ages_ps(self) -> dict[float, float]:
@@ -361,6 +362,16 @@ def _value(found) -> float:
     return found.value() * 1e12
 
 
+def _size(move: float) -> float:
+    """A move's size, a failed search (nan) the largest."""
+    return math.inf if math.isnan(move) else abs(move)
+
+
+def _move_text(r: "ScanRow") -> str:
+    move = "failed" if math.isnan(r.gmin_move_ps) else f"{r.gmin_move_ps:+.3f}"
+    return f"{move} ({r.gmin_at})"
+
+
 def _ps(x: float) -> float:
     """A value in ps as the report writes it, so that the histories the run joins and
     those the check joins from the report agree."""
@@ -375,10 +386,10 @@ def run_cell(ctx, progress=None):
     pts = points(cell)
     spent = 0
 
-    def search(asked, note):
+    def search(asked, note, failures=None):
         nonlocal spent
-        found = ch.search_points(ctx, asked, f" (deck timing, {note})", progress)
-        spent += sum(ch.transients(s) for s in found)
+        found = ch.search_points(ctx, asked, f" (deck timing, {note})", progress, failures)
+        spent += sum(ch.transients(s) for s in found if s is not None)
         return found
 
     def base_histories(con, table):
@@ -483,22 +494,26 @@ def run_cell(ctx, progress=None):
         deck = at[n][4]
         asked.append((con, table, sc, sd, value * 1e-12, deck.perturbed("gmin"),
                       ["idle"] if age is None else [ch.held_name(age)]))
-    moves = {}
-    for (n, age), f in zip(todo, search(asked, "gmin / 10"), strict=True):
+    # a search that fails with gmin / 10 (a DC point that no longer stores Q) stands as
+    # its point's miss, and the others go on
+    moves, failed = {}, {}
+    for k, ((n, age), f) in enumerate(zip(todo, search(asked, "gmin / 10", failed),
+                                          strict=True)):
         value = scans[n]["idle"] if age is None else ages(n)[age]
         name = "idle" if age is None else age_name(age)
-        moves.setdefault(n, []).append((_value(f) - value, name))
+        moves.setdefault(n, []).append(
+            (math.nan, name, failed[k]) if f is None else (_value(f) - value, name, ""))
 
     scan_rows = []
     for n, _ in flop:
         con, table, sc, sd, *_ = at[n]
-        move, where = max(moves[n], key=lambda m: abs(m[0]))
+        move, where, why = max(moves[n], key=lambda m: _size(m[0]))
         scan_rows.append(ScanRow(cell.name, table_key(con, table), sc, sd,
                                  _ps(_value(base[n])),
                                  {a: _ps(v) for a, v in sorted(scans[n]["held"].items())},
                                  scans[n]["peak"],
                                  {a: _ps(v) for a, v in sorted(scans[n]["peaks"].items())},
-                                 _ps(scans[n]["idle"]), _ps(move), where))
+                                 _ps(scans[n]["idle"]), _ps(move), where, why))
     return rows, scan_rows, kept_rows(cell, ctx.corner.name, scan_rows), spent
 
 
@@ -598,17 +613,24 @@ def render(rid: str, corner: str, flavour: str, rows: list[Row], spent: int, cpu
             lines.append(f"| {r.cell} | {r.table} | {r.index_1:g} | {r.index_2:g} | "
                          f"{r.clocked_ps:.3f} | {_held_text(r.held_ps)} | {peak} | "
                          f"{_held_text(r.peaks_ps) or '-'} | "
-                         f"{r.idle_ps:.3f} | {r.gmin_move_ps:+.3f} ({r.gmin_at}) | "
+                         f"{r.idle_ps:.3f} | {_move_text(r)} | "
                          f"{'yes' if r.holds else 'no'} |")
         bad = [r for r in scan_rows if not r.holds]
         t = max(scan_rows, key=lambda r: abs(r.tail_ps))
-        g = max(scan_rows, key=lambda r: abs(r.gmin_move_ps))
+        good = [r for r in scan_rows if not math.isnan(r.gmin_move_ps)]
+        g = max(good, key=lambda r: abs(r.gmin_move_ps)) if good else None
+        most = (f"gmin / 10 moves a value by at most {g.gmin_move_ps:+.3f} ps ({g.cell} "
+                f"{g.table} at ({g.index_1:g}, {g.index_2:g}), {g.gmin_at})" if g else
+                "no search with gmin / 10 ran through")
         lines += ["", f"{len(scan_rows)} points.  The longest age is at most "
                   f"{t.tail_ps:+.3f} ps from the idle start ({t.cell} {t.table} at "
-                  f"({t.index_1:g}, {t.index_2:g})); gmin / 10 moves a value by at most "
-                  f"{g.gmin_move_ps:+.3f} ps ({g.cell} {g.table} at ({g.index_1:g}, "
-                  f"{g.index_2:g}), {g.gmin_at}).  "
+                  f"({t.index_1:g}, {t.index_2:g})); {most}.  "
                   + (f"{len(bad)} point(s) miss a rule." if bad else "Every point holds.")]
+        for r in scan_rows:
+            if math.isnan(r.gmin_move_ps):
+                lines += ["", f"With gmin / 10 the search of {r.cell} {r.table} at "
+                          f"({r.index_1:g}, {r.index_2:g}), {r.gmin_at}, failed: "
+                          f"{' '.join(r.gmin_why.split())}"]
     if kept:
         lines += ["", "## Histories kept", "",
                   "Histories join a table one at a time, starting from the clocked one: "
@@ -796,11 +818,12 @@ def _scan_row(cells: list[str]) -> ScanRow:
     if peak is not None and peak not in peaks:
         raise ValueError(f"the peak age {cells[6]} has no value")
     [idle] = _numbers([cells[8]])
-    m = re.fullmatch(rf"({_NUMBER}) \((idle|{_AGE})\)", cells[9])
+    m = re.fullmatch(rf"({_NUMBER}|failed) \((idle|{_AGE})\)", cells[9])
     if not m:
         raise ValueError(f"{cells[9]!r} is not a move and where")
+    move = math.nan if m.group(1) == "failed" else float(m.group(1))
     row = ScanRow(cells[0], cells[1], index_1, index_2, clocked, held, peak, peaks, idle,
-                  float(m.group(1)), m.group(2))
+                  move, m.group(2))
     _verdict(cells[10], row.holds)
     return row
 
@@ -895,7 +918,10 @@ def check(path, cells, corner: str) -> list[str]:
             if abs(r.tail_ps) > LIMIT_PS:
                 problems.append(f"{path}: {where}: the carry never reaches the idle start: "
                                 f"{age_name(max(r.held_ps))} is {r.tail_ps:+.3f} ps from it")
-            if abs(r.gmin_move_ps) > LIMIT_PS:
+            if math.isnan(r.gmin_move_ps):
+                problems.append(f"{path}: {where}: with gmin / 10 the search of the "
+                                f"{r.gmin_at} value failed")
+            elif abs(r.gmin_move_ps) > LIMIT_PS:
                 problems.append(f"{path}: {where}: gmin / 10 moves the {r.gmin_at} value "
                                 f"{r.gmin_move_ps:+.3f} ps, over {LIMIT_PS:g} ps")
         for con, table in _tables(cell):
