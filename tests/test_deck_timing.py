@@ -2,14 +2,16 @@
 ones."""
 
 import dataclasses
+import math
 from pathlib import Path
 
 import pytest
 from conftest import clocked_alone, listed_miss
 
-from terse import cells, characterize as ch
+from terse import cells, characterize as ch, kit
 from terse.liberty.parse import parse
 from terse.report import deck_timing as D
+from terse.spice.ngspice import Runner
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -287,6 +289,58 @@ def test_gmin_divided_by_ten_moving_a_value_past_the_bracket_fails(tmp_path, mov
     else:
         [p] = problems
         assert f"gmin / 10 moves the idle value {move:+.3f} ps" in p
+
+
+def test_a_search_that_failed_with_gmin_divided_by_ten_is_its_points_miss(tmp_path):
+    """A failed gmin / 10 search is written as such, with its reason, reads back as a
+    miss of that point alone, and is never a pass or a zero."""
+    cell = clocked_cell()
+    rows = rows_for(cell)
+    scan = scan_rows_for(cell, rows)
+    why = "offset 3016.667 ps: Q is 0 before the measured edge"
+    scan[0] = dataclasses.replace(scan[0], gmin_move_ps=math.nan, gmin_why=why)
+    path = write(tmp_path, cell, rows, scan)
+    text = path.read_text()
+    assert " | failed (idle) | no |" in text and f"failed: {why}" in text
+    assert "gmin / 10 moves a value by at most +0.010 ps" in text
+    [p] = D.check(path, [cell], CORNER)
+    assert "with gmin / 10 the search of the idle value failed" in p
+    assert scan[0].table in p
+    # a row that says it holds with a failed search is garbled
+    path.write_text(text.replace(" | failed (idle) | no |", " | failed (idle) | yes |"))
+    with pytest.raises(D.DeckTimingError):
+        D.check(path, [cell], CORNER)
+
+
+def test_search_points_writes_a_failed_point_and_runs_the_others(monkeypatch):
+    """With failures, a point whose search fails is written there by index and the
+    others run again without it; an error that names no point still stops."""
+    ctx = ch.Context(cells.load(CELL), kit.Corner.parse(CORNER),
+                     kit.header(kit.Corner.parse(CORNER)), Runner(1, progress=False))
+    con = ctx.cell.constraints[0]
+    pts = [(con, "rise_constraint", 0.01, 0.01, None), (con, "fall_constraint", 0.01, 0.01,
+                                                        None)]
+    calls = []
+
+    def fake(ctx, runner, entries, waves, start, bare=False, progress=None):
+        calls.append(sorted(entries))
+        if 1 in entries:
+            raise ch.CharacterizationError(entries[1].cases[0].where, "Q did not store")
+        return {k: f"search {k}" for k in entries}
+
+    monkeypatch.setattr(ch, "run_searches", fake)
+    failures = {}
+    assert ch.search_points(ctx, pts, failures=failures) == ["search 0", None]
+    assert failures == {1: "Q did not store"} and calls == [[0, 1], [0]]
+    with pytest.raises(ch.CharacterizationError):
+        ch.search_points(ctx, pts)
+
+    def elsewhere(ctx, runner, entries, waves, start, bare=False, progress=None):
+        raise ch.CharacterizationError(ch.Where("nokit", CORNER, "arc", "point"), "lost")
+
+    monkeypatch.setattr(ch, "run_searches", elsewhere)
+    with pytest.raises(ch.CharacterizationError, match="lost"):
+        ch.search_points(ctx, pts, failures={})
 
 
 def test_a_description_that_lacks_a_joined_history_fails(tmp_path):
