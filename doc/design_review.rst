@@ -512,8 +512,11 @@ problem.
        edges then placed at 1 s (they now lie at twice a carry's age past 1 s). In run
        ``20261222T194311Z-a6e380fb`` the 4 ns lead holds for dfxtp_1 and dfrtp_4 and
        is the shortest; doubling the margin moves dfxtp_1's setup of rising D at the
-       first point by -0.459 ps, and edfxtp_1's searches stopped in the gmin check
-       (R40): ``terse:miss:deck_timing_tt_n40C_1v40``,
+       first point by -0.459 ps. A search that fails with gmin / 10 now stands as its
+       point's miss, so edfxtp_1 has rows there too (run
+       ``20261222T211041Z-a6e380fb``): its 4 ns lead holds, and doubling the 6 ns
+       settle time moves its glitch tables by +0.429 to +1.500 ps at 8 points:
+       ``terse:miss:deck_timing_tt_n40C_1v40``,
        ``terse:miss:deck_timing_edfxtp_1_tt_n40C_1v40``.
        Open for edfxtp_1 at tt (R39): ``terse:miss:deck_timing_edfxtp_1_tt_025C_1v80``.
    * - R33
@@ -650,10 +653,13 @@ problem.
        0.02 ps, and at tt_n40C_1v40 by +0.79, +0.75, +0.71 and +0.59 ps down to 1e-16 S;
        at 1e-17 S its DC point no longer stores Q there. Open
        (``terse:review:R40``): at tt_025C_1v80 gmin / 10 moves the values held 100 ms by
-       1.16 to 2.66 ps at 10 of 40 flop points; at tt_n40C_1v40 (run
+       0.999 to 2.504 ps at 10 of 40 flop points (run ``20261222T193937Z-6f170f92``);
+       at tt_n40C_1v40 (run
        ``20261222T194311Z-a6e380fb``) it moves a held or idle value by more than
        0.25 ps at 12 of 16 points of dfxtp_1 and dfrtp_4, up to +21.954 ps held 4 s,
-       and edfxtp_1's DC point does not store Q at 1e-16 S, which stopped its searches;
+       and edfxtp_1's DC point does not store Q at 1e-16 S at 10 of its points, while
+       its values held 400 ms move by up to -10.643 ps (run
+       ``20261222T211041Z-a6e380fb``);
        the asynchronous and latch decks, which start from the DC point too, keep the
        default.
    * - R41
@@ -716,6 +722,8 @@ problem.
        ``20261222T194311Z-a6e380fb``) dfxtp_1's table keeps held 40 ns, the first age
        of its scan. Open (``terse:review:R43``): there dfrtp_4's setup of rising D
        joins the idle start and held 40 ns, which its description and the tt library
-       do not keep, and edfxtp_1 has no rows, its searches having stopped
-       (``terse:miss:deck_timing_histories_union``,
+       do not keep; edfxtp_1's setup of rising DE keeps held 7.23 ms and 4 ms there
+       (run ``20261222T211041Z-a6e380fb``) and its description keeps the idle start
+       in eight tables no corner joins it to, the idle starts not being settled in
+       gmin (``terse:miss:deck_timing_histories_union``,
        ``terse:miss:deck_timing_edfxtp_1_tt_n40C_1v40``).

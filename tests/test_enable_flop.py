@@ -27,7 +27,8 @@ def description(**change) -> str:
     block = ('pin = "DE"\nrelated_pin = "CLK"\ntiming_type = "setup_rising"\n'
              'template = "vio_3_3_1"\nhistories = {rise_constraint = ["clocked", "held", "idle"], '
              'fall_constraint = ["clocked", "idle"]}\n'
-             'held_age.rise_constraint = {tt_025C_1v80 = "1.07ms", tt_125C_1v95 = "2us"}\n'
+             'held_age.rise_constraint = {tt_025C_1v80 = "1.07ms", tt_n40C_1v40 = "7.23ms", '
+             'tt_125C_1v95 = "2us"}\n'
              'when = "D&!Q"\nsdf_cond = "D & !Q"\nside = {D = 1}\n'
              'first = {DE = 1, D = 0}\n')
     assert block in text

@@ -122,7 +122,9 @@ at its slowest related and constrained pin, and writes `reports/deck-timing-CORN
 1. Measurement parameters.  Doubling the nominal margin or the settle time, or dividing
    gmin by ten in the idle and carry decks, moves no value by more than the search's
    bracket, 0.25 ps.  Near the DC point ngspice's gmin is of the order of the stack
-   nodes' own leakage, so those decks set it (1e-15 S).
+   nodes' own leakage, so those decks set it (1e-15 S).  A search that fails with
+   gmin / 10 (a DC point that no longer stores Q) is its point's miss, with its
+   reason under the scan table, and the cell's other searches go on.
 2. The lead.  Along the doubling sequence L/2, L, 2L, 4L, L holds where one doubling
    moves the clocked value by the same amount as the next within 0.25 ps, and L is the
    shortest such lead of its template.  Past it the value changes only with the slow
@@ -199,14 +201,13 @@ and gmin / 10 moves no value by more than 0.007 ps.  edfxtp_1's 2 ns lead holds 
 every one of its points.  dfrtp_4's hold of falling D at (1.5, 1.5) ns misses the lead
 rule (-0.494 then -0.784 ps), the asynchronous and latch decks' 0.3 ns is longer than
 the rule's 0.15 ns, and edfxtp_1's rising DE setup peaks earlier than at tt (held
-307 ns under `"!D&Q"` and 2 µs under `"D&!Q"`), ages its description does not keep
-yet.  There the envelope's second simulation runs and holds: CLK->Q is 1.04967 x
+307 ns under `"!D&Q"` and 2 µs under `"D&!Q"`), ages its description keeps.  There the envelope's second simulation runs and holds: CLK->Q is 1.04967 x
 nominal 0.5 ps on the safe side and 1.05029 x 0.5 ps short.
 
-At tt_n40C_1v40 (runs `20261222T181222Z-a6e380fb` and `20261222T194311Z-a6e380fb`,
-447.6 ngspice CPU-min from an empty cache for the two; the committed report is run
-`20261222T210343Z-a6e380fb`, written again from their cache)
-the flop deck's 4 ns lead holds for dfxtp_1 and dfrtp_4 and is the shortest, and the
+At tt_n40C_1v40 (runs `20261222T181222Z-a6e380fb`, `20261222T194311Z-a6e380fb` and
+`20261222T211041Z-a6e380fb`, 538.2 ngspice CPU-min from an empty cache for the three;
+the committed report is run `20261222T213005Z-a6e380fb`, written again from their
+cache) the flop deck's 4 ns lead holds for every flop and is the shortest, and the
 held scans run to 400 ms and 4 s before they reach the idle start.  There gmin is not
 low enough: dividing it by ten moves a held or idle value by more than 0.25 ps at 12 of
 the 16 flop points, by up to +21.954 ps (dfrtp_4's setup of falling D, held 4 s).
@@ -215,10 +216,12 @@ dfrtp_4's setup of rising D joins the idle start and held 40 ns, which its descr
 does not keep yet; doubling the margin moves dfxtp_1's setup of rising D at the first
 point by -0.459 ps.  Two stops of the first run are fixed: a carry of 4 s ran into the
 measured edges then placed at 1 s (they now lie at twice a carry's age past 1 s), and a
-500 ps state-setting pulse left edfxtp_1's Q at the DC point's level.  edfxtp_1 still
-has no rows: its search under the idle start with gmin / 10 found a DC point that does
-not store Q, and that stops the cell's searches.  The latch deck's 0.3 ns lead holds,
-and 0.15 ns gives every value within 0.009 ps.
+500 ps state-setting pulse left edfxtp_1's Q at the DC point's level.  For edfxtp_1,
+whose rising DE setup keeps held 7.23 ms and 4 ms there, gmin / 10 moves values held
+400 ms by up to -10.643 ps and at 10 points its DC point no longer stores Q (each such
+search is that point's miss), and doubling the 6 ns settle time moves its glitch tables
+by +0.429 to +1.500 ps at 8 points.  The latch deck's 0.3 ns lead holds, and 0.15 ns
+gives every value within 0.009 ps.
 
 ## Grids between points
 
