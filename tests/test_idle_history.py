@@ -348,8 +348,7 @@ def test_at_the_slowest_corner_the_carries_keep_q(name, pin, timing_type, table,
     """At tt_n40C_1v40 (1.40 V, -40 C) Q of the clocked deck has not settled 1 ns into
     the deck; from the 4 ns lead of that corner the carries of the run that stopped
     there (deck-timing report at tt_n40C_1v40, run 20261222T114642Z-a6e380fb) keep Q."""
-    corner = kit.Corner.parse("tt_n40C_1v40")
-    ctx = ch.Context(cells.load(name), corner, kit.header(corner), Runner(1, progress=False))
+    ctx = _slowest(name)
     con = [c for c in ctx.cell.constraints
            if c.pin == pin and c.timing_type == timing_type and not c.when][0]
     clocked = ch.constraint_entry(ctx, con, table, 0.01, 0.01,

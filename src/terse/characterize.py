@@ -28,6 +28,16 @@ TMAX_DELAY = 1.5e-12       # delay decks (clock->Q, D->Q, the clear arc)
 TMAX = 1e-12               # constraint and capacitance decks
 TFAST = 20e-12             # 0-100 % ramp of edges that only set up state
 T1 = 100e-12               # first (state-setting) CLK edge starts here
+# The flop deck's times are written around a 0.3 ns lead and a 0.5 ns state-setting
+# CLK pulse, after whose fall the data and side pins move.
+LEAD0 = 0.3e-9
+PULSE0 = 0.5e-9
+MOVES_AFTER = 0.2e-9
+
+
+def pulse_text(pulse: float) -> str:
+    """A time in whole picoseconds as the flop deck's PWL writes it, e.g. "500p"."""
+    return f"{round(pulse * 1e12)}p"
 
 
 def thresholds(h: kit.Header) -> Thresholds:
@@ -69,7 +79,8 @@ class Context:
         return ramp_full_time(transition_lib, self.th, edge) * self.t_unit
 
     def side_sources(self, side: dict[str, int] | None = None,
-                     first: dict[str, int] | None = None, moves: str = "700p") -> str:
+                     first: dict[str, int] | None = None,
+                     moves: str = pulse_text(PULSE0 + MOVES_AFTER)) -> str:
         """Sources holding the side pins (the cell's side where none are given).  A pin
         in first sits at that level through the state-setting edge of a constraint deck
         and moves to its side level with the data pin's first move (t1 + moves)."""
@@ -472,7 +483,7 @@ class DeckTiming:
     margin: float
     settle: float
     gmin: float = 0.0          # set in the idle and carry decks only; 0 until GMIN
-    pulse: float = 0.5e-9      # the clocked flop deck's state-setting CLK pulse
+    pulse: float = PULSE0      # the clocked flop deck's state-setting CLK pulse
 
     def __post_init__(self):
         if self.gmin == 0.0:
@@ -548,16 +559,6 @@ def deck_timing(template: str, corner: str, cell: str | None = None) -> DeckTimi
     if own is not None:
         return own
     return DECK_TIMING_AT.get((template, corner), DECK_TIMING[template])
-
-
-LEAD0 = 0.3e-9      # the lead the deck timing's arithmetic is written around
-PULSE0 = 0.5e-9     # and the state-setting pulse
-MOVES_AFTER = 0.2e-9    # the data and side pins move this long after CLK's fall
-
-
-def pulse_text(pulse: float) -> str:
-    """A time in whole picoseconds as the flop deck's PWL writes it, e.g. "500p"."""
-    return f"{round(pulse * 1e12)}p"
 
 
 @dataclass
