@@ -727,3 +727,9 @@ problem.
        in eight tables no corner joins it to, the idle starts not being settled in
        gmin (``terse:miss:deck_timing_histories_union``,
        ``terse:miss:deck_timing_edfxtp_1_tt_n40C_1v40``).
+   * - R57
+     - The README did not name the 20 ps ramp that sets a flop hold deck's captured
+       level, and a slower ramp can move the hold several ps.
+     - low
+     - Named in the clocked row.
+     - README, "Constraint deck timing and history".

@@ -105,7 +105,7 @@ value over the histories its table keeps:
 
 | history | deck | state at the measured edge |
 |---|---|---|
-| clocked | `constraint_flop.sp` | stored by a CLK pulse, pins moved a lead L before the edge |
+| clocked | `constraint_flop.sp` | stored by a CLK pulse, pins moved by 20 ps ramps a lead L before the edge |
 | held AGE | the carry, then `constraint_flop_idle.sp` | the clocked state one lead L after its start carried forward AGE by `.ic` through a coarse-step transient at reltol 1e-5 and chgtol 1e-18 |
 | idle | `constraint_flop_idle.sp` | the DC point with every pin at its level before the edge and Q stored by a `.nodeset` of the slave's storage node (`state_node` in the cell description) |
 
